@@ -1,0 +1,50 @@
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/vicrep.toml
+PYTHON ?= python3
+export TMPDIR := /tmp
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SCHEDULES := $(basename $(notdir $(wildcard benches/*.seq)))
+STIMULI := $(SCHEDULES:%=build/stimulus/%.spice)
+SEQUENCER := build/sequencer/sequencer.spice
+
+.PHONY: all build netlists stimuli sequencer read check test signoff clean
+all: read
+
+build: netlists stimuli sequencer
+
+netlists: $(NETLISTS)
+
+stimuli: $(STIMULI)
+
+sequencer: $(SEQUENCER)
+
+# xschem exits 0 on a bad schematic, so the netlist itself is checked
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@, see $(@D)/$*.log"; exit 1; }
+
+$(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl vicrep/gates.py
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/synth.log -c rtl/synth.tcl
+	$(PYTHON) -m vicrep.gates $(@D)/sequencer.json -o $@ --ports PD PGOOD ISO_FB SLEEP ISO RDY
+
+build/stimulus/%.spice: benches/%.seq vicrep/stimulus.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m vicrep.stimulus $< -o $@
+
+read: build
+	signoff sim $(CONFIG) read --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build

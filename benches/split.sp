@@ -1,0 +1,50 @@
+vicrep bitline split at sense enable
+* one read of row 0 from CLK through the registers, control, decoder, replica core and
+* one column; the cell holds a 0, so BL falls
+
+.include spice/readpath.spice
+.include benches/iadj.inc
+
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+cdec vdd 0 100p
+
+viadj1 iadj1 0 {iadj1}
+viadj2 iadj2 0 {iadj2}
+viadj3 iadj3 0 {iadj3}
+viadj4 iadj4 0 {iadj4}
+
+* inputs through kit buffers on the bench supply
+vbench vbench 0 {vdd}
+vclk_src clk_src 0 pwl(0 0 1n 0 1.1n {vdd})
+vcen_src cen_src 0 0
+vwen_src wen_src 0 {vdd}
+va0_src a0_src 0 0
+vdata_src data_src 0 0
+xbuf_clk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+xbuf_cen cen_src 0 0 vbench vbench cen sky130_fd_sc_hd__buf_2
+xbuf_wen wen_src 0 0 vbench vbench wen sky130_fd_sc_hd__buf_2
+xbuf_a0 a0_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
+xbuf_data data_src 0 0 vbench vbench data sky130_fd_sc_hd__buf_2
+
+* RDY high, ISO low
+xdut clk cen wen a0 vdd 0 data iadj1 iadj2 iadj3 iadj4 sae we wl out outb vdd vdd 0 readpath
+
+* start idle with CEN registered high, and the cell holding 0
+.ic v(xdut.xfront.cenq)={vdd} v(xdut.xfront.xreg_cen.sc)=0
+.ic v(xdut.xfront.xcol.xcell0.q)=0 v(xdut.xfront.xcol.xcell0.qb)={vdd}
+
+* split of the selected column, positive as BL falls
+bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
+
+.save v(clk) v(sae) v(split)
+.tran 5p 4n
+
+.meas tran split_v find v(split) when v(sae)='vdd/2' rise=1
+.meas tran split_mv param='1e3*abs(split_v)'
+.meas tran t_clk when v(clk)='vdd/2' rise=1
+.meas tran t_split when v(split)='0.1*vdd' rise=1
+.meas tran t_sae when v(sae)='vdd/2' rise=1
+.meas tran path_a_ps param='1e12*(t_split - t_clk)'
+.meas tran path_b_ps param='1e12*(t_sae - t_clk)'
+.end

@@ -1,0 +1,99 @@
+import re
+
+import pytest
+
+from vicrep import stimulus
+
+CASES = "tests/cases"
+
+
+def schedule(name="two_reads.seq"):
+    with open(f"{CASES}/{name}") as stream:
+        return stimulus.parse(stream.read())
+
+
+def source_line(text, pin):
+    return next(line for line in text.splitlines() if line.startswith(f"v{pin}_src "))
+
+
+def test_cycles_start_after_the_wake_time():
+    cycles = schedule().cycles
+    assert [cycle.start for cycle in cycles] == [27.0, 37.0, 47.0]
+    assert [(cycle.op, cycle.address, cycle.data) for cycle in cycles] == [("write", 3, 1), ("read", 3, 1), ("read", 3, 3)]
+
+
+def test_inputs_change_half_a_period_before_their_edge():
+    text = stimulus.render(schedule(), "case")
+    assert "22n {vdd*0} 22.1n {vdd*1}" in source_line(text, "a0")
+    assert "22n {vdd*0} 22.1n {vdd*1}" in source_line(text, "a1")
+    assert "{vdd*1}" not in source_line(text, "a2")
+    assert source_line(text, "clk").startswith("vclk_src clk_src 0 pwl(0n {vdd*0} 27n {vdd*0} 27.1n {vdd*1} 32n {vdd*1} 32.1n {vdd*0}")
+    assert source_line(text, "pd") == "vpd_src pd_src 0 pwl(0n {vdd*1} 2n {vdd*1} 2.1n {vdd*0})"
+    assert "32n {vdd*0} 32.1n {vdd*1}" in source_line(text, "wen")
+
+
+def test_each_read_bit_is_compared_with_its_own_polarity():
+    text = stimulus.render(schedule(), "case")
+    assert ".meas tran q_0_0 find v(q0) at=46n" in text
+    word = re.search(r"\.meas tran word_0 param='([^']*)'", text)[1].split(" + ")
+    assert word[0] == "(q_0_0 > vdd/2)" and word[1] == "(q_0_1 < vdd/2)" and len(word) == 16
+    assert ".meas tran correct_bits param='word_0 + word_1'" in text
+
+
+def test_access_is_timed_only_on_bits_that_change():
+    lines = stimulus.access(schedule())
+    assert [line.split()[2] for line in lines] == ["access_1_1", "access_ns"]
+    assert "td=46.9n" in lines[0] and "targ v(q1)" in lines[0]
+
+
+@pytest.mark.parametrize("values", [(1.0, 3.0, 2.0), (3.0, 2.0, 1.0), (1.0, 2.0, 3.0), (2.0, 1.0, 3.0, 0.5, 4.0)])
+def test_largest_picks_the_greatest_in_any_order(values):
+    names = [f"n{index}" for index in range(len(values))]
+    expression = stimulus.largest(names)
+    assert eval(expression, {"max": max}, dict(zip(names, values))) == max(values)
+
+
+def test_extra_reads_are_measured_but_not_counted():
+    text = stimulus.render(stimulus.parse("period 10\nwake 25\nread 1 ffff\nread 2 0000 extra\n"), "case")
+    assert ".meas tran word_1 param=" in text
+    assert ".meas tran correct_bits param='word_0'" in text
+
+
+def test_unselected_wordlines_are_probed_in_every_access():
+    lines = stimulus.wordline_peaks(stimulus.parse("period 10\nwake 25\nwrite 1 ffff\nidle\nread 2 0000\n"))
+    names = [line.split()[2] for line in lines[:-1]]
+    assert len(names) == 30 and "wl_peak_0_1" not in names and "wl_peak_1_2" not in names
+    assert "from=47n to=57n" in lines[-2]
+
+
+def test_sleep_holds_pd_high_and_names_its_window():
+    text = stimulus.render(stimulus.parse("period 10\nwake 25\nwrite 0 0000\nsleep 100\nwake 25\nread 0 0000\n"), "case")
+    assert ".param t_sleep0=37n t_wake0=137n" in text
+    assert source_line(text, "pd").endswith("37n {vdd*0} 37.1n {vdd*1} 137n {vdd*1} 137.1n {vdd*0})")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "write 0 0000\n",
+    "period 10\nwrite 0 0000\n",
+    "period 10\nwake 25\nwrite 16 0000\n",
+    "period 10\nwake 25\nwrite 1 12345\n",
+    "period 10\nwake 25\nwrite 1 00g0\n",
+    "period 10\nwake 25\nread 1\n",
+    "period 10\nwake 25\nwrite 1 0000 extra\n",
+    "period 1\nwake 25\nread 1 0000\n",
+    "period ten\nwake 25\nread 1 0000\n",
+    "period 10\nwake 25\njump 3\n",
+])
+def test_garbled_schedules_are_refused(text):
+    with pytest.raises(stimulus.ScheduleError):
+        stimulus.parse(text)
+
+
+def test_command_fails_on_a_missing_or_bad_file(tmp_path, capsys):
+    assert stimulus.main([str(tmp_path / "none.seq"), "-o", str(tmp_path / "out.spice")]) == 1
+    bad = tmp_path / "bad.seq"
+    bad.write_text("period 10\nread 1 0000\n")
+    assert stimulus.main([str(bad), "-o", str(tmp_path / "out.spice")]) == 1
+    assert "wake" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
