@@ -16,8 +16,8 @@ yosys dfflibmap -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 yosys abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 yosys opt_clean -purge
 
-# port-to-port wires get a buffer, constants a tie cell
-yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X
+# every output gets a buffer, since ISO fans out over the whole periphery; constants get a tie cell
+yosys iopadmap -bits -outpad sky130_fd_sc_hd__buf_4 A:X
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys opt_clean -purge
 yosys rename -enumerate -pattern u% t:*
