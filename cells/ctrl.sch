@@ -75,45 +75,45 @@ C {devices/capa.sym} 620 440 0 0 {name=C1 m=1 value=20f}
 C {devices/lab_pin.sym} 620 410 0 0 {name=l40 lab=PRE_N}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l41 lab=VSS}
 T {PRE_N wire across 17 columns} 660 490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 440 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 440 0 0 {name=M9 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 410 0 0 {name=l42 lab=VVDD}
 C {devices/lab_pin.sym} 960 440 0 0 {name=l43 lab=PRE_N}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=l44 lab=pre_off_b}
 C {devices/lab_pin.sym} 1000 440 0 0 {name=l45 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 440 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 440 0 0 {name=M10 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 410 0 0 {name=l46 lab=pre_off_b}
 C {devices/lab_pin.sym} 1320 440 0 0 {name=l47 lab=PRE_N}
 C {devices/lab_pin.sym} 1360 470 0 0 {name=l48 lab=VSS}
 C {devices/lab_pin.sym} 1360 440 0 0 {name=l49 lab=VSS}
 T {wordline enable, cut by SAE_RAW on a read} -220 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 640 0 0 {name=M11 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 640 0 0 {name=M11 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 610 0 0 {name=l50 lab=VVDD}
 C {devices/lab_pin.sym} -120 640 0 0 {name=l51 lab=pre_off_b}
 C {devices/lab_pin.sym} -80 670 0 0 {name=l52 lab=wlen_p}
 C {devices/lab_pin.sym} -80 640 0 0 {name=l53 lab=VVDD}
 T {aoi21} -60 690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M12 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M12 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 610 0 0 {name=l54 lab=wlen_p}
 C {devices/lab_pin.sym} 240 640 0 0 {name=l55 lab=SAE_RAW}
 C {devices/lab_pin.sym} 280 670 0 0 {name=l56 lab=WLEN}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l57 lab=VVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 620 640 0 0 {name=M13 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 640 0 0 {name=M13 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 610 0 0 {name=l58 lab=wlen_p}
 C {devices/lab_pin.sym} 600 640 0 0 {name=l59 lab=WEN_Q}
 C {devices/lab_pin.sym} 640 670 0 0 {name=l60 lab=WLEN}
 C {devices/lab_pin.sym} 640 640 0 0 {name=l61 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 980 640 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 640 0 0 {name=M14 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 610 0 0 {name=l62 lab=WLEN}
 C {devices/lab_pin.sym} 960 640 0 0 {name=l63 lab=pre_off_b}
 C {devices/lab_pin.sym} 1000 670 0 0 {name=l64 lab=VSS}
 C {devices/lab_pin.sym} 1000 640 0 0 {name=l65 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 640 0 0 {name=M15 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 640 0 0 {name=M15 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 610 0 0 {name=l66 lab=WLEN}
 C {devices/lab_pin.sym} 1320 640 0 0 {name=l67 lab=SAE_RAW}
 C {devices/lab_pin.sym} 1360 670 0 0 {name=l68 lab=wlen_n}
 C {devices/lab_pin.sym} 1360 640 0 0 {name=l69 lab=VSS}
 T {SAE_RAW next to the output} 1380 690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 640 0 0 {name=M16 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 640 0 0 {name=M16 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 610 0 0 {name=l70 lab=wlen_n}
 C {devices/lab_pin.sym} 1680 640 0 0 {name=l71 lab=WEN_Q}
 C {devices/lab_pin.sym} 1720 670 0 0 {name=l72 lab=VSS}
@@ -179,23 +179,23 @@ C {devices/lab_pin.sym} 280 1410 0 0 {name=l114 lab=VVDD}
 C {devices/lab_pin.sym} 240 1440 0 0 {name=l115 lab=WEN_Q}
 C {devices/lab_pin.sym} 280 1470 0 0 {name=l116 lab=saeb}
 C {devices/lab_pin.sym} 280 1440 0 0 {name=l117 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1440 0 0 {name=M27 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1440 0 0 {name=M27 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1410 0 0 {name=l118 lab=saeb}
 C {devices/lab_pin.sym} 600 1440 0 0 {name=l119 lab=SAE_RAW}
 C {devices/lab_pin.sym} 640 1470 0 0 {name=l120 lab=saeb_s1}
 C {devices/lab_pin.sym} 640 1440 0 0 {name=l121 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 1440 0 0 {name=M28 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1440 0 0 {name=M28 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1410 0 0 {name=l122 lab=saeb_s1}
 C {devices/lab_pin.sym} 960 1440 0 0 {name=l123 lab=WEN_Q}
 C {devices/lab_pin.sym} 1000 1470 0 0 {name=l124 lab=VSS}
 C {devices/lab_pin.sym} 1000 1440 0 0 {name=l125 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 1440 0 0 {name=M29 L=0.15 W=10.0 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 1440 0 0 {name=M29 L=0.15 W=16.0 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1410 0 0 {name=l126 lab=VVDD}
 C {devices/lab_pin.sym} 1320 1440 0 0 {name=l127 lab=saeb}
 C {devices/lab_pin.sym} 1360 1470 0 0 {name=l128 lab=SAE}
 C {devices/lab_pin.sym} 1360 1440 0 0 {name=l129 lab=VVDD}
-T {16 sense amplifiers, about 60 fF with the wire} 1380 1490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1440 0 0 {name=M30 L=0.15 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16 sense amplifiers, about 150 fF with the wire} 1380 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1440 0 0 {name=M30 L=0.15 W=5.0 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1410 0 0 {name=l130 lab=SAE}
 C {devices/lab_pin.sym} 1680 1440 0 0 {name=l131 lab=saeb}
 C {devices/lab_pin.sym} 1720 1470 0 0 {name=l132 lab=VSS}
@@ -266,86 +266,75 @@ C {devices/lab_pin.sym} 1720 2010 0 0 {name=l180 lab=sae_dly}
 C {devices/lab_pin.sym} 1680 2040 0 0 {name=l181 lab=ext4}
 C {devices/lab_pin.sym} 1720 2070 0 0 {name=l182 lab=VSS}
 C {devices/lab_pin.sym} 1720 2040 0 0 {name=l183 lab=VSS}
-T {cycle flop reset: SAE_RAW on a read, the extension on a write, and ISO} -220 2160 0 0 0.2 0.2 {}
+T {cycle flop reset: SAE on a read, the extension on a write, and ISO} -220 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 2240 0 0 {name=M43 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 2210 0 0 {name=l184 lab=VVDD}
 C {devices/lab_pin.sym} -120 2240 0 0 {name=l185 lab=iso_in}
-C {devices/lab_pin.sym} -80 2270 0 0 {name=l186 lab=rn_p1}
+C {devices/lab_pin.sym} -80 2270 0 0 {name=l186 lab=rn_s1}
 C {devices/lab_pin.sym} -80 2240 0 0 {name=l187 lab=VVDD}
-T {aoi211} -60 2290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 2240 0 0 {name=M44 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2210 0 0 {name=l188 lab=rn_p1}
+C {devices/lab_pin.sym} 280 2210 0 0 {name=l188 lab=rn_s1}
 C {devices/lab_pin.sym} 240 2240 0 0 {name=l189 lab=sae_dly}
-C {devices/lab_pin.sym} 280 2270 0 0 {name=l190 lab=rn_p2}
+C {devices/lab_pin.sym} 280 2270 0 0 {name=l190 lab=rn_s2}
 C {devices/lab_pin.sym} 280 2240 0 0 {name=l191 lab=VVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 620 2240 0 0 {name=M45 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 2210 0 0 {name=l192 lab=rn_p2}
-C {devices/lab_pin.sym} 600 2240 0 0 {name=l193 lab=SAE_RAW}
+C {devices/lab_pin.sym} 640 2210 0 0 {name=l192 lab=rn_s2}
+C {devices/lab_pin.sym} 600 2240 0 0 {name=l193 lab=SAE}
 C {devices/lab_pin.sym} 640 2270 0 0 {name=l194 lab=rn}
 C {devices/lab_pin.sym} 640 2240 0 0 {name=l195 lab=VVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 980 2240 0 0 {name=M46 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 2210 0 0 {name=l196 lab=rn_p2}
-C {devices/lab_pin.sym} 960 2240 0 0 {name=l197 lab=WEN_Q}
-C {devices/lab_pin.sym} 1000 2270 0 0 {name=l198 lab=rn}
-C {devices/lab_pin.sym} 1000 2240 0 0 {name=l199 lab=VVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 980 2240 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 2210 0 0 {name=l196 lab=rn}
+C {devices/lab_pin.sym} 960 2240 0 0 {name=l197 lab=SAE}
+C {devices/lab_pin.sym} 1000 2270 0 0 {name=l198 lab=VSS}
+C {devices/lab_pin.sym} 1000 2240 0 0 {name=l199 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 2240 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 2210 0 0 {name=l200 lab=rn}
-C {devices/lab_pin.sym} 1320 2240 0 0 {name=l201 lab=iso_in}
+C {devices/lab_pin.sym} 1320 2240 0 0 {name=l201 lab=sae_dly}
 C {devices/lab_pin.sym} 1360 2270 0 0 {name=l202 lab=VSS}
 C {devices/lab_pin.sym} 1360 2240 0 0 {name=l203 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 2240 0 0 {name=M48 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 2210 0 0 {name=l204 lab=rn}
-C {devices/lab_pin.sym} 1680 2240 0 0 {name=l205 lab=sae_dly}
+C {devices/lab_pin.sym} 1680 2240 0 0 {name=l205 lab=iso_in}
 C {devices/lab_pin.sym} 1720 2270 0 0 {name=l206 lab=VSS}
 C {devices/lab_pin.sym} 1720 2240 0 0 {name=l207 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -100 2440 0 0 {name=M49 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 2410 0 0 {name=l208 lab=rn}
-C {devices/lab_pin.sym} -120 2440 0 0 {name=l209 lab=SAE_RAW}
-C {devices/lab_pin.sym} -80 2470 0 0 {name=l210 lab=rn_n}
-C {devices/lab_pin.sym} -80 2440 0 0 {name=l211 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2440 0 0 {name=M50 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2410 0 0 {name=l212 lab=rn_n}
-C {devices/lab_pin.sym} 240 2440 0 0 {name=l213 lab=WEN_Q}
+T {isolation seen here, returned to the sequencer} -220 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 2440 0 0 {name=M49 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 2410 0 0 {name=l208 lab=VVDD}
+C {devices/lab_pin.sym} -120 2440 0 0 {name=l209 lab=ISO}
+C {devices/lab_pin.sym} -80 2470 0 0 {name=l210 lab=isob}
+C {devices/lab_pin.sym} -80 2440 0 0 {name=l211 lab=VVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2440 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2410 0 0 {name=l212 lab=isob}
+C {devices/lab_pin.sym} 240 2440 0 0 {name=l213 lab=ISO}
 C {devices/lab_pin.sym} 280 2470 0 0 {name=l214 lab=VSS}
 C {devices/lab_pin.sym} 280 2440 0 0 {name=l215 lab=VSS}
-T {isolation seen here, returned to the sequencer} -220 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 2640 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 2610 0 0 {name=l216 lab=VVDD}
-C {devices/lab_pin.sym} -120 2640 0 0 {name=l217 lab=ISO}
-C {devices/lab_pin.sym} -80 2670 0 0 {name=l218 lab=isob}
-C {devices/lab_pin.sym} -80 2640 0 0 {name=l219 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2640 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2610 0 0 {name=l220 lab=isob}
-C {devices/lab_pin.sym} 240 2640 0 0 {name=l221 lab=ISO}
-C {devices/lab_pin.sym} 280 2670 0 0 {name=l222 lab=VSS}
-C {devices/lab_pin.sym} 280 2640 0 0 {name=l223 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2640 0 0 {name=M53 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 2610 0 0 {name=l224 lab=VVDD}
-C {devices/lab_pin.sym} 600 2640 0 0 {name=l225 lab=isob}
-C {devices/lab_pin.sym} 640 2670 0 0 {name=l226 lab=iso_in}
-C {devices/lab_pin.sym} 640 2640 0 0 {name=l227 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 980 2640 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 2610 0 0 {name=l228 lab=iso_in}
-C {devices/lab_pin.sym} 960 2640 0 0 {name=l229 lab=isob}
-C {devices/lab_pin.sym} 1000 2670 0 0 {name=l230 lab=VSS}
-C {devices/lab_pin.sym} 1000 2640 0 0 {name=l231 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 2640 0 0 {name=M55 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 2610 0 0 {name=l232 lab=VVDD}
-C {devices/lab_pin.sym} 1320 2640 0 0 {name=l233 lab=iso_in}
-C {devices/lab_pin.sym} 1360 2670 0 0 {name=l234 lab=isofb_b}
-C {devices/lab_pin.sym} 1360 2640 0 0 {name=l235 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2640 0 0 {name=M56 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 2610 0 0 {name=l236 lab=isofb_b}
-C {devices/lab_pin.sym} 1680 2640 0 0 {name=l237 lab=iso_in}
-C {devices/lab_pin.sym} 1720 2670 0 0 {name=l238 lab=VSS}
-C {devices/lab_pin.sym} 1720 2640 0 0 {name=l239 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -100 2840 0 0 {name=M57 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 2810 0 0 {name=l240 lab=VVDD}
-C {devices/lab_pin.sym} -120 2840 0 0 {name=l241 lab=isofb_b}
-C {devices/lab_pin.sym} -80 2870 0 0 {name=l242 lab=ISO_FB}
-C {devices/lab_pin.sym} -80 2840 0 0 {name=l243 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2840 0 0 {name=M58 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2810 0 0 {name=l244 lab=ISO_FB}
-C {devices/lab_pin.sym} 240 2840 0 0 {name=l245 lab=isofb_b}
-C {devices/lab_pin.sym} 280 2870 0 0 {name=l246 lab=VSS}
-C {devices/lab_pin.sym} 280 2840 0 0 {name=l247 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2440 0 0 {name=M51 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2410 0 0 {name=l216 lab=VVDD}
+C {devices/lab_pin.sym} 600 2440 0 0 {name=l217 lab=isob}
+C {devices/lab_pin.sym} 640 2470 0 0 {name=l218 lab=iso_in}
+C {devices/lab_pin.sym} 640 2440 0 0 {name=l219 lab=VVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 980 2440 0 0 {name=M52 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 2410 0 0 {name=l220 lab=iso_in}
+C {devices/lab_pin.sym} 960 2440 0 0 {name=l221 lab=isob}
+C {devices/lab_pin.sym} 1000 2470 0 0 {name=l222 lab=VSS}
+C {devices/lab_pin.sym} 1000 2440 0 0 {name=l223 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 2440 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 2410 0 0 {name=l224 lab=VVDD}
+C {devices/lab_pin.sym} 1320 2440 0 0 {name=l225 lab=iso_in}
+C {devices/lab_pin.sym} 1360 2470 0 0 {name=l226 lab=isofb_b}
+C {devices/lab_pin.sym} 1360 2440 0 0 {name=l227 lab=VVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2440 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2410 0 0 {name=l228 lab=isofb_b}
+C {devices/lab_pin.sym} 1680 2440 0 0 {name=l229 lab=iso_in}
+C {devices/lab_pin.sym} 1720 2470 0 0 {name=l230 lab=VSS}
+C {devices/lab_pin.sym} 1720 2440 0 0 {name=l231 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -100 2640 0 0 {name=M55 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 2610 0 0 {name=l232 lab=VVDD}
+C {devices/lab_pin.sym} -120 2640 0 0 {name=l233 lab=isofb_b}
+C {devices/lab_pin.sym} -80 2670 0 0 {name=l234 lab=ISO_FB}
+C {devices/lab_pin.sym} -80 2640 0 0 {name=l235 lab=VVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2640 0 0 {name=M56 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2610 0 0 {name=l236 lab=ISO_FB}
+C {devices/lab_pin.sym} 240 2640 0 0 {name=l237 lab=isofb_b}
+C {devices/lab_pin.sym} 280 2670 0 0 {name=l238 lab=VSS}
+C {devices/lab_pin.sym} 280 2640 0 0 {name=l239 lab=VSS}

@@ -16,28 +16,28 @@ C {devices/opin.sym} -240 -200 0 0 {name=p8 lab=SAE_RAW}
 C {devices/iopin.sym} -240 -180 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -240 -160 0 0 {name=p10 lab=VSS}
 T {branch enables g1, g2, the base branch always on} -220 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 40 0 0 {name=M1 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 40 0 0 {name=M1 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 10 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -120 40 0 0 {name=l2 lab=WLSUM}
 C {devices/lab_pin.sym} -80 70 0 0 {name=l3 lab=g1_0}
 C {devices/lab_pin.sym} -80 40 0 0 {name=l4 lab=VDD}
 T {g1} -60 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 40 0 0 {name=M2 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 40 0 0 {name=M2 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 10 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 240 40 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 280 70 0 0 {name=l7 lab=g1_0}
 C {devices/lab_pin.sym} 280 40 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=M3 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 10 0 0 {name=l9 lab=g1_0}
 C {devices/lab_pin.sym} 600 40 0 0 {name=l10 lab=WLSUM}
 C {devices/lab_pin.sym} 640 70 0 0 {name=l11 lab=g1_0_s1}
 C {devices/lab_pin.sym} 640 40 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M4 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 10 0 0 {name=l13 lab=g1_0_s1}
 C {devices/lab_pin.sym} 960 40 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1000 40 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 40 0 0 {name=M5 L=0.25 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 40 0 0 {name=M5 L=0.25 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 10 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1320 40 0 0 {name=l18 lab=g1_0}
 C {devices/lab_pin.sym} 1360 70 0 0 {name=l19 lab=g2_0}
@@ -48,27 +48,27 @@ C {devices/lab_pin.sym} 1720 10 0 0 {name=l21 lab=g2_0}
 C {devices/lab_pin.sym} 1680 40 0 0 {name=l22 lab=g1_0}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1720 40 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -100 240 0 0 {name=M7 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 240 0 0 {name=M7 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 210 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} -120 240 0 0 {name=l26 lab=WLSUM}
 C {devices/lab_pin.sym} -80 270 0 0 {name=l27 lab=g1_1}
 C {devices/lab_pin.sym} -80 240 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 260 240 0 0 {name=M8 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 240 0 0 {name=M8 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 210 0 0 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l30 lab=IADJ1}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l31 lab=g1_1}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 240 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 240 0 0 {name=M9 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 210 0 0 {name=l33 lab=g1_1}
 C {devices/lab_pin.sym} 600 240 0 0 {name=l34 lab=WLSUM}
 C {devices/lab_pin.sym} 640 270 0 0 {name=l35 lab=g1_1_s1}
 C {devices/lab_pin.sym} 640 240 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 240 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 240 0 0 {name=M10 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 210 0 0 {name=l37 lab=g1_1_s1}
 C {devices/lab_pin.sym} 960 240 0 0 {name=l38 lab=IADJ1}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1000 240 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 240 0 0 {name=M11 L=0.25 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 240 0 0 {name=M11 L=0.25 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 210 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1320 240 0 0 {name=l42 lab=g1_1}
 C {devices/lab_pin.sym} 1360 270 0 0 {name=l43 lab=g2_1}
@@ -78,27 +78,27 @@ C {devices/lab_pin.sym} 1720 210 0 0 {name=l45 lab=g2_1}
 C {devices/lab_pin.sym} 1680 240 0 0 {name=l46 lab=g1_1}
 C {devices/lab_pin.sym} 1720 270 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1720 240 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -100 440 0 0 {name=M13 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 440 0 0 {name=M13 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 410 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} -120 440 0 0 {name=l50 lab=WLSUM}
 C {devices/lab_pin.sym} -80 470 0 0 {name=l51 lab=g1_2}
 C {devices/lab_pin.sym} -80 440 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 260 440 0 0 {name=M14 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 440 0 0 {name=M14 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 410 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 240 440 0 0 {name=l54 lab=IADJ2}
 C {devices/lab_pin.sym} 280 470 0 0 {name=l55 lab=g1_2}
 C {devices/lab_pin.sym} 280 440 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 440 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 440 0 0 {name=M15 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 410 0 0 {name=l57 lab=g1_2}
 C {devices/lab_pin.sym} 600 440 0 0 {name=l58 lab=WLSUM}
 C {devices/lab_pin.sym} 640 470 0 0 {name=l59 lab=g1_2_s1}
 C {devices/lab_pin.sym} 640 440 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 440 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 440 0 0 {name=M16 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 410 0 0 {name=l61 lab=g1_2_s1}
 C {devices/lab_pin.sym} 960 440 0 0 {name=l62 lab=IADJ2}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1000 440 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 440 0 0 {name=M17 L=0.25 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 440 0 0 {name=M17 L=0.25 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 410 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1320 440 0 0 {name=l66 lab=g1_2}
 C {devices/lab_pin.sym} 1360 470 0 0 {name=l67 lab=g2_2}
@@ -108,27 +108,27 @@ C {devices/lab_pin.sym} 1720 410 0 0 {name=l69 lab=g2_2}
 C {devices/lab_pin.sym} 1680 440 0 0 {name=l70 lab=g1_2}
 C {devices/lab_pin.sym} 1720 470 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1720 440 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -100 640 0 0 {name=M19 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 640 0 0 {name=M19 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 610 0 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} -120 640 0 0 {name=l74 lab=WLSUM}
 C {devices/lab_pin.sym} -80 670 0 0 {name=l75 lab=g1_3}
 C {devices/lab_pin.sym} -80 640 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M20 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M20 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 610 0 0 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 240 640 0 0 {name=l78 lab=IADJ3}
 C {devices/lab_pin.sym} 280 670 0 0 {name=l79 lab=g1_3}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 640 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 640 0 0 {name=M21 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 610 0 0 {name=l81 lab=g1_3}
 C {devices/lab_pin.sym} 600 640 0 0 {name=l82 lab=WLSUM}
 C {devices/lab_pin.sym} 640 670 0 0 {name=l83 lab=g1_3_s1}
 C {devices/lab_pin.sym} 640 640 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 640 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 640 0 0 {name=M22 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 610 0 0 {name=l85 lab=g1_3_s1}
 C {devices/lab_pin.sym} 960 640 0 0 {name=l86 lab=IADJ3}
 C {devices/lab_pin.sym} 1000 670 0 0 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 1000 640 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 640 0 0 {name=M23 L=0.25 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 640 0 0 {name=M23 L=0.25 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 610 0 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 1320 640 0 0 {name=l90 lab=g1_3}
 C {devices/lab_pin.sym} 1360 670 0 0 {name=l91 lab=g2_3}
@@ -138,27 +138,27 @@ C {devices/lab_pin.sym} 1720 610 0 0 {name=l93 lab=g2_3}
 C {devices/lab_pin.sym} 1680 640 0 0 {name=l94 lab=g1_3}
 C {devices/lab_pin.sym} 1720 670 0 0 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 1720 640 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -100 840 0 0 {name=M25 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 840 0 0 {name=M25 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 810 0 0 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} -120 840 0 0 {name=l98 lab=WLSUM}
 C {devices/lab_pin.sym} -80 870 0 0 {name=l99 lab=g1_4}
 C {devices/lab_pin.sym} -80 840 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 260 840 0 0 {name=M26 L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 840 0 0 {name=M26 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 810 0 0 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 240 840 0 0 {name=l102 lab=IADJ4}
 C {devices/lab_pin.sym} 280 870 0 0 {name=l103 lab=g1_4}
 C {devices/lab_pin.sym} 280 840 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 840 0 0 {name=M27 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 840 0 0 {name=M27 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 810 0 0 {name=l105 lab=g1_4}
 C {devices/lab_pin.sym} 600 840 0 0 {name=l106 lab=WLSUM}
 C {devices/lab_pin.sym} 640 870 0 0 {name=l107 lab=g1_4_s1}
 C {devices/lab_pin.sym} 640 840 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 840 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 840 0 0 {name=M28 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 810 0 0 {name=l109 lab=g1_4_s1}
 C {devices/lab_pin.sym} 960 840 0 0 {name=l110 lab=IADJ4}
 C {devices/lab_pin.sym} 1000 870 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1000 840 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 840 0 0 {name=M29 L=0.25 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 840 0 0 {name=M29 L=0.25 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 810 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 1320 840 0 0 {name=l114 lab=g1_4}
 C {devices/lab_pin.sym} 1360 870 0 0 {name=l115 lab=g2_4}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} -80 1470 0 0 {name=l159 lab=DBL}
 C {devices/lab_pin.sym} -80 1440 0 0 {name=l160 lab=VDD}
 T {Pr} -60 1490 0 0 0.15 0.15 {}
 T {trip inverter} -220 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1640 0 0 {name=M41 L=0.25 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1640 0 0 {name=M41 L=0.25 W=6.0 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1610 0 0 {name=l161 lab=VDD}
 C {devices/lab_pin.sym} -120 1640 0 0 {name=l162 lab=DBL}
 C {devices/lab_pin.sym} -80 1670 0 0 {name=l163 lab=SAE_RAW}

@@ -24,12 +24,12 @@ C {devices/lab_pin.sym} 280 10 0 0 {name=l5 lab=clkb}
 C {devices/lab_pin.sym} 240 40 0 0 {name=l6 lab=CLK}
 C {devices/lab_pin.sym} 280 70 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 280 40 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 40 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 40 0 0 {name=M3 L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 10 0 0 {name=l9 lab=VVDD}
 C {devices/lab_pin.sym} 600 40 0 0 {name=l10 lab=clkb}
 C {devices/lab_pin.sym} 640 70 0 0 {name=l11 lab=clki}
 C {devices/lab_pin.sym} 640 40 0 0 {name=l12 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=M4 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 10 0 0 {name=l13 lab=clki}
 C {devices/lab_pin.sym} 960 40 0 0 {name=l14 lab=clkb}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l15 lab=VSS}
@@ -45,23 +45,23 @@ C {devices/lab_pin.sym} 280 210 0 0 {name=l21 lab=D}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l22 lab=clki}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l23 lab=ma}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l24 lab=VVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 620 240 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 240 0 0 {name=M7 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 210 0 0 {name=l25 lab=VVDD}
 C {devices/lab_pin.sym} 600 240 0 0 {name=l26 lab=ma}
 C {devices/lab_pin.sym} 640 270 0 0 {name=l27 lab=mb}
 C {devices/lab_pin.sym} 640 240 0 0 {name=l28 lab=VVDD}
-T {reset forces mb high} 660 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 240 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset forces mb high; drives the slave on the clock edge} 660 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 240 0 0 {name=M8 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 210 0 0 {name=l29 lab=VVDD}
 C {devices/lab_pin.sym} 960 240 0 0 {name=l30 lab=RN}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l31 lab=mb}
 C {devices/lab_pin.sym} 1000 240 0 0 {name=l32 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 240 0 0 {name=M9 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 240 0 0 {name=M9 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 210 0 0 {name=l33 lab=mb}
 C {devices/lab_pin.sym} 1320 240 0 0 {name=l34 lab=ma}
 C {devices/lab_pin.sym} 1360 270 0 0 {name=l35 lab=mb_s1}
 C {devices/lab_pin.sym} 1360 240 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=M10 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=M10 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 210 0 0 {name=l37 lab=mb_s1}
 C {devices/lab_pin.sym} 1680 240 0 0 {name=l38 lab=RN}
 C {devices/lab_pin.sym} 1720 270 0 0 {name=l39 lab=VSS}
@@ -87,13 +87,13 @@ C {devices/lab_pin.sym} 960 440 0 0 {name=l54 lab=clkb}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=l55 lab=ma}
 C {devices/lab_pin.sym} 1000 440 0 0 {name=l56 lab=VVDD}
 T {slave, transparent while CLK is high} -220 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 640 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 640 0 0 {name=M15 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 610 0 0 {name=l57 lab=sc}
 C {devices/lab_pin.sym} -120 640 0 0 {name=l58 lab=clki}
 C {devices/lab_pin.sym} -80 670 0 0 {name=l59 lab=mb}
 C {devices/lab_pin.sym} -80 640 0 0 {name=l60 lab=VSS}
 T {wide: sits on the clock to Q path} -60 690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M16 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 610 0 0 {name=l61 lab=mb}
 C {devices/lab_pin.sym} 240 640 0 0 {name=l62 lab=clkb}
 C {devices/lab_pin.sym} 280 670 0 0 {name=l63 lab=sc}

@@ -47,21 +47,21 @@ C {devices/lab_pin.sym} 280 210 0 0 {name=l21 lab=enb}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l22 lab=EN}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 240 0 0 {name=M7 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 240 0 0 {name=M7 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 210 0 0 {name=l25 lab=VVDD}
 C {devices/lab_pin.sym} 600 240 0 0 {name=l26 lab=enb}
-C {devices/lab_pin.sym} 640 270 0 0 {name=l27 lab=en}
+C {devices/lab_pin.sym} 640 270 0 0 {name=l27 lab=en_drv}
 C {devices/lab_pin.sym} 640 240 0 0 {name=l28 lab=VVDD}
 T {drives four nand inputs} 660 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 240 0 0 {name=M8 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 210 0 0 {name=l29 lab=en}
+C {sky130_fd_pr/nfet_01v8.sym} 980 240 0 0 {name=M8 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 210 0 0 {name=l29 lab=en_drv}
 C {devices/lab_pin.sym} 960 240 0 0 {name=l30 lab=enb}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1000 240 0 0 {name=l32 lab=VSS}
 T {enable nearest the output, since it arrives last} -220 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 440 0 0 {name=M9 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 410 0 0 {name=l33 lab=VVDD}
-C {devices/lab_pin.sym} -120 440 0 0 {name=l34 lab=en}
+C {devices/lab_pin.sym} -120 440 0 0 {name=l34 lab=en_drv}
 C {devices/lab_pin.sym} -80 470 0 0 {name=l35 lab=Y0_N}
 C {devices/lab_pin.sym} -80 440 0 0 {name=l36 lab=VVDD}
 T {stack of three drives four rows and the line} -60 490 0 0 0.15 0.15 {}
@@ -75,17 +75,17 @@ C {devices/lab_pin.sym} 640 410 0 0 {name=l41 lab=VVDD}
 C {devices/lab_pin.sym} 600 440 0 0 {name=l42 lab=a0b}
 C {devices/lab_pin.sym} 640 470 0 0 {name=l43 lab=Y0_N}
 C {devices/lab_pin.sym} 640 440 0 0 {name=l44 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 980 440 0 0 {name=M12 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 440 0 0 {name=M12 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 410 0 0 {name=l45 lab=Y0_N}
-C {devices/lab_pin.sym} 960 440 0 0 {name=l46 lab=en}
+C {devices/lab_pin.sym} 960 440 0 0 {name=l46 lab=en_drv}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=l47 lab=Y0_N_s1}
 C {devices/lab_pin.sym} 1000 440 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 440 0 0 {name=M13 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 440 0 0 {name=M13 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 410 0 0 {name=l49 lab=Y0_N_s1}
 C {devices/lab_pin.sym} 1320 440 0 0 {name=l50 lab=a1b}
 C {devices/lab_pin.sym} 1360 470 0 0 {name=l51 lab=Y0_N_s2}
 C {devices/lab_pin.sym} 1360 440 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 440 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 440 0 0 {name=M14 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 410 0 0 {name=l53 lab=Y0_N_s2}
 C {devices/lab_pin.sym} 1680 440 0 0 {name=l54 lab=a0b}
 C {devices/lab_pin.sym} 1720 470 0 0 {name=l55 lab=VSS}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} -100 670 0 0 {name=l58 lab=VSS}
 T {predecoded line across four rows} -60 690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M15 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 610 0 0 {name=l59 lab=VVDD}
-C {devices/lab_pin.sym} 240 640 0 0 {name=l60 lab=en}
+C {devices/lab_pin.sym} 240 640 0 0 {name=l60 lab=en_drv}
 C {devices/lab_pin.sym} 280 670 0 0 {name=l61 lab=Y1_N}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l62 lab=VVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 620 640 0 0 {name=M16 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -109,17 +109,17 @@ C {devices/lab_pin.sym} 1000 610 0 0 {name=l67 lab=VVDD}
 C {devices/lab_pin.sym} 960 640 0 0 {name=l68 lab=A0}
 C {devices/lab_pin.sym} 1000 670 0 0 {name=l69 lab=Y1_N}
 C {devices/lab_pin.sym} 1000 640 0 0 {name=l70 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 640 0 0 {name=M18 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 640 0 0 {name=M18 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 610 0 0 {name=l71 lab=Y1_N}
-C {devices/lab_pin.sym} 1320 640 0 0 {name=l72 lab=en}
+C {devices/lab_pin.sym} 1320 640 0 0 {name=l72 lab=en_drv}
 C {devices/lab_pin.sym} 1360 670 0 0 {name=l73 lab=Y1_N_s1}
 C {devices/lab_pin.sym} 1360 640 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 640 0 0 {name=M19 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 640 0 0 {name=M19 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 610 0 0 {name=l75 lab=Y1_N_s1}
 C {devices/lab_pin.sym} 1680 640 0 0 {name=l76 lab=a1b}
 C {devices/lab_pin.sym} 1720 670 0 0 {name=l77 lab=Y1_N_s2}
 C {devices/lab_pin.sym} 1720 640 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -100 840 0 0 {name=M20 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 840 0 0 {name=M20 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 810 0 0 {name=l79 lab=Y1_N_s2}
 C {devices/lab_pin.sym} -120 840 0 0 {name=l80 lab=A0}
 C {devices/lab_pin.sym} -80 870 0 0 {name=l81 lab=VSS}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 260 810 0 0 {name=l83 lab=Y1_N}
 C {devices/lab_pin.sym} 260 870 0 0 {name=l84 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 620 840 0 0 {name=M21 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 810 0 0 {name=l85 lab=VVDD}
-C {devices/lab_pin.sym} 600 840 0 0 {name=l86 lab=en}
+C {devices/lab_pin.sym} 600 840 0 0 {name=l86 lab=en_drv}
 C {devices/lab_pin.sym} 640 870 0 0 {name=l87 lab=Y2_N}
 C {devices/lab_pin.sym} 640 840 0 0 {name=l88 lab=VVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 980 840 0 0 {name=M22 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -142,17 +142,17 @@ C {devices/lab_pin.sym} 1360 810 0 0 {name=l93 lab=VVDD}
 C {devices/lab_pin.sym} 1320 840 0 0 {name=l94 lab=a0b}
 C {devices/lab_pin.sym} 1360 870 0 0 {name=l95 lab=Y2_N}
 C {devices/lab_pin.sym} 1360 840 0 0 {name=l96 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 840 0 0 {name=M24 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 840 0 0 {name=M24 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 810 0 0 {name=l97 lab=Y2_N}
-C {devices/lab_pin.sym} 1680 840 0 0 {name=l98 lab=en}
+C {devices/lab_pin.sym} 1680 840 0 0 {name=l98 lab=en_drv}
 C {devices/lab_pin.sym} 1720 870 0 0 {name=l99 lab=Y2_N_s1}
 C {devices/lab_pin.sym} 1720 840 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1040 0 0 {name=M25 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1040 0 0 {name=M25 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1010 0 0 {name=l101 lab=Y2_N_s1}
 C {devices/lab_pin.sym} -120 1040 0 0 {name=l102 lab=A1}
 C {devices/lab_pin.sym} -80 1070 0 0 {name=l103 lab=Y2_N_s2}
 C {devices/lab_pin.sym} -80 1040 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=M26 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=M26 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1010 0 0 {name=l105 lab=Y2_N_s2}
 C {devices/lab_pin.sym} 240 1040 0 0 {name=l106 lab=a0b}
 C {devices/lab_pin.sym} 280 1070 0 0 {name=l107 lab=VSS}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 620 1010 0 0 {name=l109 lab=Y2_N}
 C {devices/lab_pin.sym} 620 1070 0 0 {name=l110 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 980 1040 0 0 {name=M27 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1010 0 0 {name=l111 lab=VVDD}
-C {devices/lab_pin.sym} 960 1040 0 0 {name=l112 lab=en}
+C {devices/lab_pin.sym} 960 1040 0 0 {name=l112 lab=en_drv}
 C {devices/lab_pin.sym} 1000 1070 0 0 {name=l113 lab=Y3_N}
 C {devices/lab_pin.sym} 1000 1040 0 0 {name=l114 lab=VVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 1040 0 0 {name=M28 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -175,17 +175,17 @@ C {devices/lab_pin.sym} 1720 1010 0 0 {name=l119 lab=VVDD}
 C {devices/lab_pin.sym} 1680 1040 0 0 {name=l120 lab=A0}
 C {devices/lab_pin.sym} 1720 1070 0 0 {name=l121 lab=Y3_N}
 C {devices/lab_pin.sym} 1720 1040 0 0 {name=l122 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1240 0 0 {name=M30 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1240 0 0 {name=M30 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1210 0 0 {name=l123 lab=Y3_N}
-C {devices/lab_pin.sym} -120 1240 0 0 {name=l124 lab=en}
+C {devices/lab_pin.sym} -120 1240 0 0 {name=l124 lab=en_drv}
 C {devices/lab_pin.sym} -80 1270 0 0 {name=l125 lab=Y3_N_s1}
 C {devices/lab_pin.sym} -80 1240 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1240 0 0 {name=M31 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1240 0 0 {name=M31 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1210 0 0 {name=l127 lab=Y3_N_s1}
 C {devices/lab_pin.sym} 240 1240 0 0 {name=l128 lab=A1}
 C {devices/lab_pin.sym} 280 1270 0 0 {name=l129 lab=Y3_N_s2}
 C {devices/lab_pin.sym} 280 1240 0 0 {name=l130 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1240 0 0 {name=M32 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1240 0 0 {name=M32 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1210 0 0 {name=l131 lab=Y3_N_s2}
 C {devices/lab_pin.sym} 600 1240 0 0 {name=l132 lab=A0}
 C {devices/lab_pin.sym} 640 1270 0 0 {name=l133 lab=VSS}

@@ -29,7 +29,7 @@ kit's models through `signoff sim signoff/vicrep.toml BENCH --corner CORNER`.
 | Read noise margin | at least 130 mV | 344 mV | tt | `signoff sim ... rnm --corner tt` |
 | Read noise margin | at least 130 mV | 240 mV | sf_hot | `signoff sim ... rnm --corner sf_hot` |
 | Read noise margin | at least 130 mV | 366 mV, 288 mV, 397 mV | ss_cold, ff_hot, fs_cold | `signoff sim ... rnm` at each |
-| Wake-up, PD low to RDY | at most 20 ns | RDY high about 8 ns after PD falls, read off the waveform | tt | read bench at tt, start-up wake |
+| Wake-up, PD low to RDY | at most 20 ns | RDY high between 3 and 8 ns after PD falls, from samples of the start-up wake | tt | copy of the read deck with inner nets saved |
 | Read access, function | at most 5 ns, 64 bits | not met: no access completes (see below) | tt | `signoff sim ... read --corner tt` |
 
 The macro does not complete an access yet. In the read bench at tt the macro wakes, the registers
@@ -66,8 +66,11 @@ $PDK_ROOT.
 
 ## CPU time
 
-Not recorded yet: the whole sign-off run of this landing was made once in CI, and its per-bench CPU
-times are not yet copied here.
+The whole sign-off run of this landing, on 8 cores in a clean clone, took 1044 s of wall time for
+the specification check. Per-bench CPU times were not extracted from that run. The read bench alone
+took 147 s of CPU at tt (`signoff sim signoff/vicrep.toml read --corner tt`), about 18 s a cycle with
+the macro idling, against the 10 s a cycle in the plan. The checker run at tt was ended by ngspice
+with exit code -9 before it finished, so its time is not known.
 
 ## Pending
 
