@@ -1,13 +1,22 @@
 vicrep retention current in power-down
-* the whole array is written, held in power-down and read back; the current
-* is averaged over the last 50 ns of power-down, once the clamp has settled
+* the whole array is written, held in power-down and read back; the current into
+* the VDD pin and into every input pin is averaged over the last quarter of the
+* power-down, once the clamp has settled
 
 .include benches/macro.inc
 .include build/stimulus/retention.spice
 
-.meas tran idd_avg avg i(vpin) from={t_wake0 - 50e-9} to={t_wake0}
-.meas tran idd_ua param='1e6*abs(idd_avg)'
-.meas tran vvdd_asleep find v(xdut.vvdd) at={t_wake0}
+.save i(viadj1) i(viadj2) i(viadj3) i(viadj4)
+.meas tran ivdd avg i(vpin) from={t_quiet0} to={t_wake0}
+.meas tran iadj1 avg i(viadj1) from={t_quiet0} to={t_wake0}
+.meas tran iadj2 avg i(viadj2) from={t_quiet0} to={t_wake0}
+.meas tran iadj3 avg i(viadj3) from={t_quiet0} to={t_wake0}
+.meas tran iadj4 avg i(viadj4) from={t_quiet0} to={t_wake0}
+.meas tran vdd_ua param='1e6*abs(ivdd)'
+.meas tran iadj_ua param='1e6*(abs(iadj1) + abs(iadj2) + abs(iadj3) + abs(iadj4))'
+.meas tran idd_ua param='vdd_ua + pins_ua + iadj_ua'
+.meas tran rail_asleep find v(xdut.vvdd) at={t_wake0}
+.meas tran rail_asleep_mv param='1e3*rail_asleep'
 
 .tran 100p {tstop}
 .end

@@ -40,6 +40,13 @@ def test_each_read_bit_is_compared_with_its_own_polarity():
     assert ".meas tran correct_bits param='word_0 + word_1'" in text
 
 
+def test_access_is_measured_only_where_the_schedule_asks():
+    plain = stimulus.render(schedule(), "case")
+    asked = stimulus.render(stimulus.parse("probe access\n" + open(f"{CASES}/two_reads.seq").read()), "case")
+    assert "access_ns" not in plain
+    assert ".meas tran access_ns param='1e9*access_1_1'" in asked
+
+
 def test_access_is_timed_only_on_bits_that_change():
     lines = stimulus.access(schedule())
     assert [line.split()[2] for line in lines] == ["access_1_1", "access_ns"]
@@ -68,12 +75,32 @@ def test_unselected_wordlines_are_probed_in_every_access():
 
 def test_sleep_holds_pd_high_and_names_its_window():
     text = stimulus.render(stimulus.parse("period 10\nwake 25\nwrite 0 0000\nsleep 100\nwake 25\nread 0 0000\n"), "case")
-    assert ".param t_sleep0=37n t_wake0=137n" in text
+    assert ".param t_sleep0=37n t_quiet0=112n t_wake0=137n" in text
     assert source_line(text, "pd").endswith("37n {vdd*0} 37.1n {vdd*1} 137n {vdd*1} 137.1n {vdd*0})")
+
+
+def test_pin_currents_are_averaged_over_the_end_of_the_last_sleep():
+    text = stimulus.render(stimulus.parse("period 10\nwake 25\nwrite 0 0000\nsleep 40\nwake 25\nwrite 1 0000\nsleep 200\nwake 25\nread 0 0000\n"), "case")
+    assert ".param t_sleep1=112n t_quiet1=262n t_wake1=312n" in text
+    assert "xbuf_d7 d7_src 0 0 vbench vbench d7_drv sky130_fd_sc_hd__buf_2\nvi_d7 d7_drv d7 0" in text
+    assert ".meas tran ipin_clk avg i(vi_clk) from=262n to=312n" in text
+    total = re.search(r"\.meas tran pins_ua param='1e6\*\(([^)]*(?:\)[^)]*)*)\)'", text)[1].split(" + ")
+    assert len(total) == 24 and "abs(ipin_pd)" in total and "abs(ipin_d15)" in total
+
+
+def test_pin_currents_need_a_sleep():
+    assert "pins_ua" not in stimulus.render(schedule(), "case")
+
+
+def test_wake_bits_count_the_first_read_after_the_last_sleep():
+    text = stimulus.render(stimulus.parse("period 10\nwake 25\nread 2 0000\nsleep 50\nwake 20\nwrite 1 0000\nread 1 0000\nread 2 0000\n"), "case")
+    assert ".meas tran wake_bits param='word_1'" in text
+    assert "wake_bits" not in stimulus.render(schedule(), "case")
 
 
 @pytest.mark.parametrize("text", [
     "",
+    "probe everything\nperiod 10\nwake 25\nread 1 0000\n",
     "write 0 0000\n",
     "period 10\nwrite 0 0000\n",
     "period 10\nwake 25\nwrite 16 0000\n",
