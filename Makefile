@@ -9,6 +9,10 @@ SCHEDULES := $(basename $(notdir $(wildcard benches/*.seq)))
 STIMULI := $(SCHEDULES:%=build/stimulus/%.spice)
 SEQUENCER := build/sequencer/sequencer.spice
 
+# a macro run holds about 2.9 GB, so one bench per 3 GB of what the machine has
+# free, after 6 GB kept for signoff, the sample runs and the page cache
+JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1048576 - 6) / 3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+
 .PHONY: all build netlists stimuli sequencer read check test signoff clean
 all: read
 
@@ -42,7 +46,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 check: test signoff
 

@@ -7,7 +7,10 @@ from vicrep import gates
 CASES = "tests/cases"
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), gates.KIT_SPICE)
 
-pytestmark = pytest.mark.skipif(not os.path.exists(KIT), reason="kit cell netlist not installed")
+
+
+def test_the_kit_cell_netlist_is_installed():
+    assert os.path.exists(KIT), f"no kit cell netlist at {KIT}"
 
 
 def run(name, tmp_path, ports=("A", "B", "Y")):
