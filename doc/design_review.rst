@@ -25,9 +25,9 @@ A row marked *waits* has its fix in the circuits but no run of its own yet.
      - WLSUM comes from a replica row (a predecoder gate and a wordline
        driver loaded with 32 pass gates and the row wire). The trip inverter
        and one SAE stage are inside path B.
-     - split bench from CLK at tt, and one 50-sample run at ss_cold (see
-       the results below). Read at every corner with the first-choice IADJ
-       codes waits for the trim search.
+     - split bench from CLK at every corner, with 50 samples at ss_cold in
+       the sign-off run, and read at every corner with the first-choice IADJ
+       codes. The trim search *waits*.
    * - S2
      - The split bench left out ctrl, the predecoder and the SAE buffer,
        each worth 160 to 300 mV of split, so the row could pass with the
@@ -47,7 +47,7 @@ A row marked *waits* has its fix in the circuits but no run of its own yet.
        clock net, and BUSY is the cycle flop gated by the registered CEN,
        so WLEN follows the slowest register. The predecoder enable passes
        one matched inverter.
-     - read bench, order 0, 5, 10, 15 with alternating data, at every
+     - read bench, order 0, 6, 9, 15 with alternating data, at every
        corner, with the peak of each unselected wordline printed.
    * - S4
      - The locked skew corners were the benign ones, because in this kit
@@ -70,8 +70,8 @@ A row marked *waits* has its fix in the circuits but no run of its own yet.
      - serious
      - Linear filter (poly resistor and MIM capacitor), rising threshold at
        0.6 VDD or more, crossing at least 0.5 ns after VVDD reaches 95%.
-     - wake bench (rail_pct) at every corner; the low-RC runs against a slow
-       header *wait*.
+     - read bench (rail_pct at RDY) at every corner; the low-RC runs against
+       a slow header *wait*.
    * - S7
      - 22 kit flops at about 40 fJ a cycle took 45 uW, and the total came
        to 180 to 196 uW against 200 uW.
@@ -92,15 +92,17 @@ A row marked *waits* has its fix in the circuits but no run of its own yet.
      - moderate
      - Two-stage header, weak stage first, with a weak clamp that holds
        VVDD at VSS in power-down.
-     - wake bench from the clamped rail at every corner with the peak pin
-       current printed; the gated-rail drop printed by the read bench.
+     - read bench at every corner, waking from power-down with the peak pin
+       current and the gated-rail drop during the reads printed. The rail
+       does not yet collapse in power-down (see L5 below).
    * - M2
      - A CLK edge between ISO falling and RDY rising started an access, and
        an edge on the ISO release gave a runt cycle.
      - moderate
      - RDY rises only once ISO_FB shows ISO low at ctrl, and the cycle flop
        samples RDY with CEN.
-     - wake bench reads right after RDY; the sequencer bench *waits*.
+     - read bench reads at a fixed 25 ns after PD falls, not yet at RDY plus
+       a setup; the sequencer bench *waits*.
    * - M3
      - PD soon after a write clamped the wordline before the write ended,
        and IADJ = 0000 left the cycle unended.
@@ -133,3 +135,125 @@ cycles at 50 MHz, the access-time sum, the wordline clamps during the ramp,
 the header during the VDD ramp, array, sequencer and header leakage, bitline
 leakage at ff_hot, the wake sum at ss_cold and the Q load. They did not
 recompute the read noise margin.
+
+Review of the first landing
+---------------------------
+
+The first landed circuit was run whole in a clean clone, its bench logs and
+netlists were read, and a copy of the tt read deck was run again with the
+control, decoder and replica nodes saved. One further reviewer read the
+revised plan against those figures by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 6 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The README and a failure note said that no access completed, and one
+       wildcard row in the pending list covered every row, while the run read
+       64 of 64 bits at all five corners. The wildcard also hid the missing
+       path-B deck.
+     - serious
+     - One pending row per unmet figure with its best value, the results in
+       the README taken from the landed run, and the path-B deck built.
+     - the landed clean-clone run, named in the README.
+   * - L2
+     - A macro run holds about 2.9 GB, so eight runs at once ran the machine
+       out of memory and the kernel ended the checkerboard run.
+     - serious
+     - ``make signoff`` sets ``signoff run -j`` from the cores and the free
+       memory, one bench per 3 GB after 6 GB held back.
+     - CPU time of each bench in the README, from the landed run.
+   * - L3
+     - Power was 372 uW at tt against 200 uW, because the wordline stayed up
+       about 2.7 ns and precharge returned before it fell.
+     - serious
+     - A latched wordline-off from SAE_RAW or the end of the write extension
+       at the row drivers, predecoded lines that follow the address only,
+       and precharge released by a non-leading row copy.
+     - *waits*: power at tt, and the wordline fall and the wordline to
+       precharge gap at every corner.
+   * - L4
+     - Path B waited on gates, so the split at SAE was about 87% of VDD at
+       ss_cold with every IADJ branch on, and no code could bring it under
+       300 mV.
+     - serious
+     - The replica launch leads the real wordline by the fixed part of path
+       B, built from the same kinds of stages, with bitcell-like DBD
+       branches sized by the reference paper's statistical method.
+     - *waits*: split bench with its inner delays at every corner and at the
+       crossings, with the band code and both neighbours; pathb at ss_cold
+       now prints both drivers.
+   * - L5
+     - In power-down an input pin held high forward-biased the input
+       registers' transmission-gate drains into the gated well, so the gated
+       rail sat at 0.39 to 0.86 V and the retention figure left out the
+       current that the pins supplied.
+     - serious
+     - Pins reach the gated domain on gates only, and retention counts the
+       VDD pin and every input pin.
+     - retention at ff_hot now counts every pin, and the read and retention
+       benches print the gated rail asleep (``rail_asleep_mv``). The input
+       stage on gates *waits*.
+   * - L6
+     - The read bench could miss a stray write, and the first read at a fixed
+       time after wake-up tests a read right after RDY only at the slowest
+       corner.
+     - moderate
+     - A deselected edge to word 9 with its inverse on D, every row counted
+       as unselected in that cycle, and the first clock at RDY plus the
+       datasheet setup.
+     - *waits* for the cycle-flop change below, which the deselected edge
+       tests.
+   * - L7
+     - The flop subcircuit reaches a deck twice, from the control cell's
+       netlist and from the cell list, and ngspice keeps the first.
+     - minor
+     - None while both come from one schematic.
+     - none
+   * - L8
+     - The dummy column precharges to VDD and the real columns to the gated
+       rail, so the droop during a read moves one and not the other, and the
+       split bench ties the gated rail to VDD.
+     - moderate
+     - Precharge both from the gated rail, or show the droop's effect, and
+       feed the split bench's rail through the header.
+     - *waits*: split bench through the header.
+
+Further cases on the plan
+-------------------------
+
+Two more cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 6 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The cycle flop samples the registered CEN, so chip enable acts one
+       clock late. With CEN high, then low for a write to word 3, then high
+       with address 7 and WEN low left on the pins, the write to word 3 is
+       lost and word 7 is overwritten. No bench had a deselected edge.
+     - serious
+     - The cycle flop takes the unregistered CEN with RDY, and the CEN
+       register goes.
+     - *open*: the read bench's deselected edge comes with the fix.
+   * - P2
+     - A decoder that reached only 4 of the 16 rows (both predecoders on
+       A[1:0]) passed the read bench at addresses 0, 5, 10 and 15, the
+       checkerboard and a checkerboard retention pattern.
+     - serious
+     - The read bench uses addresses 0, 6, 9 and 15, and retention writes a
+       different word to every address before reading any back.
+     - read bench at every corner, and retention at ff_hot (its words differ
+       at every address).

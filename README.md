@@ -21,21 +21,37 @@ releases RDY.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the
-kit's models through `signoff sim signoff/vicrep.toml BENCH --corner CORNER`.
+Every figure is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
+models by `signoff run signoff/vicrep.toml` in the clean-clone run of `.ci/run` named below. Rows
+with samples use signoff's fixed seeds.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| Read noise margin | at least 130 mV | 344 mV | tt | `signoff sim ... rnm --corner tt` |
-| Read noise margin | at least 130 mV | 240 mV | sf_hot | `signoff sim ... rnm --corner sf_hot` |
-| Read noise margin | at least 130 mV | 366 mV, 288 mV, 397 mV | ss_cold, ff_hot, fs_cold | `signoff sim ... rnm` at each |
-| Wake-up, PD low to RDY | at most 20 ns | RDY high between 3 and 8 ns after PD falls, from samples of the start-up wake | tt | copy of the read deck with inner nets saved |
-| Read access, function | at most 5 ns, 64 bits | not met: no access completes (see below) | tt | `signoff sim ... read --corner tt` |
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Read access, CLK to slowest Q | at most 5 ns | 1.69 | 2.53 | 1.28 | 2.03 | 2.16 | met |
+| Short pattern read back | at least 64 bits | 64 | 64 | 64 | 64 | 64 | met |
+| Checkerboard and inverse | at least 512 bits | 512 | | | | | met |
+| Split at SAE, mean minus 3 sigma, 50 samples | at least 100 mV | | 1081 | | | | met |
+| Sense-amplifier offset sigma, 50 samples | at most 12 mV | 6.28 | | | | | met |
+| Read noise margin | at least 130 mV | 344 | 366 | 288 | 240 | 397 | met |
+| Retention, VDD pin and every input pin | at most 2 uA | | | 1056 | | | missed |
+| Array read back after power-down | at least 256 bits | | | 256 | | | met |
+| Wake-up, PD falling to RDY | at most 20 ns | 3.66 | 5.34 | 2.76 | 4.08 | 4.30 | met, see below |
+| Gated rail at RDY | at least 95 % | 99.99 | 100.0 | 99.96 | 99.98 | 100.0 | met |
+| First read after wake-up | at least 16 bits | 16 | 16 | 16 | 16 | 16 | met |
+| Power at 50 MHz | at most 200 uW | 370 | | | | | missed |
+| Path B sigma over mean, proposed driver (stretch) | 10% below stacked | | 0.0179 | | | | 12% below |
+| Path B sigma over mean, stacked driver (stretch) | | | 0.0205 | | | | printed |
 
-The macro does not complete an access yet. In the read bench at tt the macro wakes, the registers
-switch and BUSY, PRE_N and WE follow the clock, but WLEN never rises, so no wordline and no WLSUM
-rises, the dummy bitline never trips, and the cycle never ends. Every row that needs an access is
-therefore unmet and listed in `signoff/pending`.
+Run: `bash .ci/run` in a clean clone of commit RUN_COMMIT on 2026-12-22, 8 cores, `signoff run -j 5`,
+last line `SIGNOFF OPEN` (everything that failed is in `signoff/pending`).
+
+The gated rail does not yet collapse in power-down. An input pin held high drives the transmission
+gate at the input of its register, whose pfet is on while the rail is down, so each such pin feeds
+the rail with about 68 uA at tt. The rail sits at 432 to 856 mV when PD falls (`rail_asleep_mv`
+in the read bench), so the wake-up figures start from a partly charged rail and the retention
+figure is dominated by the pins. The split at SAE is far above its 200 to 300 mV target (mean
+1413 mV, sigma 110 mV at ss_cold), because SAE follows the dummy-bitline trip through several
+gate delays while the cell's bitline keeps falling. Both are the next design work, as is power.
 
 ## Use
 
@@ -43,7 +59,9 @@ therefore unmet and listed in `signoff/pending`.
     make check    # unit tests and the whole sign-off run
 
 `make check` is the test command. It runs `pytest` on the Python package and then
-`signoff run signoff/vicrep.toml`.
+`signoff run -j N signoff/vicrep.toml`, with N the smaller of the cores and one bench per 3 GB of
+available memory after 6 GB held back, because a macro run holds about 2.9 GB. One bench at one
+corner runs with `signoff sim signoff/vicrep.toml BENCH --corner tt`.
 
 ## Tools
 
@@ -66,14 +84,27 @@ $PDK_ROOT.
 
 ## CPU time
 
-The whole sign-off run of this landing, on 8 cores in a clean clone, took 1044 s of wall time for
-the specification check. Per-bench CPU times were not extracted from that run. The read bench alone
-took 147 s of CPU at tt (`signoff sim signoff/vicrep.toml read --corner tt`), about 18 s a cycle with
-the macro idling, against the 10 s a cycle in the plan. The checker run at tt was ended by ngspice
-with exit code -9 before it finished, so its time is not known.
+Wall time of each ngspice run in the run named above (its log's time less its deck's), summed by
+bench. Each run is one ngspice thread, so the wall time is its CPU time.
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| checker | 1 | CPU_checker | LONG_checker |
+| read | 5 | CPU_read | LONG_read |
+| pathb | 50 | CPU_pathb | LONG_pathb |
+| retention | 1 | CPU_retention | LONG_retention |
+| split | 50 | CPU_split | LONG_split |
+| offset | 50 | CPU_offset | LONG_offset |
+| power | 1 | CPU_power | LONG_power |
+| rnm | 5 | CPU_rnm | LONG_rnm |
+| all | 163 | CPU_all | |
+
+The whole sign-off run took WALL_MIN minutes of wall time. The plan's budget is 90 CPU-minutes and
+30 minutes of wall time for the whole run, and 20 CPU-minutes for any one run.
 
 ## Pending
 
-Everything in `signoff/pending` is open: the macro's access, and with it every row that needs one,
-the model, the margin module, the sequencer bench and flow, the drawn replica core, the trim search,
-the datasheet and the four planted faults.
+Everything in `signoff/pending` is open: retention and power, which miss, and the rows with no bench
+yet (the model's access error, the sequencer bench and its flow), and the parts not built yet: the
+drawn replica core, the trim search, the crossing runs, the model, the margin module, the datasheet
+and the four planted faults.
