@@ -42,7 +42,7 @@ with samples use signoff's fixed seeds.
 | Path B sigma over mean, proposed driver (stretch) | 10% below stacked | | 0.0179 | | | | 12% below |
 | Path B sigma over mean, stacked driver (stretch) | | | 0.0205 | | | | printed |
 
-Run: `bash .ci/run` in a clean clone of commit RUN_COMMIT on 2026-12-22, 8 cores, `signoff run -j 5`,
+Run: `bash .ci/run` in a clean clone of commit 8a5223c on 2026-12-22, 8 cores, `signoff run -j 5`,
 last line `SIGNOFF OPEN` (everything that failed is in `signoff/pending`).
 
 The gated rail does not yet collapse in power-down. An input pin held high drives the transmission
@@ -84,23 +84,26 @@ $PDK_ROOT.
 
 ## CPU time
 
-Wall time of each ngspice run in the run named above (its log's time less its deck's), summed by
-bench. Each run is one ngspice thread, so the wall time is its CPU time.
+Wall time of each ngspice run in the run named above (the time its log was last written less the time
+its deck was written), summed by bench. Each run is one ngspice thread, so its wall time stands for
+its CPU time.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| checker | 1 | CPU_checker | LONG_checker |
-| read | 5 | CPU_read | LONG_read |
-| pathb | 50 | CPU_pathb | LONG_pathb |
-| retention | 1 | CPU_retention | LONG_retention |
-| split | 50 | CPU_split | LONG_split |
-| offset | 50 | CPU_offset | LONG_offset |
-| power | 1 | CPU_power | LONG_power |
-| rnm | 5 | CPU_rnm | LONG_rnm |
-| all | 163 | CPU_all | |
+| checker | 1 | 20.3 | 20.3 |
+| read | 5 | 26.6 | 5.5 |
+| pathb | 50 | 18.5 | 0.6 |
+| retention | 1 | 14.2 | 14.2 |
+| split | 50 | 10.0 | 0.3 |
+| offset | 50 | 8.3 | 0.3 |
+| power | 1 | 6.8 | 6.8 |
+| rnm | 5 | 0.1 | 0.0 |
+| all | 163 | 104.9 | |
 
-The whole sign-off run took WALL_MIN minutes of wall time. The plan's budget is 90 CPU-minutes and
-30 minutes of wall time for the whole run, and 20 CPU-minutes for any one run.
+The whole of `.ci/run` took 25.7 minutes of wall time and 103 CPU-minutes (the shell's `time`),
+the sign-off run 1533 s of it. The plan's budget is 90 CPU-minutes and 30 minutes of wall time for
+the whole run, and 20 CPU-minutes for any one run, so the total and the checkerboard run (20.3
+minutes, with four other benches running beside it) are over budget.
 
 ## Pending
 
