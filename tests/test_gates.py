@@ -8,7 +8,6 @@ CASES = "tests/cases"
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), gates.KIT_SPICE)
 
 
-
 def test_the_kit_cell_netlist_is_installed():
     assert os.path.exists(KIT), f"no kit cell netlist at {KIT}"
 

@@ -7,9 +7,13 @@ from vicrep import stimulus
 CASES = "tests/cases"
 
 
-def schedule(name="two_reads.seq"):
+def case_text(name="two_reads.seq"):
     with open(f"{CASES}/{name}") as stream:
-        return stimulus.parse(stream.read())
+        return stream.read()
+
+
+def schedule(name="two_reads.seq"):
+    return stimulus.parse(case_text(name))
 
 
 def source_line(text, pin):
@@ -42,7 +46,7 @@ def test_each_read_bit_is_compared_with_its_own_polarity():
 
 def test_access_is_measured_only_where_the_schedule_asks():
     plain = stimulus.render(schedule(), "case")
-    asked = stimulus.render(stimulus.parse("probe access\n" + open(f"{CASES}/two_reads.seq").read()), "case")
+    asked = stimulus.render(stimulus.parse("probe access\n" + case_text()), "case")
     assert "access_ns" not in plain
     assert ".meas tran access_ns param='1e9*access_1_1'" in asked
 
