@@ -1,7 +1,8 @@
 vicrep read access and wake-up on a short pattern
-* words 0, 6, 9 and 15 are written, the macro sleeps and wakes, and the words are
-* read back in that order with alternating data, so every Q bit changes in the
-* last three reads
+* words 0, 6, 9 and 15 are written, a deselected edge drives the inverse of word 9
+* with WEN low, the macro sleeps until the clamp has collapsed the gated rail,
+* wakes, and the words are read back in that order with alternating data, so
+* every Q bit changes in the last three reads
 
 .include benches/macro.inc
 .include build/stimulus/read.spice
@@ -13,12 +14,12 @@ vicrep read access and wake-up on a short pattern
 .meas tran pin_at_rdy find v(vddm) when v(rdy)='vdd/2' rise=1 td={t_wake0 - 1e-9}
 .meas tran rail_pct param='100*rail_at_rdy/pin_at_rdy'
 .meas tran rail_asleep find v(xdut.vvdd) at={t_wake0}
-.meas tran rail_asleep_mv param='1e3*rail_asleep'
+.meas tran rail_asleep_mv param='1e3*abs(rail_asleep)'
 .meas tran wake_peak_a max i(vpin) from={t_wake0} to={t_wake0 + 20e-9}
 .meas tran wake_peak_ma param='1e3*wake_peak_a'
 
 * gated rail during the reads
-.meas tran vvdd_min min v(xdut.vvdd) from={t_cycle4} to={tstop}
+.meas tran vvdd_min min v(xdut.vvdd) from={t_cycle5} to={tstop}
 .meas tran vvdd_drop_pct param='100*(1 - vvdd_min/vdd)'
 
 .tran 100p {tstop}

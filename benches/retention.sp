@@ -16,7 +16,7 @@ vicrep retention current in power-down
 .meas tran iadj_ua param='1e6*(abs(iadj1) + abs(iadj2) + abs(iadj3) + abs(iadj4))'
 .meas tran idd_ua param='vdd_ua + pins_ua + iadj_ua'
 .meas tran rail_asleep find v(xdut.vvdd) at={t_wake0}
-.meas tran rail_asleep_mv param='1e3*rail_asleep'
+.meas tran rail_asleep_mv param='1e3*abs(rail_asleep)'
 
 .tran 100p {tstop}
 .end

@@ -128,3 +128,76 @@ def test_command_fails_on_a_missing_or_bad_file(tmp_path, capsys):
     assert stimulus.main([str(bad), "-o", str(tmp_path / "out.spice")]) == 1
     assert "wake" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_a_deselected_edge_drives_write_data_with_cen_high():
+    text = stimulus.render(stimulus.parse("period 10\nwake 25\nwrite 9 0000\ndeselect 9 ffff\nread 9 0000\n"), "case")
+    assert "32n {vdd*0} 32.1n {vdd*1}" in source_line(text, "cen")
+    assert "42n {vdd*1} 42.1n {vdd*0}" in source_line(text, "cen")
+    assert source_line(text, "wen") == "vwen_src wen_src 0 pwl(0n {vdd*1} 22n {vdd*1} 22.1n {vdd*0} 42n {vdd*0} 42.1n {vdd*1})"
+    assert "32n {vdd*0} 32.1n {vdd*1}" in source_line(text, "d5")
+    assert ".meas tran correct_bits param='word_0'" in text
+
+
+def test_every_row_counts_as_unselected_on_a_deselected_edge():
+    lines = stimulus.wordline_peaks(stimulus.parse("period 10\nwake 25\nwrite 1 ffff\ndeselect 1 0000\n"))
+    names = [line.split()[2] for line in lines[:-1]]
+    assert len(names) == 15 + 16 and "wl_peak_1_1" in names and "wl_peak_0_1" not in names
+
+
+def test_pins_take_the_sleep_level_after_pd_and_return_at_release():
+    text = stimulus.render(stimulus.parse("period 10\nwake 25\nwrite 0 0001\nsleep 40 high\nwake 25\nread 0 0001\n"), "case")
+    assert "39n {vdd*0} 39.1n {vdd*1} 77n {vdd*1} 77.1n {vdd*0}" in source_line(text, "a3")
+    assert source_line(text, "d0") == "vd0_src d0_src 0 pwl(0n {vdd*0} 22n {vdd*0} 22.1n {vdd*1})"
+    assert source_line(text, "pd").endswith("37n {vdd*0} 37.1n {vdd*1} 77n {vdd*1} 77.1n {vdd*0})")
+    low = stimulus.render(stimulus.parse("period 10\nwake 25\nwrite 0 0001\nsleep 40 low\nwake 25\nread 0 0001\n"), "case")
+    assert "39n {vdd*1} 39.1n {vdd*0} 77n {vdd*0} 77.1n {vdd*1}" in source_line(low, "d0")
+    assert "39n" not in source_line(low, "pd")
+
+
+def test_a_cycle_after_ready_is_launched_by_rdy_inside_its_window():
+    text = stimulus.render(stimulus.parse("period 10\nready 8\nwrite 0 0000\nsleep 40\nready 8\nread 0 0000\n"), "case")
+    assert "vready_src ready_src 0 pwl(0n {vdd*0} 2.5n {vdd*0} 2.6n {vdd*1} 15n {vdd*1} 15.1n {vdd*0} 60.5n {vdd*0} 60.6n {vdd*1} 73n {vdd*1} 73.1n {vdd*0})" in text
+    assert source_line(text, "clk") == "vclk_src clk_src 0 pwl(0n {vdd*0})"
+    assert "xbuf_clk ready_src rdy_setup clk_src 0 0 vbench vbench clk_drv sky130_fd_sc_hd__a21o_2" in text
+    assert ".meas tran rdy_to_clk trig v(rdy) val='vdd/2' rise=1 td=60n targ v(clk) val='vdd/2' rise=1 td=60n" in text
+    assert "22n {vdd*1}" not in source_line(text, "wen")
+    assert ".meas tran q_0_0 find v(q0) at=77n" in text
+
+
+def test_ready_must_follow_pd_falling():
+    with pytest.raises(stimulus.ScheduleError):
+        stimulus.parse("period 10\nwake 25\nwrite 0 0000\nready 8\nread 0 0000\n")
+    with pytest.raises(stimulus.ScheduleError):
+        stimulus.parse("period 10\nready 8\n")
+
+
+def test_row_timing_takes_the_smallest_gap_and_the_slowest_turn_off():
+    lines = stimulus.row_timing(stimulus.parse("period 10\nwake 25\nwrite 6 0000\ndeselect 9 0000\nread 6 0000\n"))
+    assert ".meas tran wl_down_0 when v(xdut.wl6)='0.1*vdd' fall=1 td=27n" in lines
+    assert ".meas tran pre_on_1 when v(xdut.pre_n)='0.9*vdd' fall=1 td=47n" in lines
+    assert lines[-2] == ".meas tran wl_to_precharge_ps param='1e12*min(gap_0, gap_1)'"
+    assert lines[-1] == ".meas tran sae_raw_to_wl_off_ps param='1e12*turn_off_1'"
+    assert not any("gap_2" in line for line in lines)
+
+
+@pytest.mark.parametrize("values", [(1.0, 3.0, 2.0), (3.0, 2.0, 1.0), (2.0, -1.0, 3.0, 0.5, 4.0)])
+def test_smallest_picks_the_least_in_any_order(values):
+    names = [f"n{index}" for index in range(len(values))]
+    assert eval(stimulus.smallest(names), {"min": min}, dict(zip(names, values))) == min(values)
+
+
+@pytest.mark.parametrize("text", [
+    "period 10\nwake 25\nwrite 0 0000\nsleep 40 medium\nwake 25\nread 0 0000\n",
+    "period 10\nwake 25\nwrite 0 0000\nsleep 3\nwake 25\nread 0 0000\n",
+    "period 10\nwake 25\ndeselect 0\n",
+    "period 10\nready 0.2\nread 0 0000\n",
+])
+def test_garbled_new_steps_are_refused(text):
+    with pytest.raises(stimulus.ScheduleError):
+        stimulus.parse(text)
+
+
+def test_a_wake_too_short_for_the_input_setup_is_refused():
+    with pytest.raises(stimulus.ScheduleError):
+        stimulus.render(stimulus.parse("period 10\nwake 25\nwrite 0 0000\nsleep 40 high\nwake 2\nread 0 0000\n"), "case")

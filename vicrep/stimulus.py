@@ -9,6 +9,8 @@ BITS = 16
 ADDRESS_BITS = 4
 EDGE_NS = 0.1
 PD_RELEASE_NS = 2.0
+SLEEP_PIN_DELAY_NS = 2.0
+READY_WINDOW_NS = 0.5
 
 
 class ScheduleError(ValueError):
@@ -23,6 +25,16 @@ class Cycle:
     address: int = 0
     data: int = 0
     counted: bool = True
+    ready_from: float = None
+
+    @property
+    def earliest(self):
+        """The first moment its CLK edge can come: a cycle launched by RDY can come early."""
+        return self.start if self.ready_from is None else self.ready_from
+
+    @property
+    def selects(self):
+        return self.op in ("write", "read")
 
 
 @dataclasses.dataclass
@@ -32,10 +44,13 @@ class Schedule:
     stop: float
     probe_wordlines: bool = False
     probe_access: bool = False
+    probe_timing: bool = False
+    sleep_levels: list = dataclasses.field(default_factory=list)
 
 
 def parse(text):
-    cycles, sleeps, period, time, probes = [], [], None, PD_RELEASE_NS, set()
+    cycles, sleeps, levels, period, time, probes = [], [], [], None, PD_RELEASE_NS, set()
+    released, ready_from = PD_RELEASE_NS, None
     for number, raw in enumerate(text.splitlines(), 1):
         words = raw.split("#")[0].split()
         if not words:
@@ -47,27 +62,36 @@ def parse(text):
                 period = float(args[0])
                 if period <= 2:
                     raise ScheduleError(f"{where}: a period is more than 2 ns")
-            elif op in ("write", "read") and len(args) == 2 or op == "read" and args[2:] == ["extra"]:
+            elif op in ("write", "read", "deselect") and len(args) == 2 or op == "read" and args[2:] == ["extra"]:
                 if period is None:
                     raise ScheduleError(f"{where}: no period before the first cycle")
                 if not re.fullmatch(r"\d+", args[0]) or not re.fullmatch(r"[0-9a-fA-F]{4}", args[1]) or int(args[0]) >= 2 ** ADDRESS_BITS:
                     raise ScheduleError(f"{where}: address 0 to 15 and four hex digits of data")
-                cycles.append(Cycle(op, time, period, int(args[0]), int(args[1], 16), len(args) == 2))
-                time += period
+                cycles.append(Cycle(op, time, period, int(args[0]), int(args[1], 16), op != "deselect" and len(args) == 2, ready_from))
+                time, ready_from = time + period, None
             elif op == "idle" and not args:
                 if period is None:
                     raise ScheduleError(f"{where}: no period before the first cycle")
-                cycles.append(Cycle(op, time, period))
-                time += period
-            elif op == "sleep" and len(args) == 1:
+                cycles.append(Cycle(op, time, period, ready_from=ready_from))
+                time, ready_from = time + period, None
+            elif op == "sleep" and len(args) in (1, 2) and args[1:] in ([], ["high"], ["low"]):
                 length = float(args[0])
-                if length <= 0:
-                    raise ScheduleError(f"{where}: a sleep lasts some time")
+                if length <= 2 * SLEEP_PIN_DELAY_NS:
+                    raise ScheduleError(f"{where}: a sleep lasts more than {2 * SLEEP_PIN_DELAY_NS:g} ns")
                 sleeps.append((time, time + length))
+                levels.append({"high": 1, "low": 0}.get(args[1]) if args[1:] else None)
                 time += length
+                released = time
             elif op == "wake" and len(args) == 1:
                 time += float(args[0])
-            elif op == "probe" and args in (["wordlines"], ["access"]):
+            elif op == "ready" and len(args) == 1:
+                if time != released:
+                    raise ScheduleError(f"{where}: 'ready' follows PD falling, at the start or after a sleep")
+                ready_from = time + READY_WINDOW_NS
+                time += float(args[0])
+                if time <= ready_from:
+                    raise ScheduleError(f"{where}: the ready window is longer than {READY_WINDOW_NS:g} ns")
+            elif op == "probe" and args in (["wordlines"], ["access"], ["timing"]):
                 probes.add(args[0])
             else:
                 raise ScheduleError(f"{where}: not a step")
@@ -76,8 +100,10 @@ def parse(text):
     if not cycles:
         raise ScheduleError("the schedule has no cycle")
     if cycles[0].start == PD_RELEASE_NS:
-        raise ScheduleError("the first cycle needs a 'wake' step before it")
-    return Schedule(cycles, sleeps, time + EDGE_NS * 10, "wordlines" in probes, "access" in probes)
+        raise ScheduleError("the first cycle needs a 'wake' or 'ready' step before it")
+    if ready_from is not None:
+        raise ScheduleError("a 'ready' step needs a cycle after it")
+    return Schedule(cycles, sleeps, time + EDGE_NS * 10, "wordlines" in probes, "access" in probes, "timing" in probes, levels)
 
 
 def pwl(levels, vdd="vdd"):
@@ -91,29 +117,59 @@ def pwl(levels, vdd="vdd"):
 
 
 def waveforms(schedule):
-    """{pin: [(time, level)]} for every digital input. Inputs change half a period before their clock edge."""
+    """{pin: [(time, level)]} for every digital input. Inputs change half a period before their clock edge,
+    or as PD falls for a cycle launched by RDY."""
     pins = ["clk", "cen", "wen", "pd"] + [f"a{bit}" for bit in range(ADDRESS_BITS)] + [f"d{bit}" for bit in range(BITS)]
     waves = {pin: [(0.0, 0)] for pin in pins}
     waves["cen"], waves["wen"], waves["pd"] = [(0.0, 1)], [(0.0, 1)], [(0.0, 1), (PD_RELEASE_NS, 0)]
-    for start, end in schedule.sleeps:
-        waves["pd"] += [(start, 1), (end, 0)]
-    for cycle in schedule.cycles:
-        setup = cycle.start - cycle.period / 2
-        waves["cen"].append((setup, int(cycle.op == "idle")))
-        waves["wen"].append((setup, int(cycle.op != "write")))
+    events = [(start, "sleep", (start, end, level)) for (start, end), level in zip(schedule.sleeps, schedule.sleep_levels)]
+    events += [(cycle.start, "cycle", cycle) for cycle in schedule.cycles]
+    for _, kind, item in sorted(events, key=lambda event: event[0]):
+        if kind == "sleep":
+            start, end, level = item
+            waves["pd"] += [(start, 1), (end, 0)]
+            if level is not None:
+                for pin in pins:
+                    if pin != "pd":
+                        waves[pin] += [(start + SLEEP_PIN_DELAY_NS, level), (end, waves[pin][-1][1])]
+            continue
+        cycle = item
+        setup = cycle.start - cycle.period / 2 if cycle.ready_from is None else cycle.ready_from - READY_WINDOW_NS
+        waves["cen"].append((setup, int(cycle.op in ("idle", "deselect"))))
+        waves["wen"].append((setup, int(cycle.op not in ("write", "deselect"))))
         for bit in range(ADDRESS_BITS):
             waves[f"a{bit}"].append((setup, cycle.address >> bit & 1))
-        if cycle.op == "write":
+        if cycle.op in ("write", "deselect"):
             for bit in range(BITS):
                 waves[f"d{bit}"].append((setup, cycle.data >> bit & 1))
-        waves["clk"] += [(cycle.start, 1), (cycle.start + cycle.period / 2, 0)]
+        if cycle.ready_from is None:
+            waves["clk"] += [(cycle.start, 1), (cycle.start + cycle.period / 2, 0)]
+    for pin, levels in waves.items():
+        if any(later[0] < earlier[0] for earlier, later in zip(levels, levels[1:])):
+            raise ScheduleError(f"{pin} would change before its previous change: a wake shorter than half a period after a sleep")
     return waves
+
+
+def ready_window(schedule):
+    """Levels of the window that lets RDY, through the bench's setup delay, launch the first cycle after a wake."""
+    levels = [(0.0, 0)]
+    for cycle in schedule.cycles:
+        if cycle.ready_from is not None:
+            levels += [(cycle.ready_from, 1), (cycle.start + cycle.period / 2, 0)]
+    return levels
 
 
 def largest(names):
     """max() of many names as a balanced tree, so that no expression nests deeply."""
     while len(names) > 1:
         names = [f"max({names[at]}, {names[at + 1]})" if at + 1 < len(names) else names[at] for at in range(0, len(names), 2)]
+    return names[0]
+
+
+def smallest(names):
+    """min() of many names as a balanced tree."""
+    while len(names) > 1:
+        names = [f"min({names[at]}, {names[at + 1]})" if at + 1 < len(names) else names[at] for at in range(0, len(names), 2)]
     return names[0]
 
 
@@ -143,7 +199,7 @@ def access(schedule):
     lines, names, previous = [], [], None
     for index, cycle in enumerate(reads(schedule)):
         if previous is not None:
-            edge = cycle.start - EDGE_NS
+            edge = cycle.earliest - EDGE_NS
             for bit in range(BITS):
                 if (cycle.data ^ previous) >> bit & 1:
                     name = f"access_{index}_{bit}"
@@ -157,17 +213,48 @@ def access(schedule):
 
 
 def wordline_peaks(schedule):
-    """The peak of every wordline that its cycle does not select, in reads and writes alike."""
+    """The peak of every wordline that its cycle does not select, in reads, writes and deselected edges."""
     lines, names = [], []
     for index, cycle in enumerate(cycle for cycle in schedule.cycles if cycle.op != "idle"):
         for row in range(2 ** ADDRESS_BITS):
-            if row != cycle.address:
+            if row != cycle.address or not cycle.selects:
                 name = f"wl_peak_{index}_{row}"
-                lines.append(f".meas tran {name} max v(xdut.wl{row}) from={cycle.start:.4g}n to={cycle.start + cycle.period:.4g}n")
+                lines.append(f".meas tran {name} max v(xdut.wl{row}) from={cycle.earliest:.4g}n to={cycle.start + cycle.period:.4g}n")
                 names.append(name)
     if names:
         lines.append(f".meas tran unselected_wl_peak_mv param='1e3*{largest(names)}'")
     return lines
+
+
+def row_timing(schedule):
+    """Per access, the gap from the selected wordline falling through 10% of VDD to PRE_N falling through
+    90% of VDD, and per read, SAE_RAW rising through 50% to that wordline fall."""
+    lines, gaps, turn_offs = [], [], []
+    for index, cycle in enumerate(cycle for cycle in schedule.cycles if cycle.selects):
+        window = f"td={cycle.earliest:.4g}n"
+        wordline = f"v(xdut.wl{cycle.address})"
+        lines.append(f".meas tran wl_down_{index} when {wordline}='0.1*vdd' fall=1 {window}")
+        lines.append(f".meas tran pre_on_{index} when v(xdut.pre_n)='0.9*vdd' fall=1 {window}")
+        lines.append(f".meas tran gap_{index} param='pre_on_{index} - wl_down_{index}'")
+        gaps.append(f"gap_{index}")
+        if cycle.op == "read":
+            lines.append(f".meas tran turn_off_{index} trig v(xdut.sae_raw) val='vdd/2' rise=1 {window} targ {wordline} val='0.1*vdd' fall=1 {window}")
+            turn_offs.append(f"turn_off_{index}")
+    if gaps:
+        lines.append(f".meas tran wl_to_precharge_ps param='1e12*{smallest(gaps)}'")
+    if turn_offs:
+        lines.append(f".meas tran sae_raw_to_wl_off_ps param='1e12*{largest(turn_offs)}'")
+    return lines
+
+
+def ready_to_clock(schedule):
+    """RDY rising to the CLK edge that it launched, after the last wake."""
+    launched = [cycle for cycle in schedule.cycles if cycle.ready_from is not None]
+    if not launched:
+        return []
+    window = f"td={launched[-1].ready_from - READY_WINDOW_NS:.4g}n"
+    return [f".meas tran rdy_to_clk trig v(rdy) val='vdd/2' rise=1 {window} targ v(clk) val='vdd/2' rise=1 {window}",
+            ".meas tran rdy_to_clk_ns param='1e9*rdy_to_clk'"]
 
 
 def sleep_window(start, end):
@@ -205,15 +292,24 @@ def render(schedule, source):
     out.append("* inputs through kit buffers, each pin's current sensed")
     for pin, levels in waves.items():
         out.append(f"v{pin}_src {pin}_src 0 pwl({pwl(levels)})")
+        if pin == "clk":
+            continue
         out.append(f"xbuf_{pin} {pin}_src 0 0 vbench vbench {pin}_drv sky130_fd_sc_hd__buf_2")
         out.append(f"vi_{pin} {pin}_drv {pin} 0")
+    out += ["", "* clock: the schedule's edges, or RDY through the RDY to CLK setup delay inside a ready window",
+            f"vready_src ready_src 0 pwl({pwl(ready_window(schedule))})",
+            "xready_delay rdy 0 0 vbench vbench rdy_setup sky130_fd_sc_hd__dlygate4sd1_1",
+            "xbuf_clk ready_src rdy_setup clk_src 0 0 vbench vbench clk_drv sky130_fd_sc_hd__a21o_2",
+            "vi_clk clk_drv clk 0"]
     out += ["", "* q loads"]
     for bit in range(BITS):
         out.append(f"xload_q{bit} q{bit} 0 0 vbench vbench qload{bit} sky130_fd_sc_hd__buf_2")
         out.append(f"cload_q{bit} q{bit} 0 10f")
     saved = ["v(clk)", "v(pd)", "v(rdy)"] + [f"v(q{bit})" for bit in range(BITS)]
-    if schedule.probe_wordlines:
+    if schedule.probe_wordlines or schedule.probe_timing:
         saved += [f"v(xdut.wl{row})" for row in range(2 ** ADDRESS_BITS)]
+    if schedule.probe_timing:
+        saved += ["v(xdut.pre_n)", "v(xdut.sae_raw)"]
     if schedule.sleeps:
         saved += [f"i(vi_{pin})" for pin in waves]
     out += ["", ".save " + " ".join(saved), "", "* read-back checks"]
@@ -223,6 +319,9 @@ def render(schedule, source):
         out += access(schedule)
     if schedule.probe_wordlines:
         out += wordline_peaks(schedule)
+    if schedule.probe_timing:
+        out += row_timing(schedule)
+    out += ready_to_clock(schedule)
     out += pin_currents(schedule, list(waves))
     return "\n".join(out) + "\n"
 
