@@ -27,8 +27,10 @@ printed as ``wake_bits``.
 ========== ===============================================================
 Bench      Figures
 ========== ===============================================================
-read       access_ns, correct_bits, wake_ns, rail_pct, wake_bits, and the
-           unselected wordline peak, gated rail asleep and during the reads
+read       access_ns, correct_bits, wake_ns, rail_pct, wake_bits,
+           rail_asleep_mv, wl_to_precharge_ps, and the unselected wordline
+           peak, SAE_RAW to wordline turn-off, RDY to CLK and the gated
+           rail during the reads
 checker    correct_bits, checkerboard and inverse on all 16 words
 split      split_mv, path_a_ps, path_b_ps through the split netlist
 offset     offset_mv, by bisection of the input split in one sample
@@ -52,11 +54,27 @@ Step                 Meaning
 ``read A DDDD``      read word A and expect the data
 ``read A DDDD extra`` read and measure, but leave out of ``correct_bits``
 ``idle``             one cycle with CEN high
+``deselect A DDDD``  one cycle with CEN high, WEN low, and A and D driven
 ``sleep T``          PD high for T ns, then low
+``sleep T high``     the same, with every other input pin driven high from
+                     2 ns after PD rises until PD falls (``low`` likewise)
 ``wake T``           wait T ns before the next cycle
-``probe wordlines``  print the peak of every unselected wordline in each access
+``ready T``          right after PD falls: the next cycle's CLK edge is
+                     launched by RDY, and T ns is the latest it may come
+``probe wordlines``  print the peak of every unselected wordline in each
+                     access and on every row in a deselected edge
 ``probe access``     print the access time of the reads
+``probe timing``     print the wordline-to-precharge gap and the SAE_RAW to
+                     wordline turn-off
 ===================  =========================================================
 
 The macro starts with PD high, and PD falls at 2 ns, so a schedule starts with
-a ``wake`` step before its first cycle.
+a ``wake`` or ``ready`` step before its first cycle.
+
+A cycle after ``ready`` is launched by the macro itself. CLK comes from a
+``sky130_fd_sc_hd__a21o_2`` on the bench supply, which passes the schedule's
+clock edges and, inside a window that opens 0.5 ns after PD falls, RDY delayed
+by one ``sky130_fd_sc_hd__dlygate4sd1_1``. That delay stands for the RDY to CLK
+setup of 0.5 ns, and it is shorter than that at every corner, so the first read
+after a wake comes no later than a user may clock it. The
+cycle's inputs change as PD falls, and ``rdy_to_clk_ns`` is printed.
