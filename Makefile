@@ -13,7 +13,7 @@ SEQUENCER := build/sequencer/sequencer.spice
 # free, after 6 GB kept for signoff, the sample runs and the page cache
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1048576 - 6) / 3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all build netlists stimuli sequencer read check test signoff clean
+.PHONY: all build netlists stimuli sequencer read check test signoff power-blocks retention-low clean
 all: read
 
 build: netlists stimuli sequencer
@@ -49,6 +49,17 @@ signoff: build
 	signoff run -j $(JOBS) $(CONFIG)
 
 check: test signoff
+
+# records outside CI: the power split by block, and retention with every pin low
+build/blocks/vicrep.spice: spice/vicrep.spice vicrep/blocks.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m vicrep.blocks $< -o $@ -m $(@D)/measures.spice
+
+power-blocks: build build/blocks/vicrep.spice
+	signoff sim benches/power_blocks.toml power_blocks --corner tt
+
+retention-low: build build/stimulus/retention_low.spice
+	signoff sim benches/retention_low.toml retention_low --corner ff_hot
 
 clean:
 	rm -rf build
