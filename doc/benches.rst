@@ -75,6 +75,6 @@ A cycle after ``ready`` is launched by the macro itself. CLK comes from a
 ``sky130_fd_sc_hd__a21o_2`` on the bench supply, which passes the schedule's
 clock edges and, inside a window that opens 0.5 ns after PD falls, RDY delayed
 by one ``sky130_fd_sc_hd__dlygate4sd1_1``. That delay stands for the RDY to CLK
-setup of 0.5 ns, and it is shorter than that at every corner, so the first read
+setup of 1 ns, and it is shorter than that at every corner, so the first read
 after a wake comes no later than a user may clock it. The
 cycle's inputs change as PD falls, and ``rdy_to_clk_ns`` is printed.
