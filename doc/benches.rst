@@ -78,3 +78,24 @@ by one ``sky130_fd_sc_hd__dlygate4sd1_1``. That delay stands for the RDY to CLK
 setup of 1 ns, and it is shorter than that at every corner, so the first read
 after a wake comes no later than a user may clock it. The
 cycle's inputs change as PD falls, and ``rdy_to_clk_ns`` is printed.
+
+Time step
+---------
+
+The read deck caps the time step at 100 ps, because its timing figures move
+with the cap. Copies of the read deck at tt, on the circuit of commit 150f9d4
+(before the self-timing rework), gave these figures:
+
+========  ==========  =========  ====================  ===============
+Step cap  access, ns  wake, ns   wordline to PRE_N, ps  analysis time, s
+========  ==========  =========  ====================  ===============
+50 ps     1.635       3.67       -650                  377
+100 ps    1.699       3.68       -705                  262
+200 ps    1.681       3.34       -696                  218
+500 ps    1.681       3.16       -891                  193
+1 ns      1.682       3.16       -891                  173
+========  ==========  =========  ====================  ===============
+
+The checkerboard, power and retention decks judge bits and averages and run
+with a 1 ns cap. On the same circuit the power split deck gave 372.8 uW with
+a 100 ps cap and 371.9 uW with a 1 ns cap, in 204 s and 78 s of analysis.
