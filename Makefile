@@ -13,7 +13,7 @@ SEQUENCER := build/sequencer/sequencer.spice
 # free, after 6 GB kept for signoff, the sample runs and the page cache
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1048576 - 6) / 3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all build netlists stimuli sequencer read check test signoff clean
+.PHONY: all build netlists stimuli sequencer read check test signoff clean dbd-sizing
 all: read
 
 build: netlists stimuli sequencer
@@ -49,6 +49,15 @@ signoff: build
 	signoff run -j $(JOBS) $(CONFIG)
 
 check: test signoff
+
+# record run of the replica drivers, two ngspice runs at a time
+DBD_SIZING_CASES := $(foreach b,1 2 3 4 5,tt_b$(b):tt:1.8:27:$(b):1 ss_cold_b$(b):ss:1.62:-20:$(b):1) \
+	$(foreach s,$(shell seq 1 50),ss_mm_s$(s):ss_mm:1.62:-20:4:$(s))
+
+dbd-sizing: netlists
+	rm -rf build/dbd_sizing
+	@echo $(DBD_SIZING_CASES) | tr ' :' '\n ' | xargs -P 2 -L 1 benches/dbd_sizing.sh
+	awk -f benches/dbd_sizing_summary.awk build/dbd_sizing/*/figures.txt | tee build/dbd_sizing/summary.txt
 
 clean:
 	rm -rf build

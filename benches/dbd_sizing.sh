@@ -1,5 +1,4 @@
 #!/bin/sh
-# one case of the driver sizing: name, kit section, vdd, temperature, branches, seed
 set -e
 name=$1 section=$2 vdd=$3 temp=$4 branches=$5 seed=$6
 root=$(pwd)
@@ -7,8 +6,8 @@ dir=build/dbd_sizing/$name
 mkdir -p "$dir"
 
 cat > "$dir/case.inc" <<END
-.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice $section
-.include $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/${PDK:-sky130A}/libs.tech/combined/sky130.lib.spice $section
+.include $PDK_ROOT/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .temp $temp
 .param vdd = $vdd
 .param branches = $branches
@@ -18,9 +17,11 @@ END
 for cell in bitcell precharge wdriver senseamp dbd dbd_stacked; do
     echo ".include $root/build/netlist/$cell.spice" >> "$dir/case.inc"
 done
-cp "$PDK_ROOT/$PDK/libs.tech/combined/spinit" "$dir/.spiceinit"
+cp "$PDK_ROOT/${PDK:-sky130A}/libs.tech/combined/spinit" "$dir/.spiceinit"
 
 cd "$dir"
 ngspice -b "$root/benches/dbd_sizing.sp" > run.log 2>&1
-grep -E '^[a-z_]+ = ' run.log > figures.txt
-test -s figures.txt
+grep -E '^[a-z_]+ = -?[0-9]' run.log > figures.txt || true
+
+# a failed meas leaves its figure out, so every echo must have printed a number
+test "$(wc -l < figures.txt)" -eq "$(grep -c '^echo' "$root/benches/dbd_sizing.sp")"

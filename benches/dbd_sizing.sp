@@ -1,6 +1,6 @@
 dummy bitline driver sizing against a bitcell on a 16-cell column
-* run by make dbd-sizing in a case directory, whose case.inc gives the kit section,
-* temperature, vdd, the enabled branch count (branches), the seed and the netlists
+* run from a case directory of make dbd-sizing, whose case.inc holds the kit
+* section, temperature, vdd, branch count, seed and netlists
 
 .include case.inc
 
@@ -97,6 +97,7 @@ tran 2p 2.5n
 let v0 = v(vsup)[0]
 meas tran t_wl when v(wl)=$half rise=1
 meas tran i_cell find i(v.xcol.vcell) when v(bl)=0.9*$&v0 fall=1
+meas tran t_split when v(bl)=0.9*$&v0 fall=1
 
 * the decoder launches the replica ahead by g1, g2, the trip inverter and the SAE
 * stage, so the split is the real bitline's drop over the time from g2 to the trip
@@ -123,24 +124,46 @@ meas tran bl_s find v(bl) at=$&t_split_s
 
 * figures
 let cell_ua = 1e6*i_cell
+let cell_ps = 1e12*(t_split - t_wl)
+let proposed_ua = 1e6*i_p
 let proposed_m = i_p/i_cell
+let proposed_discharge_ps = 1e12*(t_trip_p - t_g2_p)
+let proposed_margin_ps = proposed_discharge_ps - cell_ps
 let proposed_delay_ps = 1e12*(t_sae_p - t_wlsum_p)
+let proposed_gates_ps = 1e12*(t_g2_p - t_wlsum_p)
+let proposed_inverter_ps = 1e12*(t_sae_p - t_trip_p)
 let proposed_trip_drop_mv = 1e3*(v0 - $trip_p)
 let proposed_drop_at_sae_mv = 1e3*(v0 - dbl_sae_p)
 let proposed_split_mv = 1e3*(v0 - bl_p)
+let stacked_ua = 1e6*i_s
 let stacked_m = i_s/i_cell
+let stacked_discharge_ps = 1e12*(t_trip_s - t_g2_s)
+let stacked_margin_ps = stacked_discharge_ps - cell_ps
 let stacked_delay_ps = 1e12*(t_sae_s - t_wlsum_s)
+let stacked_gates_ps = 1e12*(t_g2_s - t_wlsum_s)
+let stacked_inverter_ps = 1e12*(t_sae_s - t_trip_s)
 let stacked_trip_drop_mv = 1e3*(v0 - $trip_s)
 let stacked_drop_at_sae_mv = 1e3*(v0 - dbl_sae_s)
 let stacked_split_mv = 1e3*(v0 - bl_s)
 echo "cell_ua = $&cell_ua"
+echo "cell_ps = $&cell_ps"
+echo "proposed_ua = $&proposed_ua"
 echo "proposed_m = $&proposed_m"
+echo "proposed_discharge_ps = $&proposed_discharge_ps"
+echo "proposed_margin_ps = $&proposed_margin_ps"
 echo "proposed_delay_ps = $&proposed_delay_ps"
+echo "proposed_gates_ps = $&proposed_gates_ps"
+echo "proposed_inverter_ps = $&proposed_inverter_ps"
 echo "proposed_trip_drop_mv = $&proposed_trip_drop_mv"
 echo "proposed_drop_at_sae_mv = $&proposed_drop_at_sae_mv"
 echo "proposed_split_mv = $&proposed_split_mv"
+echo "stacked_ua = $&stacked_ua"
 echo "stacked_m = $&stacked_m"
+echo "stacked_discharge_ps = $&stacked_discharge_ps"
+echo "stacked_margin_ps = $&stacked_margin_ps"
 echo "stacked_delay_ps = $&stacked_delay_ps"
+echo "stacked_gates_ps = $&stacked_gates_ps"
+echo "stacked_inverter_ps = $&stacked_inverter_ps"
 echo "stacked_trip_drop_mv = $&stacked_trip_drop_mv"
 echo "stacked_drop_at_sae_mv = $&stacked_drop_at_sae_mv"
 echo "stacked_split_mv = $&stacked_split_mv"
