@@ -42,14 +42,15 @@ other supplies and temperatures is left to the split bench and the trim search.
 
 The split at sense-enable is roughly the trip drop times C_DBL over m times
 C_BL, where m is the driver current in cell currents. At ss and -20 C the
-pfet_01v8 threshold is high, so no inverter with a pfet input can switch before
-the dummy bitline has fallen about 0.8 V. The trip inverter therefore pairs a
-wide 0.15 um pfet with a long nfet that barely opposes it, and its static trip
-drop is 832 mV at ss_cold and 765 mV at tt. Since that drop is about five times
-the 10% split, the driver carries more current than a cell, and 2.72 cell
-currents at the middle code give a split of 254 mV at ss_cold. Note that SAE_RAW reaches half VDD about 100 ps after the static
-trip at ss_cold, when the dummy bitline is nearly empty. That delay belongs to
-the fixed part of path B that the replica row's early launch must cover.
+pfet_01v8 threshold is high, so an inverter with a pfet input switches only
+after the dummy bitline has fallen about 0.8 V. The trip inverter pairs a wide
+0.15 um pfet with a long nfet that barely opposes it, and its static trip drop
+is 832 mV at ss_cold and 765 mV at tt. Since that drop is about five times the
+10% split, the driver carries more current than a cell, and 2.72 cell currents
+at the middle code give a split of 254 mV at ss_cold. Note that SAE_RAW reaches
+half VDD about 100 ps after the static trip at ss_cold (73 ps at tt), when the
+dummy bitline is nearly empty. That delay belongs to the fixed part of path B
+that the replica row's early launch must cover.
 
 Testbench
 ---------
