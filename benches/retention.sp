@@ -1,7 +1,7 @@
-vicrep retention current in power-down
-* the whole array is written, held in power-down and read back; the current into
-* the VDD pin and into every input pin is averaged over the last quarter of the
-* power-down, once the clamp has settled
+vicrep retention current in power-down with the input pins high
+* the whole array is written, held in power-down with every input pin high and
+* read back, and the current into the VDD pin and every input pin is averaged over
+* the last quarter of the power-down, by when the clamp has collapsed the gated rail
 
 .include benches/macro.inc
 .include build/stimulus/retention.spice
