@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} -80 10 0 0 {name=l1 lab=VVDD}
 C {devices/lab_pin.sym} -120 40 0 0 {name=l2 lab=CLK}
 C {devices/lab_pin.sym} -80 70 0 0 {name=l3 lab=clkb}
 C {devices/lab_pin.sym} -80 40 0 0 {name=l4 lab=VVDD}
-T {minimum: CLK sees about 1.5 fF} -60 90 0 0 0.15 0.15 {}
+T {minimum, about 1.1 fF on CLK} -60 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 40 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 10 0 0 {name=l5 lab=clkb}
 C {devices/lab_pin.sym} 240 40 0 0 {name=l6 lab=CLK}
@@ -35,17 +35,18 @@ C {devices/lab_pin.sym} 960 40 0 0 {name=l14 lab=clkb}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1000 40 0 0 {name=l16 lab=VSS}
 T {master, transparent while CLK is low} -220 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 240 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 240 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 210 0 0 {name=l17 lab=VVDD}
 C {devices/lab_pin.sym} -120 240 0 0 {name=l18 lab=D}
 C {devices/lab_pin.sym} -80 270 0 0 {name=l19 lab=ma_p}
 C {devices/lab_pin.sym} -80 240 0 0 {name=l20 lab=VVDD}
-T {D on gates only, never on a drain: a high pin must not feed a collapsed VVDD} -60 290 0 0 0.15 0.15 {}
+T {wide, the pfet stack sets the setup for a falling D} -60 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 240 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 210 0 0 {name=l21 lab=ma_p}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l22 lab=clki}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l23 lab=ma}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l24 lab=VVDD}
+T {D drives gates only. A transmission gate here let a pin held high feed the collapsed VVDD through its pfet drain} 300 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 240 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 210 0 0 {name=l25 lab=ma}
 C {devices/lab_pin.sym} 600 240 0 0 {name=l26 lab=clkb}
