@@ -33,13 +33,13 @@ xbuf_a0_s a0_src 0 0 vbench vbench a0_s sky130_fd_sc_hd__buf_2
 xbuf_data_s data_src 0 0 vbench vbench data_s sky130_fd_sc_hd__buf_2
 
 * RDY high, ISO low
-xprop clk_p cen_p wen_p a0_p vdd 0 data_p iadj1 iadj2 iadj3 iadj4 sae_p we_p wl_p out_p outb_p vdd vdd 0 readpath
-xstack clk_s cen_s wen_s a0_s vdd 0 data_s iadj1 iadj2 iadj3 iadj4 sae_s we_s wl_s out_s outb_s vdd vdd 0 readpath_stacked
+xprop clk_p cen_p wen_p a0_p vdd 0 data_p iadj1 iadj2 iadj3 iadj4 sae_p we_p wl_p out_p outb_p vdd 0 readpath
+xstack clk_s cen_s wen_s a0_s vdd 0 data_s iadj1 iadj2 iadj3 iadj4 sae_s we_s wl_s out_s outb_s vdd 0 readpath_stacked
 
-* start idle with CEN registered high, and the cell holding 0
-.ic v(xprop.xfront.cenq)={vdd} v(xprop.xfront.xreg_cen.sc)=0
+* start idle with the cycle flop clear, the wordlines off, and the cell holding 0
+.ic v(xprop.xfront.xctrl.x1.sc)={vdd} v(xprop.xfront.xctrl.stop)={vdd} v(xprop.xfront.xctrl.run)=0
 .ic v(xprop.xfront.xcol.xcell0.q)=0 v(xprop.xfront.xcol.xcell0.qb)={vdd}
-.ic v(xstack.xfront.cenq)={vdd} v(xstack.xfront.xreg_cen.sc)=0
+.ic v(xstack.xfront.xctrl.x1.sc)={vdd} v(xstack.xfront.xctrl.stop)={vdd} v(xstack.xfront.xctrl.run)=0
 .ic v(xstack.xfront.xcol.xcell0.q)=0 v(xstack.xfront.xcol.xcell0.qb)={vdd}
 
 .save v(clk_p) v(clk_s) v(sae_p) v(sae_s)

@@ -28,16 +28,16 @@ xbuf_a0 a0_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
 xbuf_data data_src 0 0 vbench vbench data sky130_fd_sc_hd__buf_2
 
 * RDY high, ISO low
-xdut clk cen wen a0 vdd 0 data iadj1 iadj2 iadj3 iadj4 sae we wl out outb vdd vdd 0 readpath
+xdut clk cen wen a0 vdd 0 data iadj1 iadj2 iadj3 iadj4 sae we wl out outb vdd 0 readpath
 
-* start idle with CEN registered high, and the cell holding 0
-.ic v(xdut.xfront.cenq)={vdd} v(xdut.xfront.xreg_cen.sc)=0
+* start idle with the cycle flop clear, the wordlines off, and the cell holding 0
+.ic v(xdut.xfront.xctrl.x1.sc)={vdd} v(xdut.xfront.xctrl.stop)={vdd} v(xdut.xfront.xctrl.run)=0
 .ic v(xdut.xfront.xcol.xcell0.q)=0 v(xdut.xfront.xcol.xcell0.qb)={vdd}
 
 * split of the selected column, positive as BL falls
 bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 
-.save v(clk) v(sae) v(split)
+.save v(clk) v(sae) v(split) v(xdut.wlsum) v(xdut.sae_raw)
 .tran 5p 4n
 
 .meas tran split_v find v(split) when v(sae)='vdd/2' rise=1
@@ -47,4 +47,8 @@ bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 .meas tran t_sae when v(sae)='vdd/2' rise=1
 .meas tran path_a_ps param='1e12*(t_split - t_clk)'
 .meas tran path_b_ps param='1e12*(t_sae - t_clk)'
+.meas tran t_wlsum when v(xdut.wlsum)='vdd/2' rise=1
+.meas tran t_trip when v(xdut.sae_raw)='vdd/2' rise=1
+.meas tran wlsum_to_trip_ps param='1e12*(t_trip - t_wlsum)'
+.meas tran trip_to_sae_ps param='1e12*(t_sae - t_trip)'
 .end

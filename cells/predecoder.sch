@@ -4,16 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {2-to-4 predecoder, EN gates the wordline pulse} -260 -400 0 0 0.3 0.3 {}
+T {2-to-4 predecoder on the address alone} -260 -400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -240 -340 0 0 {name=p1 lab=A0}
 C {devices/ipin.sym} -240 -320 0 0 {name=p2 lab=A1}
-C {devices/ipin.sym} -240 -300 0 0 {name=p3 lab=EN}
-C {devices/opin.sym} -240 -280 0 0 {name=p4 lab=Y0_N}
-C {devices/opin.sym} -240 -260 0 0 {name=p5 lab=Y1_N}
-C {devices/opin.sym} -240 -240 0 0 {name=p6 lab=Y2_N}
-C {devices/opin.sym} -240 -220 0 0 {name=p7 lab=Y3_N}
-C {devices/iopin.sym} -240 -200 0 0 {name=p8 lab=VVDD}
-C {devices/iopin.sym} -240 -180 0 0 {name=p9 lab=VSS}
+C {devices/opin.sym} -240 -300 0 0 {name=p3 lab=Y0_N}
+C {devices/opin.sym} -240 -280 0 0 {name=p4 lab=Y1_N}
+C {devices/opin.sym} -240 -260 0 0 {name=p5 lab=Y2_N}
+C {devices/opin.sym} -240 -240 0 0 {name=p6 lab=Y3_N}
+C {devices/iopin.sym} -240 -220 0 0 {name=p7 lab=VVDD}
+C {devices/iopin.sym} -240 -200 0 0 {name=p8 lab=VSS}
 T {address complements} -220 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 40 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 10 0 0 {name=l1 lab=VVDD}
@@ -35,161 +34,98 @@ C {devices/lab_pin.sym} 1000 10 0 0 {name=l13 lab=a1b}
 C {devices/lab_pin.sym} 960 40 0 0 {name=l14 lab=A1}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1000 40 0 0 {name=l16 lab=VSS}
-T {enable through a matched inverter and a driver} -220 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 240 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {nand2 per line} -220 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 240 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 210 0 0 {name=l17 lab=VVDD}
-C {devices/lab_pin.sym} -120 240 0 0 {name=l18 lab=EN}
-C {devices/lab_pin.sym} -80 270 0 0 {name=l19 lab=enb}
+C {devices/lab_pin.sym} -120 240 0 0 {name=l18 lab=a1b}
+C {devices/lab_pin.sym} -80 270 0 0 {name=l19 lab=Y0_N}
 C {devices/lab_pin.sym} -80 240 0 0 {name=l20 lab=VVDD}
-T {matches the address inverters} -60 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 210 0 0 {name=l21 lab=enb}
-C {devices/lab_pin.sym} 240 240 0 0 {name=l22 lab=EN}
-C {devices/lab_pin.sym} 280 270 0 0 {name=l23 lab=VSS}
-C {devices/lab_pin.sym} 280 240 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 240 0 0 {name=M7 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 210 0 0 {name=l25 lab=VVDD}
-C {devices/lab_pin.sym} 600 240 0 0 {name=l26 lab=enb}
-C {devices/lab_pin.sym} 640 270 0 0 {name=l27 lab=en_drv}
-C {devices/lab_pin.sym} 640 240 0 0 {name=l28 lab=VVDD}
-T {drives four nand inputs} 660 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 240 0 0 {name=M8 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 210 0 0 {name=l29 lab=en_drv}
-C {devices/lab_pin.sym} 960 240 0 0 {name=l30 lab=enb}
+C {sky130_fd_pr/pfet_01v8.sym} 260 240 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 210 0 0 {name=l21 lab=VVDD}
+C {devices/lab_pin.sym} 240 240 0 0 {name=l22 lab=a0b}
+C {devices/lab_pin.sym} 280 270 0 0 {name=l23 lab=Y0_N}
+C {devices/lab_pin.sym} 280 240 0 0 {name=l24 lab=VVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 620 240 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 210 0 0 {name=l25 lab=Y0_N}
+C {devices/lab_pin.sym} 600 240 0 0 {name=l26 lab=a1b}
+C {devices/lab_pin.sym} 640 270 0 0 {name=l27 lab=Y0_N_s1}
+C {devices/lab_pin.sym} 640 240 0 0 {name=l28 lab=VSS}
+T {drives four rows and the line} 660 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 240 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 210 0 0 {name=l29 lab=Y0_N_s1}
+C {devices/lab_pin.sym} 960 240 0 0 {name=l30 lab=a0b}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1000 240 0 0 {name=l32 lab=VSS}
-T {enable nearest the output, since it arrives last} -220 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 440 0 0 {name=M9 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 410 0 0 {name=l33 lab=VVDD}
-C {devices/lab_pin.sym} -120 440 0 0 {name=l34 lab=en_drv}
-C {devices/lab_pin.sym} -80 470 0 0 {name=l35 lab=Y0_N}
-C {devices/lab_pin.sym} -80 440 0 0 {name=l36 lab=VVDD}
-T {stack of three drives four rows and the line} -60 490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 440 0 0 {name=M10 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 410 0 0 {name=l37 lab=VVDD}
-C {devices/lab_pin.sym} 240 440 0 0 {name=l38 lab=a1b}
-C {devices/lab_pin.sym} 280 470 0 0 {name=l39 lab=Y0_N}
-C {devices/lab_pin.sym} 280 440 0 0 {name=l40 lab=VVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 620 440 0 0 {name=M11 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 410 0 0 {name=l41 lab=VVDD}
-C {devices/lab_pin.sym} 600 440 0 0 {name=l42 lab=a0b}
-C {devices/lab_pin.sym} 640 470 0 0 {name=l43 lab=Y0_N}
-C {devices/lab_pin.sym} 640 440 0 0 {name=l44 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 980 440 0 0 {name=M12 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 410 0 0 {name=l45 lab=Y0_N}
-C {devices/lab_pin.sym} 960 440 0 0 {name=l46 lab=en_drv}
-C {devices/lab_pin.sym} 1000 470 0 0 {name=l47 lab=Y0_N_s1}
-C {devices/lab_pin.sym} 1000 440 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 440 0 0 {name=M13 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 410 0 0 {name=l49 lab=Y0_N_s1}
-C {devices/lab_pin.sym} 1320 440 0 0 {name=l50 lab=a1b}
-C {devices/lab_pin.sym} 1360 470 0 0 {name=l51 lab=Y0_N_s2}
-C {devices/lab_pin.sym} 1360 440 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 440 0 0 {name=M14 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 410 0 0 {name=l53 lab=Y0_N_s2}
-C {devices/lab_pin.sym} 1680 440 0 0 {name=l54 lab=a0b}
-C {devices/lab_pin.sym} 1720 470 0 0 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 1720 440 0 0 {name=l56 lab=VSS}
-C {devices/capa.sym} -100 640 0 0 {name=C1 m=1 value=5f}
-C {devices/lab_pin.sym} -100 610 0 0 {name=l57 lab=Y0_N}
-C {devices/lab_pin.sym} -100 670 0 0 {name=l58 lab=VSS}
-T {predecoded line across four rows} -60 690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M15 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 610 0 0 {name=l59 lab=VVDD}
-C {devices/lab_pin.sym} 240 640 0 0 {name=l60 lab=en_drv}
-C {devices/lab_pin.sym} 280 670 0 0 {name=l61 lab=Y1_N}
-C {devices/lab_pin.sym} 280 640 0 0 {name=l62 lab=VVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 620 640 0 0 {name=M16 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 610 0 0 {name=l63 lab=VVDD}
-C {devices/lab_pin.sym} 600 640 0 0 {name=l64 lab=a1b}
-C {devices/lab_pin.sym} 640 670 0 0 {name=l65 lab=Y1_N}
-C {devices/lab_pin.sym} 640 640 0 0 {name=l66 lab=VVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 980 640 0 0 {name=M17 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 610 0 0 {name=l67 lab=VVDD}
-C {devices/lab_pin.sym} 960 640 0 0 {name=l68 lab=A0}
-C {devices/lab_pin.sym} 1000 670 0 0 {name=l69 lab=Y1_N}
-C {devices/lab_pin.sym} 1000 640 0 0 {name=l70 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 640 0 0 {name=M18 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 610 0 0 {name=l71 lab=Y1_N}
-C {devices/lab_pin.sym} 1320 640 0 0 {name=l72 lab=en_drv}
-C {devices/lab_pin.sym} 1360 670 0 0 {name=l73 lab=Y1_N_s1}
-C {devices/lab_pin.sym} 1360 640 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 640 0 0 {name=M19 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 610 0 0 {name=l75 lab=Y1_N_s1}
-C {devices/lab_pin.sym} 1680 640 0 0 {name=l76 lab=a1b}
-C {devices/lab_pin.sym} 1720 670 0 0 {name=l77 lab=Y1_N_s2}
-C {devices/lab_pin.sym} 1720 640 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -100 840 0 0 {name=M20 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 810 0 0 {name=l79 lab=Y1_N_s2}
-C {devices/lab_pin.sym} -120 840 0 0 {name=l80 lab=A0}
-C {devices/lab_pin.sym} -80 870 0 0 {name=l81 lab=VSS}
-C {devices/lab_pin.sym} -80 840 0 0 {name=l82 lab=VSS}
-C {devices/capa.sym} 260 840 0 0 {name=C2 m=1 value=5f}
-C {devices/lab_pin.sym} 260 810 0 0 {name=l83 lab=Y1_N}
-C {devices/lab_pin.sym} 260 870 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 840 0 0 {name=M21 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 810 0 0 {name=l85 lab=VVDD}
-C {devices/lab_pin.sym} 600 840 0 0 {name=l86 lab=en_drv}
-C {devices/lab_pin.sym} 640 870 0 0 {name=l87 lab=Y2_N}
-C {devices/lab_pin.sym} 640 840 0 0 {name=l88 lab=VVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 980 840 0 0 {name=M22 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 810 0 0 {name=l89 lab=VVDD}
-C {devices/lab_pin.sym} 960 840 0 0 {name=l90 lab=A1}
-C {devices/lab_pin.sym} 1000 870 0 0 {name=l91 lab=Y2_N}
-C {devices/lab_pin.sym} 1000 840 0 0 {name=l92 lab=VVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 840 0 0 {name=M23 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 810 0 0 {name=l93 lab=VVDD}
-C {devices/lab_pin.sym} 1320 840 0 0 {name=l94 lab=a0b}
-C {devices/lab_pin.sym} 1360 870 0 0 {name=l95 lab=Y2_N}
-C {devices/lab_pin.sym} 1360 840 0 0 {name=l96 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 840 0 0 {name=M24 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 810 0 0 {name=l97 lab=Y2_N}
-C {devices/lab_pin.sym} 1680 840 0 0 {name=l98 lab=en_drv}
-C {devices/lab_pin.sym} 1720 870 0 0 {name=l99 lab=Y2_N_s1}
-C {devices/lab_pin.sym} 1720 840 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1040 0 0 {name=M25 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1010 0 0 {name=l101 lab=Y2_N_s1}
-C {devices/lab_pin.sym} -120 1040 0 0 {name=l102 lab=A1}
-C {devices/lab_pin.sym} -80 1070 0 0 {name=l103 lab=Y2_N_s2}
-C {devices/lab_pin.sym} -80 1040 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=M26 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1010 0 0 {name=l105 lab=Y2_N_s2}
-C {devices/lab_pin.sym} 240 1040 0 0 {name=l106 lab=a0b}
-C {devices/lab_pin.sym} 280 1070 0 0 {name=l107 lab=VSS}
-C {devices/lab_pin.sym} 280 1040 0 0 {name=l108 lab=VSS}
-C {devices/capa.sym} 620 1040 0 0 {name=C3 m=1 value=5f}
-C {devices/lab_pin.sym} 620 1010 0 0 {name=l109 lab=Y2_N}
-C {devices/lab_pin.sym} 620 1070 0 0 {name=l110 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1040 0 0 {name=M27 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1010 0 0 {name=l111 lab=VVDD}
-C {devices/lab_pin.sym} 960 1040 0 0 {name=l112 lab=en_drv}
-C {devices/lab_pin.sym} 1000 1070 0 0 {name=l113 lab=Y3_N}
-C {devices/lab_pin.sym} 1000 1040 0 0 {name=l114 lab=VVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 1040 0 0 {name=M28 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 1010 0 0 {name=l115 lab=VVDD}
-C {devices/lab_pin.sym} 1320 1040 0 0 {name=l116 lab=A1}
-C {devices/lab_pin.sym} 1360 1070 0 0 {name=l117 lab=Y3_N}
-C {devices/lab_pin.sym} 1360 1040 0 0 {name=l118 lab=VVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1040 0 0 {name=M29 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1010 0 0 {name=l119 lab=VVDD}
-C {devices/lab_pin.sym} 1680 1040 0 0 {name=l120 lab=A0}
-C {devices/lab_pin.sym} 1720 1070 0 0 {name=l121 lab=Y3_N}
-C {devices/lab_pin.sym} 1720 1040 0 0 {name=l122 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1240 0 0 {name=M30 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1210 0 0 {name=l123 lab=Y3_N}
-C {devices/lab_pin.sym} -120 1240 0 0 {name=l124 lab=en_drv}
-C {devices/lab_pin.sym} -80 1270 0 0 {name=l125 lab=Y3_N_s1}
-C {devices/lab_pin.sym} -80 1240 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1240 0 0 {name=M31 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1210 0 0 {name=l127 lab=Y3_N_s1}
-C {devices/lab_pin.sym} 240 1240 0 0 {name=l128 lab=A1}
-C {devices/lab_pin.sym} 280 1270 0 0 {name=l129 lab=Y3_N_s2}
-C {devices/lab_pin.sym} 280 1240 0 0 {name=l130 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1240 0 0 {name=M32 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1210 0 0 {name=l131 lab=Y3_N_s2}
-C {devices/lab_pin.sym} 600 1240 0 0 {name=l132 lab=A0}
-C {devices/lab_pin.sym} 640 1270 0 0 {name=l133 lab=VSS}
-C {devices/lab_pin.sym} 640 1240 0 0 {name=l134 lab=VSS}
-C {devices/capa.sym} 980 1240 0 0 {name=C4 m=1 value=5f}
-C {devices/lab_pin.sym} 980 1210 0 0 {name=l135 lab=Y3_N}
-C {devices/lab_pin.sym} 980 1270 0 0 {name=l136 lab=VSS}
+C {devices/capa.sym} 1340 240 0 0 {name=C1 m=1 value=5f}
+C {devices/lab_pin.sym} 1340 210 0 0 {name=l33 lab=Y0_N}
+C {devices/lab_pin.sym} 1340 270 0 0 {name=l34 lab=VSS}
+T {predecoded line across four rows} 1380 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 240 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 210 0 0 {name=l35 lab=VVDD}
+C {devices/lab_pin.sym} 1680 240 0 0 {name=l36 lab=a1b}
+C {devices/lab_pin.sym} 1720 270 0 0 {name=l37 lab=Y1_N}
+C {devices/lab_pin.sym} 1720 240 0 0 {name=l38 lab=VVDD}
+C {sky130_fd_pr/pfet_01v8.sym} -100 440 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 410 0 0 {name=l39 lab=VVDD}
+C {devices/lab_pin.sym} -120 440 0 0 {name=l40 lab=A0}
+C {devices/lab_pin.sym} -80 470 0 0 {name=l41 lab=Y1_N}
+C {devices/lab_pin.sym} -80 440 0 0 {name=l42 lab=VVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 440 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 410 0 0 {name=l43 lab=Y1_N}
+C {devices/lab_pin.sym} 240 440 0 0 {name=l44 lab=a1b}
+C {devices/lab_pin.sym} 280 470 0 0 {name=l45 lab=Y1_N_s1}
+C {devices/lab_pin.sym} 280 440 0 0 {name=l46 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 440 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 410 0 0 {name=l47 lab=Y1_N_s1}
+C {devices/lab_pin.sym} 600 440 0 0 {name=l48 lab=A0}
+C {devices/lab_pin.sym} 640 470 0 0 {name=l49 lab=VSS}
+C {devices/lab_pin.sym} 640 440 0 0 {name=l50 lab=VSS}
+C {devices/capa.sym} 980 440 0 0 {name=C2 m=1 value=5f}
+C {devices/lab_pin.sym} 980 410 0 0 {name=l51 lab=Y1_N}
+C {devices/lab_pin.sym} 980 470 0 0 {name=l52 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 440 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 410 0 0 {name=l53 lab=VVDD}
+C {devices/lab_pin.sym} 1320 440 0 0 {name=l54 lab=A1}
+C {devices/lab_pin.sym} 1360 470 0 0 {name=l55 lab=Y2_N}
+C {devices/lab_pin.sym} 1360 440 0 0 {name=l56 lab=VVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 440 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 410 0 0 {name=l57 lab=VVDD}
+C {devices/lab_pin.sym} 1680 440 0 0 {name=l58 lab=a0b}
+C {devices/lab_pin.sym} 1720 470 0 0 {name=l59 lab=Y2_N}
+C {devices/lab_pin.sym} 1720 440 0 0 {name=l60 lab=VVDD}
+C {sky130_fd_pr/nfet_01v8.sym} -100 640 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 610 0 0 {name=l61 lab=Y2_N}
+C {devices/lab_pin.sym} -120 640 0 0 {name=l62 lab=A1}
+C {devices/lab_pin.sym} -80 670 0 0 {name=l63 lab=Y2_N_s1}
+C {devices/lab_pin.sym} -80 640 0 0 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 640 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 610 0 0 {name=l65 lab=Y2_N_s1}
+C {devices/lab_pin.sym} 240 640 0 0 {name=l66 lab=a0b}
+C {devices/lab_pin.sym} 280 670 0 0 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 280 640 0 0 {name=l68 lab=VSS}
+C {devices/capa.sym} 620 640 0 0 {name=C3 m=1 value=5f}
+C {devices/lab_pin.sym} 620 610 0 0 {name=l69 lab=Y2_N}
+C {devices/lab_pin.sym} 620 670 0 0 {name=l70 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 980 640 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 610 0 0 {name=l71 lab=VVDD}
+C {devices/lab_pin.sym} 960 640 0 0 {name=l72 lab=A1}
+C {devices/lab_pin.sym} 1000 670 0 0 {name=l73 lab=Y3_N}
+C {devices/lab_pin.sym} 1000 640 0 0 {name=l74 lab=VVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 640 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 610 0 0 {name=l75 lab=VVDD}
+C {devices/lab_pin.sym} 1320 640 0 0 {name=l76 lab=A0}
+C {devices/lab_pin.sym} 1360 670 0 0 {name=l77 lab=Y3_N}
+C {devices/lab_pin.sym} 1360 640 0 0 {name=l78 lab=VVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 640 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 610 0 0 {name=l79 lab=Y3_N}
+C {devices/lab_pin.sym} 1680 640 0 0 {name=l80 lab=A1}
+C {devices/lab_pin.sym} 1720 670 0 0 {name=l81 lab=Y3_N_s1}
+C {devices/lab_pin.sym} 1720 640 0 0 {name=l82 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -100 840 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 810 0 0 {name=l83 lab=Y3_N_s1}
+C {devices/lab_pin.sym} -120 840 0 0 {name=l84 lab=A0}
+C {devices/lab_pin.sym} -80 870 0 0 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} -80 840 0 0 {name=l86 lab=VSS}
+C {devices/capa.sym} 260 840 0 0 {name=C4 m=1 value=5f}
+C {devices/lab_pin.sym} 260 810 0 0 {name=l87 lab=Y3_N}
+C {devices/lab_pin.sym} 260 870 0 0 {name=l88 lab=VSS}

@@ -16,9 +16,6 @@ T {A0} -55 -6 0 0 0.2 0.2 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=A1 dir=in}
 L 4 -80 20 -60 20 {}
 T {A1} -55 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=EN dir=in}
-L 4 -80 40 -60 40 {}
-T {EN} -55 34 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=Y0_N dir=out}
 L 4 60 0 80 0 {}
 T {Y0_N} 55 -6 0 1 0.2 0.2 {}

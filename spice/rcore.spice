@@ -1,8 +1,8 @@
-.subckt rcore WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VDD VSS
-xdbd dbl WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VDD VSS dbd
+.subckt rcore WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VVDD VDD VSS
+xdbd dbl WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VVDD VSS dbd
 
-* dummy column: the bitline load of a real column
-xpre dbl dblb PRE_N VDD precharge
+* dummy column: the bitline load of a real column, precharged from the gated rail like it
+xpre dbl dblb PRE_N VVDD precharge
 xcell0 dbl dblb VSS VDD VSS bitcell
 xcell1 dbl dblb VSS VDD VSS bitcell
 xcell2 dbl dblb VSS VDD VSS bitcell
@@ -20,17 +20,17 @@ xcell13 dbl dblb VSS VDD VSS bitcell
 xcell14 dbl dblb VSS VDD VSS bitcell
 xcell15 dbl dblb VSS VDD VSS bitcell
 xwd dbl dblb VSS VSS VSS wdriver
-xsa dbl dblb VSS sa_out sa_outb VDD VSS senseamp
+xsa dbl dblb VSS sa_out sa_outb VVDD VSS senseamp
 cbl dbl VSS 1.5f
 cblb dblb VSS 1.5f
 cblx dbl dblb 0.5f
 .ends rcore
 
-.subckt rcore_stacked WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VDD VSS
-xdbd dbl WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VDD VSS dbd_stacked
+.subckt rcore_stacked WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VVDD VDD VSS
+xdbd dbl WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VVDD VSS dbd_stacked
 
-* dummy column: the bitline load of a real column
-xpre dbl dblb PRE_N VDD precharge
+* dummy column: the bitline load of a real column, precharged from the gated rail like it
+xpre dbl dblb PRE_N VVDD precharge
 xcell0 dbl dblb VSS VDD VSS bitcell
 xcell1 dbl dblb VSS VDD VSS bitcell
 xcell2 dbl dblb VSS VDD VSS bitcell
@@ -48,7 +48,7 @@ xcell13 dbl dblb VSS VDD VSS bitcell
 xcell14 dbl dblb VSS VDD VSS bitcell
 xcell15 dbl dblb VSS VDD VSS bitcell
 xwd dbl dblb VSS VSS VSS wdriver
-xsa dbl dblb VSS sa_out sa_outb VDD VSS senseamp
+xsa dbl dblb VSS sa_out sa_outb VVDD VSS senseamp
 cbl dbl VSS 1.5f
 cblb dblb VSS 1.5f
 cblx dbl dblb 0.5f

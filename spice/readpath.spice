@@ -4,27 +4,35 @@
 
 .subckt readfront CLK CEN WEN A0 RDY ISO DATA WLSUM PRE_N SAE_RAW SAE WE WL OUT OUTB VVDD VDD VSS
 * registers and the cycle flop on one clock net
-xreg_cen CEN CLK VVDD cenq cenqn VVDD VSS dff
 xreg_wen WEN CLK VVDD wenq wenqn VVDD VSS dff
 xreg_a0 A0 CLK VVDD a0q a0qn VVDD VSS dff
 * clock pins of the other 19 registers and the clock wire
 cw_clk CLK VSS 58f
 
-xctrl CLK cenq wenq RDY ISO SAE_RAW PRE_N wlen WE SAE busy iso_fb VVDD VSS ctrl
+xctrl CLK CEN wenq RDY ISO SAE_RAW wlcopy PRE_N wloff wloff_replica WE SAE busy iso_fb VVDD VSS ctrl
 
 * row 0: both of its predecoded lines fall together, so one predecoder feeds both
-xpa a0q VSS wlen pa0 pa1 pa2 pa3 VVDD VSS predecoder
-xrow pa0 pa0 ISO WL VVDD VSS wlrow
-* the other rows that the two lines reach
-xrowld0 pa0 VVDD ISO wlld0 VVDD VSS wlrow
-xrowld1 pa0 VVDD ISO wlld1 VVDD VSS wlrow
-xrowld2 pa0 VVDD ISO wlld2 VVDD VSS wlrow
-xrowld3 pa0 VVDD ISO wlld3 VVDD VSS wlrow
-xrowld4 pa0 VVDD ISO wlld4 VVDD VSS wlrow
-xrowld5 pa0 VVDD ISO wlld5 VVDD VSS wlrow
-* the other predecoders on the enable
-xpbld VSS VSS wlen pb0 pb1 pb2 pb3 VVDD VSS predecoder
-xreplica wlen ISO WLSUM VVDD VSS replica_row
+xpa a0q VSS pa0 pa1 pa2 pa3 VVDD VSS predecoder
+xsrc wloff wlsrc VVDD VSS wlsource
+xrow pa0 pa0 wlsrc wloff ISO WL VVDD VSS wlrow
+* the other 15 rows on the source and WLOFF, six of them also on the two lines
+xrowld0 pa0 VVDD wlsrc wloff ISO wlld0 VVDD VSS wlrow
+xrowld1 pa0 VVDD wlsrc wloff ISO wlld1 VVDD VSS wlrow
+xrowld2 pa0 VVDD wlsrc wloff ISO wlld2 VVDD VSS wlrow
+xrowld3 pa0 VVDD wlsrc wloff ISO wlld3 VVDD VSS wlrow
+xrowld4 pa0 VVDD wlsrc wloff ISO wlld4 VVDD VSS wlrow
+xrowld5 pa0 VVDD wlsrc wloff ISO wlld5 VVDD VSS wlrow
+xrowld6 VVDD VVDD wlsrc wloff ISO wlld6 VVDD VSS wlrow
+xrowld7 VVDD VVDD wlsrc wloff ISO wlld7 VVDD VSS wlrow
+xrowld8 VVDD VVDD wlsrc wloff ISO wlld8 VVDD VSS wlrow
+xrowld9 VVDD VVDD wlsrc wloff ISO wlld9 VVDD VSS wlrow
+xrowld10 VVDD VVDD wlsrc wloff ISO wlld10 VVDD VSS wlrow
+xrowld11 VVDD VVDD wlsrc wloff ISO wlld11 VVDD VSS wlrow
+xrowld12 VVDD VVDD wlsrc wloff ISO wlld12 VVDD VSS wlrow
+xrowld13 VVDD VVDD wlsrc wloff ISO wlld13 VVDD VSS wlrow
+xrowld14 VVDD VVDD wlsrc wloff ISO wlld14 VVDD VSS wlrow
+xcopy wlsrc wloff ISO wlcopy VVDD VSS copy_row
+xreplica wloff_replica ISO WLSUM VVDD VSS replica_row
 
 * the other 15 cells of row 0, bitlines precharged
 xrowcell0 VVDD VVDD WL VDD VSS bitcell
@@ -62,12 +70,15 @@ xsald13 VVDD VVDD SAE sald13 saldb13 VVDD VSS senseamp
 xsald14 VVDD VVDD SAE sald14 saldb14 VVDD VSS senseamp
 .ends readfront
 
-.subckt readpath CLK CEN WEN A0 RDY ISO DATA IADJ1 IADJ2 IADJ3 IADJ4 SAE WE WL OUT OUTB VVDD VDD VSS
-xfront CLK CEN WEN A0 RDY ISO DATA wlsum pre_n sae_raw SAE WE WL OUT OUTB VVDD VDD VSS readfront
-xcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw VDD VSS rcore
+* the gated rail comes through the header, on, as in the macro
+.subckt readpath CLK CEN WEN A0 RDY ISO DATA IADJ1 IADJ2 IADJ3 IADJ4 SAE WE WL OUT OUTB VDD VSS
+xheader VDD vvdd VSS VSS header
+xfront CLK CEN WEN A0 RDY ISO DATA wlsum pre_n sae_raw SAE WE WL OUT OUTB vvdd VDD VSS readfront
+xcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw vvdd VDD VSS rcore
 .ends readpath
 
-.subckt readpath_stacked CLK CEN WEN A0 RDY ISO DATA IADJ1 IADJ2 IADJ3 IADJ4 SAE WE WL OUT OUTB VVDD VDD VSS
-xfront CLK CEN WEN A0 RDY ISO DATA wlsum pre_n sae_raw SAE WE WL OUT OUTB VVDD VDD VSS readfront
-xcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw VDD VSS rcore_stacked
+.subckt readpath_stacked CLK CEN WEN A0 RDY ISO DATA IADJ1 IADJ2 IADJ3 IADJ4 SAE WE WL OUT OUTB VDD VSS
+xheader VDD vvdd VSS VSS header
+xfront CLK CEN WEN A0 RDY ISO DATA wlsum pre_n sae_raw SAE WE WL OUT OUTB vvdd VDD VSS readfront
+xcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw vvdd VDD VSS rcore_stacked
 .ends readpath_stacked

@@ -8,12 +8,11 @@
 .subckt vicrep CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2
 + Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PD RDY IADJ1 IADJ2 IADJ3 IADJ4 VDD VSS
 
-* input registers on the one clock net with the cycle flop
+* input registers on the one clock net with the cycle flop, which takes CEN itself
 xreg_a0 A0 CLK vvdd a0q a0qn vvdd VSS dff
 xreg_a1 A1 CLK vvdd a1q a1qn vvdd VSS dff
 xreg_a2 A2 CLK vvdd a2q a2qn vvdd VSS dff
 xreg_a3 A3 CLK vvdd a3q a3qn vvdd VSS dff
-xreg_cen CEN CLK vvdd cenq cenqn vvdd VSS dff
 xreg_wen WEN CLK vvdd wenq wenqn vvdd VSS dff
 xreg_d0 D0 CLK vvdd data0 datan0 vvdd VSS dff
 xreg_d1 D1 CLK vvdd data1 datan1 vvdd VSS dff
@@ -34,15 +33,16 @@ xreg_d15 D15 CLK vvdd data15 datan15 vvdd VSS dff
 cw_clk CLK VSS 20f
 
 * control and decode
-xctrl CLK cenq wenq RDY iso sae_raw pre_n wlen we sae busy iso_fb vvdd VSS ctrl
-xdec a0q a1q a2q a3q wlen iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlsum vvdd VSS decoder
+xctrl CLK CEN wenq RDY iso sae_raw wlcopy pre_n wloff wloff_replica we sae busy iso_fb vvdd VSS ctrl
+xdec a0q a1q a2q a3q wloff wloff_replica iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
++ wl14 wl15 wlsum wlcopy vvdd VSS decoder
 
 * array and replica core
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n we sae data0 data1
 + data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 out0 out1
 + out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 outb0 outb1 outb2 outb3
 + outb4 outb5 outb6 outb7 outb8 outb9 outb10 outb11 outb12 outb13 outb14 outb15 vvdd VDD VSS array
-xrcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw VDD VSS rcore
+xrcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw vvdd VDD VSS rcore
 
 * output latches on the always-on rail
 xdout0 out0 outb0 iso Q0 VDD VSS dout
