@@ -38,7 +38,7 @@ xdut clk cen wen a0 vdd 0 data iadj1 iadj2 iadj3 iadj4 sae we wl out outb vdd 0 
 bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 
 .save v(clk) v(sae) v(split) v(xdut.wlsum) v(xdut.sae_raw)
-.tran 5p 4n
+.tran 20p 4n
 
 .meas tran split_v find v(split) when v(sae)='vdd/2' rise=1
 .meas tran split_mv param='1e3*abs(split_v)'
