@@ -32,11 +32,13 @@ read       access_ns, correct_bits, wake_ns, rail_pct, wake_bits,
            peak, SAE_RAW to wordline turn-off, RDY to CLK and the gated
            rail during the reads
 checker    correct_bits, checkerboard and inverse on all 16 words
-split      split_mv, path_a_ps, path_b_ps through the split netlist
+split      split_mv, path_a_ps, path_b_ps, wlsum_to_trip_ps and
+           trip_to_sae_ps through the split netlist
 offset     offset_mv, by bisection of the input split in one sample
 rnm        rnm_mv, largest square of the read butterfly
-retention  idd_ua, the VDD pin and every input pin, and correct_bits of the
-           whole array with a different word at each address
+retention  idd_ua, the VDD pin and every input pin with every pin but PD
+           held high, correct_bits of the whole array with a different
+           word at each address, and rail_asleep_mv
 power      power_uw, writes and reads alternating at 50 MHz
 pathb      proposed_ps and stacked_ps, CLK to SAE with each replica driver
 ========== ===============================================================
@@ -96,6 +98,33 @@ Step cap  access, ns  wake, ns   wordline to PRE_N, ps  analysis time, s
 1 ns      1.682       3.16       -891                  173
 ========  ==========  =========  ====================  ===============
 
+The split and path-B decks cap the step at 20 ps. On one ss_cold sample of the
+split deck (commit 8e43726 with caps changed in copies), the split at SAE was
+303.2, 307.5 and 349.5 mV with caps of 5, 20 and 50 ps, in 12.3, 4.2 and 2.9 s
+of analysis.
+
 The checkerboard, power and retention decks judge bits and averages and run
-with a 1 ns cap. On the same circuit the power split deck gave 372.8 uW with
+with a 1 ns cap. On the circuit of commit 150f9d4 the power split deck gave 372.8 uW with
 a 100 ps cap and 371.9 uW with a 1 ns cap, in 204 s and 78 s of analysis.
+
+Records outside CI
+------------------
+
+These decks run once, from the Makefile, and their figures are recorded in
+the documents that use them.
+
+=====================  ===========================================================
+Target                 Deck and figures
+=====================  ===========================================================
+``make power-blocks``  ``benches/power_blocks.sp``: the power deck on a copy of the
+                       macro top written by ``python3 -m vicrep.blocks``, with a
+                       0 V sense source in each block's supply, ``BLOCK_uw``
+``make retention-low`` ``benches/retention_low.sp``: retention with every pin but
+                       PD held low in power-down
+``make dbd-sizing``    ``benches/dbd_sizing.sp``: the replica drivers' current,
+                       delay and mismatch (see the replica driver sizing notes)
+=====================  ===========================================================
+
+The input register's characterisation deck runs with ``signoff sim
+benches/dff_char.toml dff_char --corner tt``.
+
