@@ -43,12 +43,13 @@ A row marked *waits* has its fix in the circuits but no run of its own yet.
        WLEN (0.35 ns), so the previous wordline opened for about 0.4 ns and
        a write there overwrote the old word.
      - serious
-     - The 22 input registers and the cycle flop are one flop cell on one
-       clock net, and BUSY is the cycle flop gated by the registered CEN,
-       so WLEN follows the slowest register. The predecoder enable passes
-       one matched inverter.
-     - read bench, order 0, 6, 9, 15 with alternating data, at every
-       corner, with the peak of each unselected wordline printed.
+     - The 21 input registers and the cycle flop are one flop cell on one
+       clock net. The predecoded lines follow the address only, and the row
+       enable reaches the row drivers through a delay chain after the
+       slowest register output has settled at every row's select node.
+     - read bench, order 0, 6, 9, 15 with alternating data and a deselected
+       edge, at every corner, with the peak of each unselected wordline
+       printed.
    * - S4
      - The locked skew corners were the benign ones, because in this kit
        sf is fast nfet and slow pfet.
@@ -78,7 +79,7 @@ A row marked *waits* has its fix in the circuits but no run of its own yet.
      - serious
      - Own flop cell with about 2 fF of clock load, and the wordline drops
        within three gate delays of SAE_RAW.
-     - power bench at tt.
+     - power bench at tt, still over the limit (see L3).
    * - S8
      - At about 10 s a macro cycle the benches came to 80 to 135 CPU-minutes,
        and the checker alone to 25 to 40 minutes with a 10 ps step cap.
@@ -93,16 +94,18 @@ A row marked *waits* has its fix in the circuits but no run of its own yet.
      - Two-stage header, weak stage first, with a weak clamp that holds
        VVDD at VSS in power-down.
      - read bench at every corner, waking from power-down with the peak pin
-       current and the gated-rail drop during the reads printed. The rail
-       does not yet collapse in power-down (see L5 below).
+       current and the gated-rail drop during the reads printed, and the
+       rail printed as PD falls (``rail_asleep_mv``, a row of the project's
+       own).
    * - M2
      - A CLK edge between ISO falling and RDY rising started an access, and
        an edge on the ISO release gave a runt cycle.
      - moderate
      - RDY rises only once ISO_FB shows ISO low at ctrl, and the cycle flop
        samples RDY with CEN.
-     - read bench reads at a fixed 25 ns after PD falls, not yet at RDY plus
-       a setup; the sequencer bench *waits*.
+     - read bench at every corner, whose first read after wake-up is clocked
+       by RDY through the bench's setup delay (``rdy_to_clk_ns``); the
+       sequencer bench *waits*.
    * - M3
      - PD soon after a write clamped the wordline before the write ended,
        and IADJ = 0000 left the cycle unended.
@@ -176,8 +179,10 @@ revised plan against those figures by hand.
      - A latched wordline-off from SAE_RAW or the end of the write extension
        at the row drivers, predecoded lines that follow the address only,
        and precharge released by a non-leading row copy.
-     - *waits*: power at tt, and the wordline fall and the wordline to
-       precharge gap at every corner.
+     - power at tt (still over the limit, see the failure note on power),
+       and in the read bench at every corner SAE_RAW to the wordline fall
+       and the wordline to precharge gap (``wl_to_precharge``, a row of the
+       project's own).
    * - L4
      - Path B waited on gates, so the split at SAE was about 87% of VDD at
        ss_cold with every IADJ branch on, and no code could bring it under
@@ -186,9 +191,10 @@ revised plan against those figures by hand.
      - The replica launch leads the real wordline by the fixed part of path
        B, built from the same kinds of stages, with bitcell-like DBD
        branches sized by the reference paper's statistical method.
-     - *waits*: split bench with its inner delays at every corner and at the
-       crossings, with the band code and both neighbours; pathb at ss_cold
-       now prints both drivers.
+     - split bench with WLSUM to trip and trip to SAE, 50 samples at ss_cold
+       in the sign-off run; pathb at ss_cold prints both drivers. The runs
+       at every corner and at the crossings with each band code and both
+       neighbours *wait* for the trim search.
    * - L5
      - In power-down an input pin held high forward-biased the input
        registers' transmission-gate drains into the gated well, so the gated
@@ -197,9 +203,10 @@ revised plan against those figures by hand.
      - serious
      - Pins reach the gated domain on gates only, and retention counts the
        VDD pin and every input pin.
-     - retention at ff_hot now counts every pin, and the read and retention
-       benches print the gated rail asleep (``rail_asleep_mv``). The input
-       stage on gates *waits*.
+     - retention at ff_hot with every pin held high in the sign-off run,
+       ``make retention-low`` with every pin low, and ``rail_asleep_mv`` in
+       the read bench at every corner (a row of the project's own, at most
+       50 mV).
    * - L6
      - The read bench could miss a stray write, and the first read at a fixed
        time after wake-up tests a read right after RDY only at the slowest
@@ -208,8 +215,8 @@ revised plan against those figures by hand.
      - A deselected edge to word 9 with its inverse on D, every row counted
        as unselected in that cycle, and the first clock at RDY plus the
        datasheet setup.
-     - *waits* for the cycle-flop change below, which the deselected edge
-       tests.
+     - read bench at every corner (``correct_bits`` reads word 9 back,
+       ``unselected_wl_peak_mv``, ``rdy_to_clk_ns``).
    * - L7
      - The flop subcircuit reaches a deck twice, from the control cell's
        netlist and from the cell list, and ngspice keeps the first.
@@ -223,7 +230,9 @@ revised plan against those figures by hand.
      - moderate
      - Precharge both from the gated rail, or show the droop's effect, and
        feed the split bench's rail through the header.
-     - *waits*: split bench through the header.
+     - The dummy column, the replica driver and the replica sense amplifier
+       run on the gated rail, and the split netlist takes the rail through
+       the header. Split bench.
 
 Further cases on the plan
 -------------------------
@@ -247,7 +256,9 @@ Two more cases were found by reading the plan and the specification.
      - serious
      - The cycle flop takes the unregistered CEN with RDY, and the CEN
        register goes.
-     - *open*: the read bench's deselected edge comes with the fix.
+     - read bench at every corner: a deselected edge with WEN low, address 9
+       and the inverse of word 9 on D follows the writes, word 9 is read
+       back, and every row counts as unselected in that cycle.
    * - P2
      - A decoder that reached only 4 of the 16 rows (both predecoders on
        A[1:0]) passed the read bench at addresses 0, 5, 10 and 15, the
