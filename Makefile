@@ -46,7 +46,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run --record -j $(JOBS) $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 check: test signoff
 
