@@ -4,5 +4,5 @@ vicrep checkerboard and inverse checkerboard
 .include benches/macro.inc
 .include build/stimulus/checker.spice
 
-.tran 1n {tstop}
+.tran 100p {tstop}
 .end

@@ -25,5 +25,5 @@ xdut clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 .meas tran power_w avg par('v(vddm)*i(vpin)') from={t_cycle2} to={t_cycle5 + 20e-9}
 .meas tran power_uw param='1e6*power_w'
 
-.tran 1n {tstop}
+.tran 100p {tstop}
 .end

@@ -18,5 +18,5 @@ vicrep retention current in power-down with the input pins high
 .meas tran rail_asleep find v(xdut.vvdd) at={t_wake0}
 .meas tran rail_asleep_mv param='1e3*abs(rail_asleep)'
 
-.tran 1n {tstop}
+.tran 100p {tstop}
 .end

@@ -103,9 +103,11 @@ split deck (commit 8e43726 with caps changed in copies), the split at SAE was
 303.2, 307.5 and 349.5 mV with caps of 5, 20 and 50 ps, in 12.3, 4.2 and 2.9 s
 of analysis.
 
-The checkerboard, power and retention decks judge bits and averages and run
-with a 1 ns cap. On the circuit of commit 150f9d4 the power split deck gave 372.8 uW with
-a 100 ps cap and 371.9 uW with a 1 ns cap, in 204 s and 78 s of analysis.
+The checkerboard, power and retention decks cap the step at 100 ps as well.
+On the circuit of commit 150f9d4 a 1 ns cap moved the power by 0.2% (372.8
+against 371.9 uW, in 204 and 78 s of analysis), but on the reworked timing
+loop it gave false reads in the checkerboard and retention runs, whose races
+are decided within tens of picoseconds.
 
 Records outside CI
 ------------------

@@ -234,6 +234,67 @@ revised plan against those figures by hand.
        run on the gated rail, and the split netlist takes the rail through
        the header. Split bench.
 
+Review of the reworked timing loop
+----------------------------------
+
+The reworked control, decoder and replica path were read by a reviewer with no
+part in them, against the specification and the plan. The reviewer worked
+cases by hand and with short copies of the split deck at single corners (no
+whole-macro run), and found the wordline-off release against the address, the
+copy row against the real row, the write extension, the run latch's start
+pulse, a write followed by a read, and IADJ = 0000 sound at the corners run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 6 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - WE is WEN AND PRE_N, so it falls two stages after precharge has
+       turned on at the end of a write. For 170 to 290 ps the precharge
+       pfets and the write driver conduct together, about 17 fC a column at
+       tt, or about 12 uW of the power bench.
+     - moderate
+     - WE ends before precharge returns.
+     - *open*: power at tt, with the write-driver current during precharge
+       in a write copy of the split deck at every corner.
+   * - R2
+     - The plan sets the PD setup after CLK from a write at fs_cold, but
+       CLK to BUSY low in a write is 2.69 ns at ss_cold against 2.13 ns at
+       fs_cold, and at ff_hot BUSY falls before WE.
+     - minor
+     - The PD setup is the largest over the corners of CLK to the later of
+       BUSY low and WE low in a write.
+     - *waits* with M3: PD at that setup after a write at ss_cold and
+       fs_cold, and the datasheet.
+   * - R3
+     - The cycle flop's reset is released only 3.8 ns after CLK at ss_cold,
+       and an edge before then is dropped without a sign while the address
+       and data registers still load.
+     - minor
+     - The datasheet states a minimum cycle from that release at ss_cold
+       plus margin.
+     - *waits*: a split-netlist run with a second edge at the stated minimum
+       cycle at ss_cold.
+   * - R4
+     - The replica lead is four stages with two pfet-driven edges, while the
+       part of path B it stands for is five with three, so the split grows at
+       the skew corners (428 mV at sf_hot, 441 mV at ff_hot).
+     - moderate
+     - A lead of five stages with three pfet-driven edges.
+     - *open* (``split_window`` in the pending list): split bench at every
+       corner and at the crossings.
+   * - R5
+     - ISO rising in the middle of a write does not stop it: the 0.42 um
+       wordline clamp cannot hold a row against its driver on the row source.
+     - minor
+     - PD is allowed only after the PD setup, which the datasheet states.
+     - *waits* with M3.
+
 Further cases on the plan
 -------------------------
 
