@@ -571,12 +571,12 @@ C {devices/lab_pin.sym} 280 4470 0 0 {name=l414 lab=VSS}
 C {devices/lab_pin.sym} 280 4440 0 0 {name=l415 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2060 2840 0 0 {name=M101 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 2810 0 0 {name=l416 lab=VVDD}
-C {devices/lab_pin.sym} 2040 2840 0 0 {name=l417 lab=run}
+C {devices/lab_pin.sym} 2040 2840 0 0 {name=l417 lab=extb}
 C {devices/lab_pin.sym} 2080 2870 0 0 {name=l418 lab=web}
 C {devices/lab_pin.sym} 2080 2840 0 0 {name=l419 lab=VVDD}
-T {WE ends with the run latch, ahead of precharge} 2100 2890 0 0 0.15 0.15 {}
+T {WE ends with the write extension, ahead of precharge} 2100 2890 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 2840 0 0 {name=M102 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2440 2810 0 0 {name=l420 lab=web_s2}
-C {devices/lab_pin.sym} 2400 2840 0 0 {name=l421 lab=run}
+C {devices/lab_pin.sym} 2400 2840 0 0 {name=l421 lab=extb}
 C {devices/lab_pin.sym} 2440 2870 0 0 {name=l422 lab=VSS}
 C {devices/lab_pin.sym} 2440 2840 0 0 {name=l423 lab=VSS}
