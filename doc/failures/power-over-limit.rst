@@ -2,7 +2,7 @@ Power at 50 MHz over the limit
 ==============================
 
 Symptom. Power at tt, with writes and reads alternating at 50 MHz, is over the
-specification's 200 uW in both designs so far.
+specification's 200 uW in every design so far.
 
 ========  ===========================================  ========  ==============================
 Attempt   Design                                       Power     Run
@@ -11,6 +11,10 @@ Attempt   Design                                       Power     Run
           predecoders, transmission-gate registers               power bench at tt
 2         latched WLOFF at the row drivers, replica    338 uW    ``make power-blocks`` on
           launched ahead, clocked-inverter registers             commit 8e43726
+3         WE ended by the write extension, so the      314 uW    ``signoff sim
+          write drivers release before precharge                 signoff/vicrep.toml power
+          returns                                                --corner tt`` on commit
+                                                                 ecb2985
 ========  ===========================================  ========  ==============================
 
 Cause. The second design removed the precharge fight and most of the long
@@ -44,8 +48,41 @@ explains by estimate. The sense amplifier's latch nodes, which follow the
 bitline through its isolation devices while SAE is low, are the likely rest;
 no run has separated them.
 
-Fix. None is landed. Closing the limit needs the sense amplifier to isolate
-its latch from the bitline outside the read, smaller SAE, PRE_N and WLOFF
-loads, a row source that does not discharge between cycles, and narrower
-output-latch set and clear stages, each with its timing checked again at every
-corner. The row stays in the pending list.
+Fix. The third attempt removes the fight between precharge and the write
+drivers. WE was the AND of the write enable and PRE_N, so it fell two stages
+after PRE_N had turned the 17 precharge cells on, and for that time each
+column's precharge pull-up drove into a write driver that still held its
+bitline low. WE is now also gated by extb, which falls one stage after the
+write extension ends, so the write drivers release as the wordline turns off,
+ahead of precharge, and the bitline stays low on its own capacitance until
+precharge returns. The array gave back 23 uW and nothing else moved. Power at tt is 313.8 uW in the
+power bench. The split by block over the four measured cycles, from ``make
+power-blocks`` on commit 81f0c3f (before) and ecb2985 (after), is:
+
+=========  ========  ========
+Block      Before    After
+=========  ========  ========
+array      115.2 uW  92.0 uW
+ctrl       94.4 uW   94.5 uW
+decoder    36.5 uW   36.5 uW
+registers  40.3 uW   40.3 uW
+dout       30.3 uW   30.3 uW
+replica    21.5 uW   21.5 uW
+total      338.1 uW  315.0 uW
+=========  ========  ========
+
+The change keeps the read and split figures. Read at tt gives 64 bits, 16
+bits after wake-up, 1.44 ns access, 85 ps from wordline to precharge and a
+38 mV unselected wordline peak, and at fs_cold 64 bits, 16 bits, 1.81 ns,
+104 ps and 32 mV (``signoff sim signoff/vicrep.toml read --corner tt`` and
+``--corner fs_cold``). The split at SAE is 298.4 mV at tt and 332.6 mV at
+ss_cold against 333.0 mV before (``signoff sim signoff/vicrep.toml split
+--samples 0``). Gating WE by the run latch instead moved the replica launch,
+and narrower set and clear stages in dout lost bits (see their own failure
+notes).
+
+The limit is still missed by 114 uW. Closing it needs the sense amplifier to
+isolate its latch from the bitline outside the read, smaller SAE, PRE_N and
+WLOFF loads, a row source that does not discharge between cycles, and less
+charge in the 22 flops' local clock inverters, each with its timing checked
+again at every corner. The row stays in the pending list.
