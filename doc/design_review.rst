@@ -259,9 +259,11 @@ pulse, a write followed by a read, and IADJ = 0000 sound at the corners run.
        pfets and the write driver conduct together, about 17 fC a column at
        tt, or about 12 uW of the power bench.
      - moderate
-     - WE ends before precharge returns.
-     - *open*: power at tt, with the write-driver current during precharge
-       in a write copy of the split deck at every corner.
+     - WE is also gated by the end of the write extension, so the write
+       drivers release as the wordline turns off, ahead of precharge. Power
+       at tt fell by 23 uW in the array.
+     - power at tt, and the read bench at every corner (a write that no
+       longer holds its bitline until precharge must still flip the cell).
    * - R2
      - The plan sets the PD setup after CLK from a write at fs_cold, but
        CLK to BUSY low in a write is 2.69 ns at ss_cold against 2.13 ns at

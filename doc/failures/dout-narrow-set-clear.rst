@@ -10,7 +10,10 @@ correct.
 Cause. No run separated it. The clear node rises through two 1 um pfets in
 series at L 0.25 um and must pull Q low while OUT is low, and that window
 closes when SAE falls at the end of the cycle. The likely cause is that the
-narrow stage did not finish within the window in the first read.
+narrow stage did not finish within the window in the first read. Note that
+the power deck then capped the step at 1 ns, which gave false reads elsewhere
+on this circuit (see the failure note on the coarse time step), so the lost
+bits may come from the step. The change was not run again with a 100 ps cap.
 
 Fix. The set and clear pfets stay at 2.5 um. Narrowing the Q driver pfet from
 4 um to 2 um alone gave back 0.5 uW (315.3 to 314.7 uW in the same bench), so
