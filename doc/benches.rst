@@ -79,7 +79,10 @@ clock edges and, inside a window that opens 0.5 ns after PD falls, RDY delayed
 by one ``sky130_fd_sc_hd__dlygate4sd1_1``. That delay stands for the RDY to CLK
 setup of 1 ns, and it is shorter than that at every corner, so the first read
 after a wake comes no later than a user may clock it. The
-cycle's inputs change as PD falls, and ``rdy_to_clk_ns`` is printed.
+cycle's inputs change as PD falls, and ``rdy_to_clk_ns`` is printed. Such a
+cycle is left out of the wordline-to-precharge gap and the SAE_RAW to
+wordline turn-off, because its window opens while the gated rail is still
+ramping and SAE_RAW and PRE_N follow the ramp before the CLK edge comes.
 
 Time step
 ---------

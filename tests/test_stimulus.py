@@ -201,3 +201,10 @@ def test_garbled_new_steps_are_refused(text):
 def test_a_wake_too_short_for_the_input_setup_is_refused():
     with pytest.raises(stimulus.ScheduleError):
         stimulus.render(stimulus.parse("period 10\nwake 25\nwrite 0 0000\nsleep 40 high\nwake 2\nread 0 0000\n"), "case")
+
+
+def test_row_timing_leaves_out_a_cycle_launched_by_rdy():
+    lines = stimulus.row_timing(stimulus.parse("period 10\nready 8\nread 6 0000\nread 9 0000\nwrite 6 ffff\n"))
+    assert not any(line.split()[2].endswith("_0") for line in lines[:-2])
+    assert lines[-2] == ".meas tran wl_to_precharge_ps param='1e12*min(gap_1, gap_2)'"
+    assert lines[-1] == ".meas tran sae_raw_to_wl_off_ps param='1e12*turn_off_1'"

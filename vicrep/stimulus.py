@@ -228,9 +228,14 @@ def wordline_peaks(schedule):
 
 def row_timing(schedule):
     """Per access, the gap from the selected wordline falling through 10% of VDD to PRE_N falling through
-    90% of VDD, and per read, SAE_RAW rising through 50% to that wordline fall."""
+    90% of VDD, and per read, SAE_RAW rising through 50% to that wordline fall.
+
+    A cycle launched by RDY is left out: its window opens while the gated rail is still ramping, and
+    SAE_RAW and PRE_N follow the ramp before the CLK edge comes."""
     lines, gaps, turn_offs = [], [], []
     for index, cycle in enumerate(cycle for cycle in schedule.cycles if cycle.selects):
+        if cycle.ready_from is not None:
+            continue
         window = f"td={cycle.earliest:.4g}n"
         wordline = f"v(xdut.wl{cycle.address})"
         lines.append(f".meas tran wl_down_{index} when {wordline}='0.1*vdd' fall=1 {window}")

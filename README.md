@@ -8,16 +8,29 @@ two-stage PMOS header, a Schmitt-trigger detector reports the rail settled, and 
 releases RDY.
 
 ```
- A[3:0] CEN WEN D[15:0]   CLK                                PD          IADJ[4:1]
-    |                      |                                  |              |
- input registers -----> ctrl --WLEN--> predecoders -> 16 wlrow   sequencer --SLEEP--> header --VVDD--> periphery
- (dff, on VVDD)            |     \---> replica row --WLSUM--> DBD  ^  |  \--ISO--> wlrow clamps, ctrl, dout
-    |                      |                 dummy column          |  RDY   (ISO_FB returns from ctrl)
-    |                      |<--SAE_RAW--------- trip inverter    pgood <-- Schmitt + RC filter <-- VVDD
-    |              PRE_N, WE, SAE (one buffer stage)
-    v                      v
+ A[3:0] WEN D[15:0]        CEN, CLK                          PD          IADJ[4:1]
+    |                         |                               |              |
+ input registers --A--> predecoders --> 16 row drivers     sequencer --SLEEP--> header --VVDD--> periphery
+ (dff, on VVDD)               |         ^  (shared gated     ^  |  \--ISO--> row clamps, ctrl, dout
+    |                       ctrl --WLOFF-+   row source)     |  RDY   (ISO_FB returns from ctrl)
+    |                         |  \--WLOFF_REPLICA--> replica row --WLSUM--> DBD --> dummy column
+    |                         |<--SAE_RAW--------------------------------- trip inverter
+    |                         |<--WLCOPY-- copy of a real row (releases precharge)
+    |              PRE_N, WE, SAE (one buffer stage)        pgood <-- Schmitt + RC filter <-- VVDD
+    v                         v
  write drivers -> 16 columns (precharge+equalise, 16 bitcells, SA) -> dout latches (VDD) -> Q[15:0]
 ```
+
+A cycle starts when CLK rises with CEN low and RDY high: the cycle flop takes the CEN pin and RDY
+on its D input, on the same clock net as the 21 input registers (A, D and WEN). The predecoders
+follow the registered address only. After a delay chain that outlasts the slowest register and
+the predecoders, ctrl lets the shared row source drive the selected row, and four stages earlier
+it launches the replica row, so that the replica path stands in for the last stages of the real
+row as in the reference paper. The dummy bitline trips SAE_RAW, which fires SAE through one stage
+and sets the latched WLOFF; WLOFF cuts the row source and pulls every row down. A write ends the
+same way after a short extension. Precharge returns only when a copy of a real row has fallen.
+The input registers take D and CLK on gates only, so a pin held at either level in power-down
+draws no current from the collapsed rail.
 
 ## Results
 
