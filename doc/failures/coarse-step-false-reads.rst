@@ -19,5 +19,6 @@ cap, on the same commit, read correctly: words 8 to 11 written and read at a
 and three words written, held in power-down with every pin high and read back
 at ff_hot (48 of 48 bits).
 
-Fix. Every macro deck caps the step at 100 ps again. The checkerboard at tt
-and retention at ff_hot were run again with that cap before the next CI run.
+Fix. Every macro deck caps the step at 100 ps again. With that cap the
+checkerboard at tt read 512 of 512 bits and retention at ff_hot 256 of 256, in
+single runs before the next CI run and again in the CI run of commit c8474b0.

@@ -11,10 +11,9 @@ Attempt   Design                                       Power     Run
           predecoders, transmission-gate registers               power bench at tt
 2         latched WLOFF at the row drivers, replica    338 uW    ``make power-blocks`` on
           launched ahead, clocked-inverter registers             commit 8e43726
-3         WE ended by the write extension, so the      314 uW    ``signoff sim
-          write drivers release before precharge                 signoff/vicrep.toml power
-          returns                                                --corner tt`` on commit
-                                                                 ecb2985
+3         WE ended by the write extension, so the      301 uW    CI run of commit c8474b0,
+          write drivers release before precharge                 power bench at tt
+          returns
 ========  ===========================================  ========  ==============================
 
 Cause. The second design removed the precharge fight and most of the long
@@ -55,8 +54,10 @@ column's precharge pull-up drove into a write driver that still held its
 bitline low. WE is now also gated by extb, which falls one stage after the
 write extension ends, so the write drivers release as the wordline turns off,
 ahead of precharge, and the bitline stays low on its own capacitance until
-precharge returns. The array gave back 23 uW and nothing else moved. Power at tt is 313.8 uW in the
-power bench. The split by block over the four measured cycles, from ``make
+precharge returns. The array gave back 23 uW and nothing else moved. Power at tt was 313.8 uW in the
+power bench with its step capped at 1 ns, and is 301.2 uW with the 100 ps cap in the CI run of
+commit c8474b0 (300.2 uW summed by block with ``make power-blocks`` on commit f615ebc, the same
+circuit, with the array at 81.6 uW and ctrl at 92.7 uW). The table below was made with the 1 ns cap. The split by block over the four measured cycles, from ``make
 power-blocks`` on commit 81f0c3f (before) and ecb2985 (after), is:
 
 =========  ========  ========
@@ -81,7 +82,7 @@ ss_cold against 333.0 mV before (``signoff sim signoff/vicrep.toml split
 and narrower set and clear stages in dout lost bits (see their own failure
 notes).
 
-The limit is still missed by 114 uW. Closing it needs the sense amplifier to
+The limit is still missed by about 100 uW. Closing it needs the sense amplifier to
 isolate its latch from the bitline outside the read, smaller SAE, PRE_N and
 WLOFF loads, a row source that does not discharge between cycles, and less
 charge in the 22 flops' local clock inverters, each with its timing checked
