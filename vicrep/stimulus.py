@@ -159,18 +159,19 @@ def ready_window(schedule):
     return levels
 
 
-def largest(names):
-    """max() of many names as a balanced tree, so that no expression nests deeply."""
+def balanced(function, names):
+    """function() of many names as a balanced tree, so that no expression nests deeply."""
     while len(names) > 1:
-        names = [f"max({names[at]}, {names[at + 1]})" if at + 1 < len(names) else names[at] for at in range(0, len(names), 2)]
+        names = [f"{function}({names[at]}, {names[at + 1]})" if at + 1 < len(names) else names[at] for at in range(0, len(names), 2)]
     return names[0]
+
+
+def largest(names):
+    return balanced("max", names)
 
 
 def smallest(names):
-    """min() of many names as a balanced tree."""
-    while len(names) > 1:
-        names = [f"min({names[at]}, {names[at + 1]})" if at + 1 < len(names) else names[at] for at in range(0, len(names), 2)]
-    return names[0]
+    return balanced("min", names)
 
 
 def reads(schedule):
