@@ -13,10 +13,10 @@ SEQUENCER := build/sequencer/sequencer.spice
 # free, after 6 GB kept for signoff, the sample runs and the page cache
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1048576 - 6) / 3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all build netlists stimuli sequencer read check test signoff power-blocks retention-low dbd-sizing clean
+.PHONY: all build layout netlists stimuli sequencer read check test signoff power-blocks retention-low dbd-sizing clean
 all: read
 
-build: netlists stimuli sequencer
+build: netlists stimuli sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -38,6 +38,20 @@ $(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl vicrep/gates.py
 build/stimulus/%.spice: benches/%.seq vicrep/stimulus.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m vicrep.stimulus $< -o $@
+
+# the core's LVS netlist: its level and the leaf cells it holds, without the
+# estimated wire loads of the schematics, which the extraction replaces
+RCORE_LEAVES := dbd bitcell precharge wdriver senseamp
+build/lvs/rcore.spice: spice/rcore.spice $(RCORE_LEAVES:%=build/netlist/%.spice)
+	@mkdir -p $(@D)
+	cat $(RCORE_LEAVES:%=build/netlist/%.spice) $< | grep -v -i '^c' > $@
+
+build/layout/rcore.gds: layout/rcore.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/rcore.tcl > rcore.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no $@, see $(@D)/rcore.log"; exit 1; }
+
+layout: build/layout/rcore.gds build/lvs/rcore.spice
 
 read: build
 	signoff sim $(CONFIG) read --corner tt

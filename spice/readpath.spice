@@ -1,5 +1,5 @@
 .include decoder.spice
-.include rcore.spice
+.include rcore_stacked.spice
 .include column.spice
 
 .subckt readfront CLK CEN WEN A0 RDY ISO DATA WLSUM PRE_N SAE_RAW SAE WE WL OUT OUTB VVDD VDD VSS

@@ -2,7 +2,6 @@
 .include column.spice
 .include array.spice
 .include decoder.spice
-.include rcore.spice
 .include ../build/sequencer/sequencer.spice
 
 .subckt vicrep CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2
