@@ -41,7 +41,7 @@ build/stimulus/%.spice: benches/%.seq vicrep/stimulus.py
 
 # the core's LVS netlist: its level and the leaf cells it holds, without the
 # estimated wire loads of the schematics, which the extraction replaces
-RCORE_LEAVES := dbd bitcell precharge wdriver senseamp
+RCORE_LEAVES := dbd bitcell precharge senseamp
 build/lvs/rcore.spice: spice/rcore.spice $(RCORE_LEAVES:%=build/netlist/%.spice)
 	@mkdir -p $(@D)
 	cat $(RCORE_LEAVES:%=build/netlist/%.spice) $< | grep -v -i '^c' > $@

@@ -19,7 +19,9 @@ xcell12 dbl dblb VSS VDD VSS bitcell
 xcell13 dbl dblb VSS VDD VSS bitcell
 xcell14 dbl dblb VSS VDD VSS bitcell
 xcell15 dbl dblb VSS VDD VSS bitcell
-xwd dbl dblb VSS VSS VSS wdriver
+* drains of an idle write driver, as a real column's bitlines see them
+xwd0 dbl VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwd1 dblb VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsa dbl dblb VSS sa_out sa_outb VVDD VSS senseamp
 cbl dbl VSS 1.5f
 cblb dblb VSS 1.5f
