@@ -18,8 +18,14 @@ bb xb.q 0 v = v(xb.qb) - sqrt(2)*v(u)
 .control
 run
 let side = v(xa.qb) - v(xb.qb) + sqrt(2)*v(u)
-meas dc upper max side
-meas dc lower min side
+
+* each lobe lies between the metastable point at u = 0 and the outer crossing;
+* beyond that the curves part again with the sign of the other lobe, and those
+* tails must not count
+meas dc u_left when side=0 cross=1
+meas dc u_right when side=0 cross=last
+meas dc upper max side from=u_left to=0
+meas dc lower min side from=0 to=u_right
 let rnm_mv = 1000*min(upper, -lower)
 print rnm_mv
 .endc
