@@ -1,0 +1,167 @@
+"""IADJ trim search on the split netlist, run by signoff once per corner."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+# mean split at SAE, Vicrep architecture, Operation (read)
+WINDOW_LOW_FRACTION = 0.10
+WINDOW_HIGH_MV = 300.0
+
+# lifts both edges for the specification's split row (mean minus 3 sigma of at
+# least 100 mV at ss_cold), left at 0 until it is set from that row's samples
+WINDOW_RAISE_MV = 0.0
+
+# thermometer codes IADJ4..IADJ1, one replica branch more at each step
+CODES = (0, 1, 3, 7, 15)
+
+SPLIT_DECK = "benches/split.sp"
+IADJ_INCLUDE = "benches/iadj.inc"
+NGSPICE = ("ngspice", "-b")
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def window(vdd):
+    low = 1e3 * WINDOW_LOW_FRACTION * vdd + WINDOW_RAISE_MV
+    high = WINDOW_HIGH_MV + WINDOW_RAISE_MV
+    return low, high
+
+
+def room(splits, code, edges):
+    """Smallest distance by which an inner code's split and both neighbours' lie inside the window."""
+    index = CODES.index(code)
+    low, high = edges
+    return min(min(splits[near] - low, high - splits[near]) for near in CODES[index - 1:index + 2])
+
+
+def choose(splits, vdd):
+    """The band's code and its room, from the split in mV at every code."""
+    edges = window(vdd)
+    middle = sum(edges) / 2
+
+    # an end code has no step of room on one side, so it is never chosen
+    inner = CODES[1:-1]
+    rooms = {code: room(splits, code, edges) for code in inner}
+    inside = [code for code in inner if rooms[code] >= 0]
+
+    # ties go to the weaker code, whose split is larger
+    if inside:
+        code = min(inside, key=lambda code: abs(splits[code] - middle))
+    else:
+        code = max(inner, key=lambda code: rooms[code])
+    return code, rooms[code]
+
+
+def figures(splits, vdd):
+    code, margin = choose(splits, vdd)
+    index = CODES.index(code)
+    result = [
+        ("trim_code", code),
+        ("split_mv", round(splits[code], 1)),
+        ("split_fewer_mv", round(splits[CODES[index - 1]], 1)),
+        ("split_more_mv", round(splits[CODES[index + 1]], 1)),
+        ("window_room_mv", round(margin, 1)),
+    ]
+    return result + [(f"split_code{each}_mv", round(splits[each], 1)) for each in CODES]
+
+
+def deck(split_text, code, header, netlist, root):
+    """The split deck with the IADJ include replaced by the code under test."""
+    title, *body = split_text.splitlines()
+    lines = [f"{title}, IADJ {code:04b}", f".include {header}", f".include {netlist}"]
+    replaced = 0
+    for line in body:
+        words = line.split() + [""]
+        if words[0] == ".include" and words[1] == IADJ_INCLUDE:
+            for bit in range(1, 5):
+                level = "{vdd}" if code >> (bit - 1) & 1 else "0"
+                lines.append(f".param iadj{bit} = {level}")
+            replaced += 1
+        elif words[0] == ".include" and not os.path.isabs(words[1]):
+            lines.append(f".include {os.path.join(root, words[1])}")
+        else:
+            lines.append(line)
+    if replaced != 1:
+        raise SimulationError(f"{SPLIT_DECK} includes {IADJ_INCLUDE} {replaced} times, not once")
+    return "\n".join(lines) + "\n"
+
+
+def read_split(log):
+    """split_mv from an ngspice log, refusing a log with an error other than a failed measure."""
+    try:
+        with open(log) as stream:
+            text = stream.read()
+    except OSError as error:
+        raise SimulationError(f"{log}: {error}") from error
+    values, finished = [], False
+    for line in text.splitlines():
+        lowered = line.lower()
+        if "error" in lowered and not lowered.startswith("error: measure"):
+            raise SimulationError(f"{log}: {line.strip()}")
+        if "aborted" in lowered or "timestep too small" in lowered:
+            raise SimulationError(f"{log}: {line.strip()}")
+        found = re.match(r"split_mv\s*=\s*(\S+)\s*$", line)
+        if found:
+            values.append(found.group(1))
+        finished = finished or bool(values) and line.startswith("Total analysis time")
+    if len(values) != 1:
+        raise SimulationError(f"{log}: {len(values)} split_mv lines, not one")
+    if not finished:
+        raise SimulationError(f"{log}: the run did not finish")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise SimulationError(f"{log}: split_mv = {values[0]}") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{log}: split_mv = {values[0]}")
+    return value
+
+
+def simulate(code, split_text, header, netlist, root, folder, command=NGSPICE):
+    name = os.path.join(folder, f"trim_{code:02d}")
+    with open(name + ".sp", "w") as stream:
+        stream.write(deck(split_text, code, header, netlist, root))
+    with open(name + ".log", "w") as log:
+        status = subprocess.run([*command, name + ".sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise SimulationError(f"{name}.log: ngspice exit code {status}")
+    return read_split(name + ".log")
+
+
+def main():
+    root = os.getcwd()
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        with open(os.path.join(root, SPLIT_DECK)) as stream:
+            split_text = stream.read()
+        with open(os.path.join(folder, ".spiceinit"), "w") as stream:
+            stream.write(SPICEINIT)
+
+        # one strength at a time, each run about 1 GB
+        splits = {code: simulate(code, split_text, header, netlist, root, folder) for code in CODES}
+    except KeyError as error:
+        print(f"vicrep.trim: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except (ValueError, OSError, SimulationError) as error:
+        print(f"vicrep.trim: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures(splits, vdd):
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
