@@ -59,8 +59,11 @@ read: build
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs whole, even after one has failed
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
-	signoff run -j $(JOBS) $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 check: test signoff
 
