@@ -1,0 +1,387 @@
+drc off
+snap internal
+
+# placement transform: origin, mirror signs, and a swap of x and y for devices
+# drawn on their side
+set place {0 0 1 1 0}
+
+proc at {x y {sx 1} {sy 1} {swap 0}} { set ::place [list $x $y $sx $sy $swap] }
+
+proc rect {layer x1 y1 x2 y2} {
+    lassign $::place ox oy sx sy swap
+    if {$swap} { lassign [list $y1 $x1 $y2 $x2] x1 y1 x2 y2 }
+    set xa [expr {round(200 * ($ox + $sx * $x1))}]
+    set xb [expr {round(200 * ($ox + $sx * $x2))}]
+    set ya [expr {round(200 * ($oy + $sy * $y1))}]
+    set yb [expr {round(200 * ($oy + $sy * $y2))}]
+    box values [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
+    paint $layer
+}
+
+proc pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# straight wire of width w, ends extended by half the width
+proc wire {layer x1 y1 x2 y2 {w 0.17}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# contact stack at one point, from the lowest named cut upwards
+proc cut {types x y {dir x}} {
+    foreach type $types {
+        switch $type {
+            pc {
+                if {$dir eq "x"} { pad poly $x $y 0.33 0.27; pad li $x $y 0.33 0.17 } else { pad poly $x $y 0.27 0.33; pad li $x $y 0.17 0.33 }
+                pad pc $x $y 0.17 0.17
+            }
+            mcon { pad m1 $x $y 0.29 0.29; pad mcon $x $y 0.17 0.17 }
+            via1 { pad m1 $x $y 0.32 0.32; pad m2 $x $y 0.32 0.32; pad via1 $x $y 0.26 0.26 }
+        }
+    }
+}
+
+# transistor column: diffusion strip of width w (one per gate, or one for all)
+# from y upwards, gates of lengths ls across it, a contact in every gap; the
+# extra list lengthens gaps. returns the centres of contacts and gates
+proc fet {kind x y w ls {extra {}}} {
+    set n [llength $ls]
+    if {[llength $w] == 1} { set w [lrepeat $n $w] }
+    set edges [list $y]
+    set centres {}
+    for {set i 0} {$i <= $n} {incr i} {
+        set gap [lindex $extra $i]
+        set len [expr {0.32 + ($gap eq "" ? 0 : $gap)}]
+        if {$i > 0 && $i < $n && [lindex $w $i] != [lindex $w [expr {$i - 1}]]} { set len [expr {max($len, 0.34)}] }
+        lappend centres [expr {[lindex $edges end] + $len / 2.0}]
+        lappend edges [expr {[lindex $edges end] + $len}]
+        if {$i < $n} {
+            lappend centres [expr {[lindex $edges end] + [lindex $ls $i] / 2.0}]
+            lappend edges [expr {[lindex $edges end] + [lindex $ls $i]}]
+        }
+    }
+
+    # a wider gate keeps 0.26 of its own width beyond it before the strip narrows
+    for {set i 0} {$i < $n} {incr i} {
+        set wi [lindex $w $i]
+        set below [lindex $w [expr {max($i - 1, 0)}]]
+        set above [lindex $w [expr {min($i + 1, $n - 1)}]]
+        set y1 [lindex $edges [expr {2 * $i}]]
+        set y2 [lindex $edges [expr {2 * $i + 3}]]
+        if {$i > 0 && $wi > $below} { set y1 [expr {[lindex $edges [expr {2 * $i + 1}]] - 0.26}] }
+        if {$i < $n - 1 && $wi > $above} { set y2 [expr {[lindex $edges [expr {2 * $i + 2}]] + 0.26}] }
+        rect [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $x $y1 [expr {$x + $wi}] $y2
+        rect poly [expr {$x - 0.13}] [lindex $edges [expr {2 * $i + 1}]] [expr {$x + $wi + 0.13}] [lindex $edges [expr {2 * $i + 2}]]
+    }
+
+    for {set i 0} {$i <= $n} {incr i} {
+        set wc [expr {min([lindex $w [expr {max($i - 1, 0)}]], [lindex $w [expr {min($i, $n - 1)}]])}]
+        set cy [lindex $centres [expr {2 * $i}]]
+        rect li [expr {$x - 0.04}] [expr {$cy - 0.085}] [expr {$x + $wc + 0.04}] [expr {$cy + 0.085}]
+        rect ${kind}dc [expr {$x + 0.04}] [expr {$cy - 0.085}] [expr {$x + $wc - 0.04}] [expr {$cy + 0.085}]
+    }
+    return $centres
+}
+
+# bitcell, 6T under logic rules. BL contact row at y = 0, VSS and VDD
+# contact row at y = cell_h, so rows are mirrored and share both
+set cell_w 5.6
+set cell_h 1.21
+
+proc bitcell_half {} {
+    global cell_w cell_h
+
+    # access and pull-down
+    fet n 0.5 -0.16 {0.42 0.64} {0.15 0.15} {0 0.27 0}
+    rect poly 0.035 0.16 [expr {$cell_w / 2}] 0.31
+    cut pc 0.2 0.27 y
+
+    # pull-up
+    rect nwell 1.48 0 [expr {$cell_w / 2}] [expr {$cell_h + 0.4}]
+    fet p 1.66 0.39 0.42 {0.25} {0.09 0}
+    rect poly 1.27 0.9 1.53 1.05
+    rect poly 2.21 0.8 2.4 1.05
+    cut pc 2.5 0.95
+
+    # wordline and ground spine
+    rect li 0.115 0 0.285 $cell_h
+    rect li 0.115 [expr {$cell_h - 0.085}] 1.18 [expr {$cell_h + 0.085}]
+    rect m1 0 0 0.36 $cell_h
+    cut mcon 0.2 $cell_h
+
+    # bitline and supply
+    rect m2 0.58 0 0.84 $cell_h
+    rect m2 1.74 0 2.0 $cell_h
+    cut {mcon via1} 1.87 $cell_h
+}
+
+proc bitcell {} {
+    global cell_w cell_h
+    at 0 0
+    bitcell_half
+    cut {mcon via1} 0.71 0
+    at $cell_w 0 -1 1
+    bitcell_half
+    cut {mcon via1} 0.71 0
+    at 0 0
+
+    # cross coupling: q in li, qb in metal1
+    rect li 0.46 0.51 3.185 0.69
+    rect li 3.015 0.51 3.185 1.035
+    cut mcon 3.73 0.595
+    wire m1 2.5 0.595 3.73 0.595 0.29
+    wire m1 2.5 0.595 2.5 0.95 0.29
+    cut mcon 2.5 0.95
+}
+
+# channel routing: every net has a level (an m2 track) in a channel; a device
+# terminal reaches it by a straight m1 stub and a via
+proc level {channel y args} { foreach net $args { set ::level($channel,$net) $y } }
+
+proc reach {channel net x} {
+    lassign $::place ox oy sx
+    set x [expr {$ox + $sx * $x}]
+    set key $channel,$net
+    if {![info exists ::span($key)]} { set ::span($key) [list $x $x] }
+    lassign $::span($key) x1 x2
+    set ::span($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+}
+
+proc stub {x y channel net} {
+    set target $::level($channel,$net)
+    wire m1 $x $y $x $target 0.26
+    cut via1 $x $target
+    reach $channel $net $x
+}
+
+# one diffusion strip of transistors with its hook-ups, each hook being
+# {terminal dx channel net}: c<i> is contact i, g<i> gate i with its contact at dx
+proc dev {kind x y w ls hooks {extra {}}} {
+    set centres [fet $kind $x $y $w $ls $extra]
+    if {[llength $w] == 1} { set w [lrepeat [llength $ls] $w] }
+    foreach {terminal dx channel net} $hooks {
+        set at [expr {$x + $dx}]
+        set i [string range $terminal 1 end]
+        if {[string index $terminal 0] eq "c"} {
+            set cy [lindex $centres [expr {2 * $i}]]
+            rect li [expr {min($x, $at - 0.085)}] [expr {$cy - 0.085}] [expr {max($x + 0.17, $at + 0.085)}] [expr {$cy + 0.085}]
+            cut mcon $at $cy
+        } else {
+            set cy [lindex $centres [expr {2 * $i + 1}]]
+            set half [expr {[lindex $ls $i] / 2.0}]
+            set end [expr {$dx < 0 ? $x : $x + [lindex $w $i]}]
+            rect poly $end [expr {$cy - $half}] $at [expr {$cy + $half}]
+            cut {pc mcon} $at $cy
+        }
+        stub $at $cy $channel $net
+    }
+}
+
+proc tap {kind x y w dx channel net} {
+    rect [expr {$kind eq "n" ? "nsd" : "psd"}] $x $y [expr {$x + $w}] [expr {$y + 0.41}]
+    rect ${kind}sc [expr {$x + 0.12}] [expr {$y + 0.12}] [expr {$x + $w - 0.12}] [expr {$y + 0.29}]
+    rect li [expr {$x + 0.04}] [expr {$y + 0.12}] [expr {$x + $w - 0.04}] [expr {$y + 0.29}]
+    cut mcon [expr {$x + $dx}] [expr {$y + 0.205}]
+    stub [expr {$x + $dx}] [expr {$y + 0.205}] $channel $net
+}
+
+# m3 link between two levels of one net
+proc drop {net x channels} {
+    set ys {}
+    foreach channel $channels {
+        set y $::level($channel,$net)
+        lappend ys $y
+        pad m2 $x $y 0.32 0.37
+        pad via2 $x $y 0.28 0.28
+        reach $channel $net $x
+    }
+    wire m3 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys] 0.34
+}
+
+proc tracks {} {
+    foreach key [array names ::span] {
+        lassign [split $key ,] channel net
+        lassign $::span($key) x1 x2
+        wire m2 $x1 $::level($key) $x2 $::level($key) 0.26
+    }
+}
+
+proc pin {name channel net x} {
+    reach $channel $net $x
+    set y $::level($channel,$net)
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c m2
+    port make
+}
+
+# column end: substrate taps on the ground lines, well taps on the supply lines
+proc strap {} {
+    global cell_w
+    set x2 [expr {$cell_w - 1.48}]
+    rect nwell 1.48 0 $x2 1.1
+    rect nsd 1.7 0.5 [expr {$cell_w - 1.7}] 0.91
+    foreach x [list 1.87 [expr {$cell_w - 1.87}]] {
+        rect li [expr {$x - 0.085}] 0.54 [expr {$x + 0.085}] 0.87
+        pad nsc $x 0.705 0.17 0.17
+        cut {mcon via1} $x 0.705
+        rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.865
+    }
+    foreach x [list 0.2 [expr {$cell_w - 0.2}]] {
+        rect psd [expr {$x - 0.2}] 0.5 [expr {$x + 0.2}] 0.91
+        rect li [expr {$x - 0.085}] 0.54 [expr {$x + 0.085}] 0.87
+        pad psc $x 0.705 0.17 0.17
+        cut mcon $x 0.705
+    }
+}
+
+load bitcell -silent
+bitcell
+
+load rcore -silent
+
+# rows, from the bottom: ch0, DBD nfets, ch1, DBD pfets, ch2, sense amplifier
+# and write driver nfets, ch3, sense amplifier and precharge pfets, ch4, column
+set pitch 5.6
+set width [expr {8 * $pitch}]
+set nr0 3.9
+set pr0 8.75
+set nr1 13.9
+set pr1 21.2
+set col_x [expr {3 * $pitch}]
+set col_y 29.0
+
+level ch0 0.4 VSS
+level ch0 0.9 z
+foreach i {0 1 2 3 4} { level ch0 [expr {1.4 + 0.5 * $i}] g2_$i }
+level ch1 6.3 g1_0 g1_1 g1_2 g1_3 g1_4 pre
+level ch1 6.8 WLSUM
+level ch1 7.3 en_0 en_1 en_2 en_3 en_4
+level ch1 7.8 g2_0 g2_1 g2_2 g2_3 g2_4
+level ch1 8.3 VVDD
+level ch1 5.8 dbl
+level ch2 11.3 VVDD
+level ch2 11.8 VSS
+level ch2 12.3 TAIL
+level ch2 12.8 XO
+set y 15.6
+foreach net {XO SLN SLBN OUT OUTB SL SLB dbl dblb VSS PRE_N pre SAE_RAW} {
+    level ch3 $y $net
+    set y [expr {$y + 0.5}]
+}
+level ch4 23.4 VVDD
+level ch4 23.9 dblb
+level ch4 24.4 VSS
+level col [expr {$col_y - 0.7}] dbl dblb
+
+# replica driver branches: nand and inverter nfets in one strip, and the
+# inverter and nand pfets in another
+proc branch {i en} {
+    global nr0 pr0 pitch
+    set x [expr {$i * $pitch}]
+    at 0 0
+    dev n [expr {$x + 1.3}] $nr0 {0.64 1.5 1.5} {0.15 0.15 0.15} [list \
+        c0 0.32 ch0 g2_$i c1 1.2 ch0 VSS g0 -0.4 ch1 g1_$i \
+        g1 -0.88 ch1 $en g2 1.9 ch1 WLSUM c3 0.75 ch1 g1_$i] {0 0.1 0 0}
+    dev p [expr {$x + 1.0}] $pr0 {3 1 1} {0.25 0.25 0.25} [list \
+        c0 2.5 ch1 g2_$i g0 3.4 ch1 g1_$i c1 0.2 ch2 VVDD c3 0.2 ch2 VVDD \
+        g1 1.4 ch1 WLSUM c2 0.8 ch1 g1_$i g2 -0.4 ch1 $en] {0 0.15 0 0}
+    tap p [expr {$x + 3.7}] [expr {$nr0 + 0.2}] 0.41 0.2 ch0 VSS
+    tap n [expr {$x + 4.9}] [expr {$pr0 + 0.2}] 0.41 0.2 ch2 VVDD
+    drop g2_$i [expr {$x + 4.0}] {ch0 ch1}
+}
+
+branch 0 VVDD
+foreach i {1 2 3 4} { branch $i en_$i }
+rect nwell 0 [expr {$pr0 - 0.2}] [expr {5 * $pitch}] [expr {$pr0 + 2.4}]
+
+# shared pull-down and reset of z, then the five pass gates in a row with
+# dummy poly at both ends
+dev n 29.2 $nr0 {0.42 1.28} {0.15 0.15} {c0 0.21 ch0 z c1 0.7 ch0 VSS c2 1.15 ch0 z g0 -0.4 ch1 pre g1 1.68 ch1 VVDD}
+set pass_x 32.2
+foreach i {0 1 2 3 4} {
+    dev n [expr {$pass_x + 1.75 * $i}] $nr0 0.84 {0.15} [list c0 0.42 ch0 z g0 1.24 ch0 g2_$i c1 0.42 ch1 dbl]
+}
+rect poly [expr {$pass_x - 0.84}] [expr {$nr0 + 0.32}] [expr {$pass_x - 0.34}] [expr {$nr0 + 0.47}]
+rect poly [expr {$pass_x + 8.615}] [expr {$nr0 + 0.32}] [expr {$pass_x + 9.1}] [expr {$nr0 + 0.47}]
+
+# sense amplifier halves, drawn twice about the column centre
+proc sense_half {bl sl slb sln out} {
+    global nr1 pr1
+    dev n 16.7 $nr1 2.5 {0.3} [list c0 1.25 ch2 TAIL g0 -0.4 ch3 $slb c1 1.25 ch3 $sl]
+    rect poly 15.3 [expr {$nr1 + 0.32}] 15.9 [expr {$nr1 + 0.62}]
+    dev n 13.4 $nr1 1 {0.15} [list c0 0.5 ch2 XO c1 0.5 ch3 $out g0 1.4 ch3 $sln]
+    dev n 11.8 $nr1 0.42 {0.15} [list c0 0.21 ch2 VSS c1 0.21 ch3 $sln g0 0.82 ch3 $sl]
+    dev p 17.8 $pr1 1 {0.15 0.15} [list c0 0.2 ch3 $bl g0 -0.4 ch3 VSS c1 0.8 ch3 $sl g1 -0.88 ch3 $slb c2 0.5 ch4 VVDD]
+    dev p 14.3 $pr1 {1 1 0.42} {0.15 0.15 0.15} [list c0 0.75 ch3 $sln g0 -0.4 ch3 $sl c1 0.8 ch4 VVDD \
+        g1 1.4 ch3 $sln c2 0.2 ch3 $out g2 -0.88 ch3 VSS c3 0.2 ch4 VVDD]
+}
+at 0 0
+sense_half dbl SL SLB SLN OUT
+at [expr {2 * $col_x + $cell_w}] 0 -1 1
+sense_half dblb SLB SL SLBN OUTB
+at 0 0
+dev n 8.0 $nr1 {2 1} {0.15 0.15} {c0 0.5 ch2 TAIL g0 -0.4 ch2 VSS c1 1.6 ch2 VSS g1 -0.88 ch2 VSS c2 0.5 ch3 XO}
+drop XO 11.0 {ch2 ch3}
+
+# write driver drains, idle
+dev n 29.0 $nr1 1.5 {0.15} {c0 0.3 ch2 VSS g0 -0.4 ch2 VSS c1 0.75 ch3 dbl}
+dev n 31.5 $nr1 1.5 {0.15} {c0 0.3 ch2 VSS g0 -0.4 ch2 VSS c1 0.75 ch3 dblb}
+
+# precharge and equaliser
+dev p 27.3 $pr1 {1 0.5 1} {0.15 0.15 0.15} {c0 0.8 ch4 VVDD c3 0.8 ch4 VVDD c1 0.2 ch3 dbl c2 0.2 ch4 dblb \
+    g0 -0.4 ch3 PRE_N g1 -0.88 ch3 PRE_N g2 1.4 ch3 PRE_N}
+
+# dummy bitline precharge, the reset inverter and the trip inverter
+dev p 29.7 $pr1 1 {0.25} {c0 0.5 ch3 dbl g0 -0.4 ch3 PRE_N c1 0.5 ch4 VVDD}
+dev p 31.0 $pr1 0.42 {0.25} {c0 0.21 ch3 pre g0 0.82 ch3 PRE_N c1 0.21 ch4 VVDD}
+dev p 32.5 $pr1 4 {0.15} {c0 0.5 ch3 SAE_RAW g0 4.4 ch3 dbl c1 2.0 ch4 VVDD}
+dev n 4.0 $nr1 0.42 {0.15} {c0 0.21 ch2 VSS g0 0.82 ch3 PRE_N c1 0.21 ch3 pre}
+dev n 5.5 $nr1 0.42 {1.0} {c0 0.21 ch2 VSS g0 0.82 ch3 dbl c1 0.21 ch3 SAE_RAW}
+drop pre 28.2 {ch1 ch3}
+
+# taps of the upper rows
+foreach x {1.5 10.6 35.0} { tap p $x [expr {$nr1 + 0.2}] 0.41 0.2 ch2 VSS }
+foreach x {2.0 12.5 37.6} { tap n $x [expr {$pr1 + 0.2}] 0.41 0.2 ch4 VVDD }
+rect nwell 0 [expr {$pr1 - 0.2}] $width [expr {$pr1 + 2.0}]
+
+# dummy column, rows mirrored in turn, wordlines tied to ground in the cells
+for {set row 0} {$row < 16} {incr row} {
+    set y [expr {$col_y + $cell_h * ($row + $row % 2)}]
+    getcell bitcell child 0 0 parent ${col_x}um ${y}um [expr {$row % 2 ? "v" : "0"}]
+}
+set col_top [expr {$col_y + 16 * $cell_h}]
+at $col_x $col_y 1 -1
+strap
+at $col_x $col_top
+strap
+at $col_x 0
+foreach x [list 0.18 [expr {$cell_w - 0.18}]] {
+    wire m1 $x [expr {$col_y - 1.0}] $x [expr {$col_top + 1.0}] 0.36
+    stub $x [expr {$col_y - 1.0}] ch4 VSS
+}
+foreach x [list 0.71 [expr {$cell_w - 0.71}]] { rect m2 [expr {$x - 0.13}] [expr {$col_y - 0.9}] [expr {$x + 0.13}] $col_y }
+drop dbl 0.71 {col ch3 ch1}
+drop dblb [expr {$cell_w - 0.71}] {col ch4 ch3}
+
+# supply links between channels
+at 0 0
+foreach x [list 0.3 [expr {$width - 0.3}]] { drop VSS $x {ch0 ch2 ch3 ch4} }
+foreach x [list 1.1 [expr {$width - 1.1}]] { drop VVDD $x {ch1 ch2 ch4} }
+
+pin WLSUM ch1 WLSUM 1.0
+foreach i {1 2 3 4} { pin IADJ$i ch1 en_$i [expr {$i * $pitch + 0.6}] }
+pin PRE_N ch3 PRE_N 26.2
+pin SAE_RAW ch3 SAE_RAW 33.0
+pin VVDD ch2 VVDD 1.0
+pin VSS ch0 VSS 1.0
+tracks
+
+at $col_x $col_y
+rect m2 1.77 -0.8 1.97 -0.6
+label VDD c m2
+port make
+at 0 0
+
+gds write rcore
+quit -noprompt
