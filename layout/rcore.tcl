@@ -103,6 +103,7 @@ proc bitcell_half {} {
     rect poly 1.27 0.9 1.53 1.05
     rect poly 2.21 0.8 2.4 1.05
     cut pc 2.5 0.95
+    rect li 0.46 0.51 2.12 0.69
 
     # wordline and ground spine
     rect li 0.115 0 0.285 $cell_h
@@ -118,16 +119,17 @@ proc bitcell_half {} {
 
 proc bitcell {} {
     global cell_w cell_h
-    at 0 0
-    bitcell_half
-    cut {mcon via1} 0.71 0
     at $cell_w 0 -1 1
     bitcell_half
-    cut {mcon via1} 0.71 0
     at 0 0
+    bitcell_half
+
+    # bitline contacts
+    cut {mcon via1} 0.71 0
+    cut {mcon via1} [expr {$cell_w - 0.71}] 0
 
     # cross coupling: q in li, qb in metal1
-    rect li 0.46 0.51 3.185 0.69
+    rect li 2.12 0.51 3.185 0.69
     rect li 3.015 0.51 3.185 1.035
     cut mcon 3.73 0.595
     wire m1 2.5 0.595 3.73 0.595 0.29
@@ -333,9 +335,9 @@ dev p 27.3 $pr1 {1 0.5 1} {0.15 0.15 0.15} {c0 0.8 ch4 VVDD c3 0.8 ch4 VVDD c1 0
     g0 -0.4 ch3 PRE_N g1 -0.88 ch3 PRE_N g2 1.4 ch3 PRE_N}
 
 # dummy bitline precharge, the reset inverter and the trip inverter
-dev p 29.7 $pr1 1 {0.25} {c0 0.5 ch3 dbl g0 -0.4 ch3 PRE_N c1 0.5 ch4 VVDD}
-dev p 31.0 $pr1 0.42 {0.25} {c0 0.21 ch3 pre g0 0.82 ch3 PRE_N c1 0.21 ch4 VVDD}
-dev p 32.5 $pr1 4 {0.15} {c0 0.5 ch3 SAE_RAW g0 4.4 ch3 dbl c1 2.0 ch4 VVDD}
+dev p 29.7 $pr1 1 {0.25} {c0 0.8 ch3 dbl g0 -0.4 ch3 PRE_N c1 0.5 ch4 VVDD}
+dev p 31.3 $pr1 0.42 {0.25} {c0 0.21 ch3 pre g0 0.82 ch3 PRE_N c1 0.21 ch4 VVDD}
+dev p 32.8 $pr1 4 {0.15} {c0 0.5 ch3 SAE_RAW g0 4.4 ch3 dbl c1 2.0 ch4 VVDD}
 dev n 4.0 $nr1 0.42 {0.15} {c0 0.21 ch2 VSS g0 0.82 ch3 PRE_N c1 0.21 ch3 pre}
 dev n 5.5 $nr1 0.42 {1.0} {c0 0.21 ch2 VSS g0 0.82 ch3 dbl c1 0.21 ch3 SAE_RAW}
 drop pre 28.2 {ch1 ch3}
