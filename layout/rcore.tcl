@@ -249,7 +249,7 @@ set width [expr {8 * $pitch}]
 set nr0 3.9
 set pr0 8.75
 set nr1 13.9
-set pr1 21.2
+set pr1 22.3
 set col_x [expr {3 * $pitch}]
 set col_y 29.0
 
@@ -271,16 +271,16 @@ foreach net {XO SLN SLBN OUT OUTB SL SLB dbl dblb VSS PRE_N pre SAE_RAW} {
     level ch3 $y $net
     set y [expr {$y + 0.5}]
 }
-level ch4 23.4 VVDD
-level ch4 23.9 dblb
-level ch4 24.4 VSS
+level ch4 24.6 VVDD
+level ch4 25.1 dblb
+level ch4 25.6 VSS
 level col [expr {$col_y - 0.7}] dbl dblb
 
 # replica driver branches: nand and inverter nfets in one strip, and the
 # inverter and nand pfets in another
-proc branch {i en} {
+proc branch {i slot en} {
     global nr0 pr0 pitch
-    set x [expr {$i * $pitch}]
+    set x [expr {$slot * $pitch}]
     at 0 0
     dev n [expr {$x + 1.3}] $nr0 {0.64 1.5 1.5} {0.15 0.15 0.15} [list \
         c0 0.32 ch0 g2_$i c1 1.2 ch0 VSS g0 -0.4 ch1 g1_$i \
@@ -290,17 +290,21 @@ proc branch {i en} {
         g1 1.4 ch1 WLSUM c2 0.8 ch1 g1_$i g2 -0.4 ch1 $en] {0 0.15 0 0}
     tap p [expr {$x + 3.7}] [expr {$nr0 + 0.2}] 0.41 0.2 ch0 VSS
     tap n [expr {$x + 4.9}] [expr {$pr0 + 0.2}] 0.41 0.2 ch2 VVDD
-    drop g2_$i [expr {$x + 4.0}] {ch0 ch1}
+    drop g2_$i [expr {$x + 3.5}] {ch0 ch1}
 }
 
-branch 0 VVDD
-foreach i {1 2 3 4} { branch $i en_$i }
-rect nwell 0 [expr {$pr0 - 0.2}] [expr {5 * $pitch}] [expr {$pr0 + 2.4}]
+# the pass gates sit under the column, so branches 0 to 2 are on its left and
+# 3 and 4 on its right
+set slots {0 1 2 6 7}
+branch 0 0 VVDD
+foreach i {1 2 3 4} { branch $i [lindex $slots $i] en_$i }
+rect nwell 0 [expr {$pr0 - 0.2}] [expr {3 * $pitch}] [expr {$pr0 + 2.4}]
+rect nwell [expr {6 * $pitch}] [expr {$pr0 - 0.2}] $width [expr {$pr0 + 2.4}]
 
-# shared pull-down and reset of z, then the five pass gates in a row with
-# dummy poly at both ends
-dev n 29.2 $nr0 {0.42 1.28} {0.15 0.15} {c0 0.21 ch0 z c1 0.7 ch0 VSS c2 1.15 ch0 z g0 -0.4 ch1 pre g1 1.68 ch1 VVDD}
-set pass_x 32.2
+# the five pass gates in a row with dummy poly at both ends, then the shared
+# pull-down and the reset of z
+set pass_x 17.0
+dev n 26.9 $nr0 {0.42 1.28} {0.15 0.15} {c0 0.21 ch0 z c1 0.7 ch0 VSS c2 1.15 ch0 z g0 -0.4 ch1 pre g1 1.68 ch1 VVDD}
 foreach i {0 1 2 3 4} {
     dev n [expr {$pass_x + 1.75 * $i}] $nr0 0.84 {0.15} [list c0 0.42 ch0 z g0 1.24 ch0 g2_$i c1 0.42 ch1 dbl]
 }
@@ -336,11 +340,11 @@ dev p 27.3 $pr1 {1 0.5 1} {0.15 0.15 0.15} {c0 0.8 ch4 VVDD c3 0.8 ch4 VVDD c1 0
 
 # dummy bitline precharge, the reset inverter and the trip inverter
 dev p 29.7 $pr1 1 {0.25} {c0 0.8 ch3 dbl g0 -0.4 ch3 PRE_N c1 0.5 ch4 VVDD}
-dev p 31.3 $pr1 0.42 {0.25} {c0 0.21 ch3 pre g0 0.82 ch3 PRE_N c1 0.21 ch4 VVDD}
-dev p 32.8 $pr1 4 {0.15} {c0 0.5 ch3 SAE_RAW g0 4.4 ch3 dbl c1 2.0 ch4 VVDD}
+dev p 36.3 $pr1 0.42 {0.25} {c0 0.21 ch3 pre g0 0.82 ch3 PRE_N c1 0.21 ch4 VVDD}
+dev p 31.7 $pr1 4 {0.15} {c0 0.5 ch3 SAE_RAW g0 -0.4 ch3 dbl c1 2.0 ch4 VVDD}
 dev n 4.0 $nr1 0.42 {0.15} {c0 0.21 ch2 VSS g0 0.82 ch3 PRE_N c1 0.21 ch3 pre}
-dev n 5.5 $nr1 0.42 {1.0} {c0 0.21 ch2 VSS g0 0.82 ch3 dbl c1 0.21 ch3 SAE_RAW}
-drop pre 28.2 {ch1 ch3}
+dev n 33.6 $nr1 0.42 {1.0} {c0 0.21 ch2 VSS g0 0.82 ch3 dbl c1 0.21 ch3 SAE_RAW}
+drop pre 25.9 {ch1 ch3}
 
 # taps of the upper rows
 foreach x {1.5 10.6 35.0} { tap p $x [expr {$nr1 + 0.2}] 0.41 0.2 ch2 VSS }
@@ -372,9 +376,9 @@ foreach x [list 0.3 [expr {$width - 0.3}]] { drop VSS $x {ch0 ch2 ch3 ch4} }
 foreach x [list 1.1 [expr {$width - 1.1}]] { drop VVDD $x {ch1 ch2 ch4} }
 
 pin WLSUM ch1 WLSUM 1.0
-foreach i {1 2 3 4} { pin IADJ$i ch1 en_$i [expr {$i * $pitch + 0.6}] }
+foreach i {1 2 3 4} { pin IADJ$i ch1 en_$i [expr {[lindex $slots $i] * $pitch + 0.6}] }
 pin PRE_N ch3 PRE_N 26.2
-pin SAE_RAW ch3 SAE_RAW 33.0
+pin SAE_RAW ch3 SAE_RAW 32.2
 pin VVDD ch2 VVDD 1.0
 pin VSS ch0 VSS 1.0
 tracks
