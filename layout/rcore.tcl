@@ -1,15 +1,13 @@
 drc off
 snap internal
 
-# placement transform: origin, mirror signs, and a swap of x and y for devices
-# drawn on their side
-set place {0 0 1 1 0}
+# placement: origin and mirror signs, in um
+set place {0 0 1 1}
 
-proc at {x y {sx 1} {sy 1} {swap 0}} { set ::place [list $x $y $sx $sy $swap] }
+proc at {x y {sx 1} {sy 1}} { set ::place [list $x $y $sx $sy] }
 
 proc rect {layer x1 y1 x2 y2} {
-    lassign $::place ox oy sx sy swap
-    if {$swap} { lassign [list $y1 $x1 $y2 $x2] x1 y1 x2 y2 }
+    lassign $::place ox oy sx sy
     set xa [expr {round(200 * ($ox + $sx * $x1))}]
     set xb [expr {round(200 * ($ox + $sx * $x2))}]
     set ya [expr {round(200 * ($oy + $sy * $y1))}]
@@ -42,9 +40,8 @@ proc cut {types x y {dir x}} {
     }
 }
 
-# transistor column: diffusion strip of width w (one per gate, or one for all)
-# from y upwards, gates of lengths ls across it, a contact in every gap; the
-# extra list lengthens gaps. returns the centres of contacts and gates
+# vertical diffusion strip from y up, with gates of lengths ls across it and a
+# contact row in every gap; returns the centres of contacts and gates in turn
 proc fet {kind x y w ls {extra {}}} {
     set n [llength $ls]
     if {[llength $w] == 1} { set w [lrepeat $n $w] }
@@ -84,8 +81,8 @@ proc fet {kind x y w ls {extra {}}} {
     return $centres
 }
 
-# bitcell, 6T under logic rules. BL contact row at y = 0, VSS and VDD
-# contact row at y = cell_h, so rows are mirrored and share both
+# bitcell, with its bitline contacts on y = 0 and its supply contacts on
+# y = cell_h, so that mirrored rows share both
 set cell_w 5.6
 set cell_h 1.21
 
@@ -137,8 +134,8 @@ proc bitcell {} {
     cut mcon 2.5 0.95
 }
 
-# channel routing: every net has a level (an m2 track) in a channel; a device
-# terminal reaches it by a straight m1 stub and a via
+# channel routing: a net has one m2 level in each channel it uses, and a
+# terminal reaches it by a straight m1 stub
 proc level {channel y args} { foreach net $args { set ::level($channel,$net) $y } }
 
 proc reach {channel net x} {
@@ -157,8 +154,8 @@ proc stub {x y channel net} {
     reach $channel $net $x
 }
 
-# one diffusion strip of transistors with its hook-ups, each hook being
-# {terminal dx channel net}: c<i> is contact i, g<i> gate i with its contact at dx
+# strip with its hook-ups {terminal dx channel net}, c<i> a contact row and
+# g<i> a gate whose contact sits at dx
 proc dev {kind x y w ls hooks {extra {}}} {
     set centres [fet $kind $x $y $w $ls $extra]
     if {[llength $w] == 1} { set w [lrepeat [llength $ls] $w] }
@@ -242,8 +239,9 @@ bitcell
 
 load rcore -silent
 
-# rows, from the bottom: ch0, DBD nfets, ch1, DBD pfets, ch2, sense amplifier
-# and write driver nfets, ch3, sense amplifier and precharge pfets, ch4, column
+# rows from the bottom: channel ch0, replica driver nfets, ch1, its pfets, ch2,
+# nfets of the sense amplifier and the bitline drains, ch3, pfets of the sense
+# amplifier and the precharge, ch4, then the column
 set pitch 5.6
 set width [expr {8 * $pitch}]
 set nr0 3.9
@@ -314,11 +312,15 @@ rect poly [expr {$pass_x + 8.615}] [expr {$nr0 + 0.32}] [expr {$pass_x + 9.1}] [
 # sense amplifier halves, drawn twice about the column centre
 proc sense_half {bl sl slb sln out} {
     global nr1 pr1
+    # cross-coupled pairs, dummy poly in line outside the gate contacts
     dev n 16.7 $nr1 2.5 {0.3} [list c0 1.25 ch2 TAIL g0 -0.4 ch3 $slb c1 1.25 ch3 $sl]
     rect poly 15.3 [expr {$nr1 + 0.32}] 15.9 [expr {$nr1 + 0.62}]
+    dev p 17.8 $pr1 1 {0.15 0.15} [list c0 0.2 ch3 $bl g0 -0.4 ch3 VSS c1 0.8 ch3 $sl g1 -0.88 ch3 $slb c2 0.5 ch4 VVDD]
+    rect poly 16.08 [expr {$pr1 + 0.79}] 16.54 [expr {$pr1 + 0.94}]
+
+    # output stages
     dev n 13.4 $nr1 1 {0.15} [list c0 0.5 ch2 XO c1 0.5 ch3 $out g0 1.4 ch3 $sln]
     dev n 11.8 $nr1 0.42 {0.15} [list c0 0.21 ch2 VSS c1 0.21 ch3 $sln g0 0.82 ch3 $sl]
-    dev p 17.8 $pr1 1 {0.15 0.15} [list c0 0.2 ch3 $bl g0 -0.4 ch3 VSS c1 0.8 ch3 $sl g1 -0.88 ch3 $slb c2 0.5 ch4 VVDD]
     dev p 14.3 $pr1 {1 1 0.42} {0.15 0.15 0.15} [list c0 0.75 ch3 $sln g0 -0.4 ch3 $sl c1 0.8 ch4 VVDD \
         g1 1.4 ch3 $sln c2 0.2 ch3 $out g2 -0.88 ch3 VSS c3 0.2 ch4 VVDD]
 }
@@ -327,6 +329,8 @@ sense_half dbl SL SLB SLN OUT
 at [expr {2 * $col_x + $cell_w}] 0 -1 1
 sense_half dblb SLB SL SLBN OUTB
 at 0 0
+
+# tail and output pull-down
 dev n 8.0 $nr1 {2 1} {0.15 0.15} {c0 0.5 ch2 TAIL g0 -0.4 ch2 VSS c1 1.6 ch2 VSS g1 -0.88 ch2 VSS c2 0.5 ch3 XO}
 drop XO 11.0 {ch2 ch3}
 
