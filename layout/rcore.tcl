@@ -244,34 +244,42 @@ load rcore -silent
 # amplifier and the precharge, ch4, then the column
 set pitch 5.6
 set width [expr {8 * $pitch}]
-set nr0 3.9
-set pr0 8.75
-set nr1 13.9
-set pr1 22.3
+set nr0 2.9
+set pr0 7.75
+set nr1 12.9
+set pr1 19.3
 set col_x [expr {3 * $pitch}]
-set col_y 29.0
+set col_y 26.0
 
+# nets share a level where their spans do not overlap. where a stub from the
+# row below meets one from the row above, the lower row's net takes the lower level
 level ch0 0.4 VSS
 level ch0 0.9 z
-foreach i {0 1 2 3 4} { level ch0 [expr {1.4 + 0.5 * $i}] g2_$i }
-level ch1 6.3 g1_0 g1_1 g1_2 g1_3 g1_4 pre
-level ch1 6.8 WLSUM
-level ch1 7.3 en_0 en_1 en_2 en_3 en_4
-level ch1 7.8 g2_0 g2_1 g2_2 g2_3 g2_4
-level ch1 8.3 VVDD
-level ch1 5.8 dbl
-level ch2 11.3 VVDD
-level ch2 11.8 VSS
-level ch2 12.3 TAIL
-level ch2 12.8 XO
-set y 15.6
-foreach net {XO SLN SLBN OUT OUTB SL SLB dbl dblb VSS PRE_N pre SAE_RAW} {
-    level ch3 $y $net
-    set y [expr {$y + 0.5}]
-}
-level ch4 24.6 VVDD
-level ch4 25.1 dblb
-level ch4 25.6 VSS
+level ch0 1.4 g2_0 g2_3
+level ch0 1.9 g2_1 g2_4
+level ch0 2.4 g2_2
+level ch1 4.8 dbl
+level ch1 5.3 g1_0 g1_1 g1_2 g1_3 g1_4 pre
+level ch1 5.8 WLSUM
+level ch1 6.3 en_0 en_1 en_2 en_3 en_4
+level ch1 6.8 g2_0 g2_1 g2_2 g2_3 g2_4
+level ch1 7.3 VVDD
+level ch2 10.3 VVDD
+level ch2 10.8 VSS
+level ch2 11.3 TAIL
+level ch2 11.8 XO
+level ch3 14.6 XO SLN SLBN
+level ch3 15.1 OUT OUTB SAE_RAW
+level ch3 15.6 SL
+level ch3 16.1 SLB
+level ch3 16.6 dbl
+level ch3 17.1 dblb
+level ch3 17.6 VSS
+level ch3 18.1 PRE_N
+level ch3 18.6 pre
+level ch4 21.6 VVDD
+level ch4 22.1 dblb
+level ch4 22.6 VSS
 level col [expr {$col_y - 0.7}] dbl dblb
 
 # replica driver branches: nand and inverter nfets in one strip, and the
@@ -345,7 +353,7 @@ dev p 27.3 $pr1 {1 0.5 1} {0.15 0.15 0.15} {c0 0.8 ch4 VVDD c3 0.8 ch4 VVDD c1 0
 # dummy bitline precharge, the reset inverter and the trip inverter
 dev p 29.7 $pr1 1 {0.25} {c0 0.8 ch3 dbl g0 -0.4 ch3 PRE_N c1 0.5 ch4 VVDD}
 dev p 36.3 $pr1 0.42 {0.25} {c0 0.21 ch3 pre g0 0.82 ch3 PRE_N c1 0.21 ch4 VVDD}
-dev p 31.7 $pr1 4 {0.15} {c0 0.5 ch3 SAE_RAW g0 -0.4 ch3 dbl c1 2.0 ch4 VVDD}
+dev p 31.7 $pr1 4 {0.15} {c0 1.5 ch3 SAE_RAW g0 -0.4 ch3 dbl c1 2.0 ch4 VVDD}
 dev n 4.0 $nr1 0.42 {0.15} {c0 0.21 ch2 VSS g0 0.82 ch3 PRE_N c1 0.21 ch3 pre}
 dev n 33.6 $nr1 0.42 {1.0} {c0 0.21 ch2 VSS g0 0.82 ch3 dbl c1 0.21 ch3 SAE_RAW}
 drop pre 25.9 {ch1 ch3}
@@ -382,7 +390,7 @@ foreach x [list 1.1 [expr {$width - 1.1}]] { drop VVDD $x {ch1 ch2 ch4} }
 pin WLSUM ch1 WLSUM 1.0
 foreach i {1 2 3 4} { pin IADJ$i ch1 en_$i [expr {[lindex $slots $i] * $pitch + 0.6}] }
 pin PRE_N ch3 PRE_N 26.2
-pin SAE_RAW ch3 SAE_RAW 32.2
+pin SAE_RAW ch3 SAE_RAW 33.5
 pin VVDD ch2 VVDD 1.0
 pin VSS ch0 VSS 1.0
 tracks
