@@ -249,7 +249,7 @@ set pr0 7.75
 set nr1 12.9
 set pr1 19.3
 set col_x [expr {3 * $pitch}]
-set col_y 26.0
+set col_y 23.8
 
 # nets share a level where their spans do not overlap. where a stub from the
 # row below meets one from the row above, the lower row's net takes the lower level
