@@ -1,4 +1,5 @@
 drc off
+units internal
 snap internal
 
 # placement: origin and mirror signs, in um
