@@ -8,7 +8,7 @@ T {6T cell, logic rules} -260 -260 0 0 0.3 0.3 {}
 T {pull-down 0.64 against pass gate 0.42 gives a cell ratio of 1.5 for read margin} 140 50 0 0 0.2 0.2 {}
 T {pull-up at L 0.25: off leakage at ff_hot is 4 pA instead of 57 nA} 140 -130 0 0 0.2 0.2 {}
 T {pass gate at minimum width sets the read current} 140 -250 0 0 0.2 0.2 {}
-T {bitline and wordline wire per cell: 2.4 um of met1 and 2.9 um of met2} 140 200 0 0 0.2 0.2 {}
+T {bitline wire per cell from the drawn column extraction, wordline wire 2.9 um of met2} 140 200 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -240 -200 0 0 {name=p1 lab=BL}
 C {devices/iopin.sym} -240 -180 0 0 {name=p2 lab=BLB}
 C {devices/ipin.sym} -240 -160 0 0 {name=p3 lab=WL}
@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} 40 20 0 0 {name=l21 lab=Q}
 C {devices/lab_pin.sym} 80 -10 0 0 {name=l22 lab=QB}
 C {devices/lab_pin.sym} 80 50 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 80 20 0 0 {name=l24 lab=VSS}
-C {devices/capa.sym} -100 160 0 0 {name=C1 m=1 value=0.3f}
+C {devices/capa.sym} -100 160 0 0 {name=C1 m=1 value=0.38f}
 C {devices/lab_pin.sym} -100 130 0 0 {name=l25 lab=BL}
 C {devices/lab_pin.sym} -100 190 0 0 {name=l26 lab=VSS}
-C {devices/capa.sym} 0 160 0 0 {name=C2 m=1 value=0.3f}
+C {devices/capa.sym} 0 160 0 0 {name=C2 m=1 value=0.38f}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l27 lab=BLB}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l28 lab=VSS}
 C {devices/capa.sym} 100 160 0 0 {name=C3 m=1 value=0.35f}

@@ -169,38 +169,38 @@ C {devices/lab_pin.sym} 1680 840 0 0 {name=l118 lab=g1_4}
 C {devices/lab_pin.sym} 1720 870 0 0 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 1720 840 0 0 {name=l120 lab=VSS}
 T {pass-gate branches into the shared node z} -220 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1040 0 0 {name=M31 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1040 0 0 {name=M31 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1010 0 0 {name=l121 lab=DBL}
 C {devices/lab_pin.sym} -120 1040 0 0 {name=l122 lab=g2_0}
 C {devices/lab_pin.sym} -80 1070 0 0 {name=l123 lab=z}
 C {devices/lab_pin.sym} -80 1040 0 0 {name=l124 lab=VSS}
-T {PG type, two cell pass gates wide so mismatch averages} -60 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=M32 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {PG type: the base branch four cell pass gates, each IADJ branch one, so a code step is a small share} -60 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1010 0 0 {name=l125 lab=DBL}
 C {devices/lab_pin.sym} 240 1040 0 0 {name=l126 lab=g2_1}
 C {devices/lab_pin.sym} 280 1070 0 0 {name=l127 lab=z}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l128 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1040 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1040 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1010 0 0 {name=l129 lab=DBL}
 C {devices/lab_pin.sym} 600 1040 0 0 {name=l130 lab=g2_2}
 C {devices/lab_pin.sym} 640 1070 0 0 {name=l131 lab=z}
 C {devices/lab_pin.sym} 640 1040 0 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 1040 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1040 0 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1010 0 0 {name=l133 lab=DBL}
 C {devices/lab_pin.sym} 960 1040 0 0 {name=l134 lab=g2_3}
 C {devices/lab_pin.sym} 1000 1070 0 0 {name=l135 lab=z}
 C {devices/lab_pin.sym} 1000 1040 0 0 {name=l136 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 1040 0 0 {name=M35 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1040 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1010 0 0 {name=l137 lab=DBL}
 C {devices/lab_pin.sym} 1320 1040 0 0 {name=l138 lab=g2_4}
 C {devices/lab_pin.sym} 1360 1070 0 0 {name=l139 lab=z}
 C {devices/lab_pin.sym} 1360 1040 0 0 {name=l140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=M36 L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=M36 L=0.15 W=1.92 nf=1 mult=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 nrd=0.151 nrs=0.151 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1010 0 0 {name=l141 lab=z}
 C {devices/lab_pin.sym} 1680 1040 0 0 {name=l142 lab=VDD}
 C {devices/lab_pin.sym} 1720 1070 0 0 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 1720 1040 0 0 {name=l144 lab=VSS}
-T {shared PD type, two cell pull-downs} 1740 1090 0 0 0.15 0.15 {}
+T {shared PD type, three cell pull-downs} 1740 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 1240 0 0 {name=M37 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1210 0 0 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} -120 1240 0 0 {name=l146 lab=PRE_N}

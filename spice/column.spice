@@ -1,7 +1,7 @@
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WE DATA SAE OUT OUTB VVDD VDD VSS
 xpre bl blb PRE_N VVDD precharge
 
-* 16 cells, each with its own 0.3 fF of bitline wire
+* 16 cells, each with its own 0.38 fF of bitline wire
 xcell0 bl blb WL0 VDD VSS bitcell
 xcell1 bl blb WL1 VDD VSS bitcell
 xcell2 bl blb WL2 VDD VSS bitcell
@@ -26,7 +26,7 @@ xsa bl blb SAE OUT OUTB VVDD VSS senseamp
 cbl bl VSS 1.5f
 cblb blb VSS 1.5f
 * coupling of the two bitlines run side by side over the column
-cblx bl blb 0.5f
+cblx bl blb 1.6f
 
 * sense outputs to the output latch
 cout OUT VSS 1f

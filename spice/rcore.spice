@@ -23,7 +23,4 @@ xcell15 dbl dblb VSS VDD VSS bitcell
 xwd0 dbl VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xwd1 dblb VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsa dbl dblb VSS sa_out sa_outb VVDD VSS senseamp
-cbl dbl VSS 1.5f
-cblb dblb VSS 1.5f
-cblx dbl dblb 0.5f
 .ends rcore
