@@ -7,9 +7,9 @@
 * 300 mV at ss_cold, but the cell's own mismatch puts sigma near 60 mV, so the mean
 * is raised until mean minus 3 sigma holds 100 mV
 * mid and high: every branch, the only code under 300 mV at tt
-.param iadj_code_low = 1
-.param iadj_code_mid = 15
-.param iadj_code_high = 15
+.param iadj_code_low = 7
+.param iadj_code_mid = 7
+.param iadj_code_high = 7
 
 .param iadj_code = {iadj_band == 0 ? iadj_code_low : iadj_band == 1 ? iadj_code_mid : iadj_code_high}
 .param iadj1 = {vdd*(iadj_code - 2*floor(iadj_code/2))}

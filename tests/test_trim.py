@@ -18,6 +18,20 @@ def test_the_window_follows_vdd():
     assert trim.window(1.62) == pytest.approx((162, 300))
 
 
+def test_the_critical_corner_raises_both_edges_to_the_split_row(monkeypatch):
+    monkeypatch.setattr(trim, "SPLIT_SIGMA_MV", 50.0)
+    assert trim.window(1.62, critical=True) == pytest.approx((250, 388))
+    monkeypatch.setattr(trim, "SPLIT_SIGMA_MV", 10.0)
+    assert trim.window(1.62, critical=True) == pytest.approx((162, 300))
+
+
+def test_a_split_that_holds_the_row_only_when_raised(monkeypatch):
+    monkeypatch.setattr(trim, "SPLIT_SIGMA_MV", 56.0)
+    splits = {0: 420, 1: 345, 3: 318, 7: 312, 15: 303}
+    assert trim.choose(splits, 1.62)[1] < 0
+    assert trim.choose(splits, 1.62, critical=True) == (3, pytest.approx(44))
+
+
 def test_the_only_code_with_room_both_ways_is_chosen():
     splits = {0: 700, 1: 420, 3: 290, 7: 250, 15: 185}
     assert dict(trim.figures(splits, 1.8)) == {
@@ -88,3 +102,26 @@ def test_a_log_without_a_clean_split_fails(log):
 def test_a_failed_ngspice_run_fails(tmp_path):
     with pytest.raises(trim.SimulationError):
         trim.simulate(3, SPLIT, "h", "n", "/project", str(tmp_path), command=("false",))
+
+
+IADJ = """.param iadj_code_low = 7
+.param iadj_code_mid = 3
+.param iadj_code_high = 15
+"""
+
+
+@pytest.mark.parametrize("vdd, code", [(1.62, 7), (1.7399, 7), (1.74, 3), (1.8, 3)])
+def test_the_band_code_follows_vdd(vdd, code):
+    assert trim.band_code(IADJ, vdd) == code
+
+
+@pytest.mark.parametrize("text", [IADJ, IADJ.replace("low", "lo"), IADJ + ".param iadj_code_low = 3\n"])
+def test_a_band_code_without_room_or_missing_or_twice_fails(text):
+    with pytest.raises(trim.SimulationError):
+        trim.band_code(text, 1.98 if text == IADJ else 1.62)
+
+
+def test_the_band_code_room_is_printed_beside_the_best_code():
+    splits = {0: 700, 1: 420, 3: 290, 7: 250, 15: 185}
+    result = dict(trim.figures(splits, 1.8, band=3))
+    assert (result["trim_code"], result["band_code"], result["band_room_mv"]) == (7, 3, -120)

@@ -10,9 +10,12 @@ import sys
 WINDOW_LOW_FRACTION = 0.10
 WINDOW_HIGH_MV = 300.0
 
-# lifts both edges for the specification's split row (mean minus 3 sigma of at
-# least 100 mV at ss_cold), left at 0 until it is set from that row's samples
-WINDOW_RAISE_MV = 0.0
+# at the critical corner the split row asks mean minus 3 sigma of at least 100 mV,
+# so there both edges rise until the floor is 100 mV plus 3 sigma. sigma is the
+# split row's own, 50 samples at ss_cold in the run named in benches/iadj.inc
+SPLIT_ROW_MV = 100.0
+SPLIT_SIGMA_MV = 56.0
+CRITICAL = ("ss", 1.62, -20.0)
 
 # thermometer codes IADJ4..IADJ1, one replica branch more at each step
 CODES = (0, 1, 3, 7, 15)
@@ -30,10 +33,10 @@ class SimulationError(RuntimeError):
     pass
 
 
-def window(vdd):
-    low = 1e3 * WINDOW_LOW_FRACTION * vdd + WINDOW_RAISE_MV
-    high = WINDOW_HIGH_MV + WINDOW_RAISE_MV
-    return low, high
+def window(vdd, critical=False):
+    low, high = 1e3 * WINDOW_LOW_FRACTION * vdd, WINDOW_HIGH_MV
+    raise_mv = max(0.0, SPLIT_ROW_MV + 3 * SPLIT_SIGMA_MV - low) if critical else 0.0
+    return low + raise_mv, high + raise_mv
 
 
 def room(splits, code, edges):
@@ -43,9 +46,9 @@ def room(splits, code, edges):
     return min(min(splits[near] - low, high - splits[near]) for near in CODES[index - 1:index + 2])
 
 
-def choose(splits, vdd):
+def choose(splits, vdd, critical=False):
     """The band's code and its room, from the split in mV at every code."""
-    edges = window(vdd)
+    edges = window(vdd, critical)
     middle = sum(edges) / 2
 
     # an end code has no step of room on one side, so it is never chosen
@@ -61,8 +64,20 @@ def choose(splits, vdd):
     return code, rooms[code]
 
 
-def figures(splits, vdd):
-    code, margin = choose(splits, vdd)
+def band_code(iadj_text, vdd):
+    """The code that the IADJ include ties for the band of vdd."""
+    band = "low" if vdd < 1.74 else "mid" if vdd < 1.86 else "high"
+    found = re.findall(rf"^\.param\s+iadj_code_{band}\s*=\s*(\d+)\s*$", iadj_text, re.M)
+    if len(found) != 1:
+        raise SimulationError(f"{IADJ_INCLUDE}: {len(found)} codes for the {band} band, not one")
+    code = int(found[0])
+    if code not in CODES[1:-1]:
+        raise SimulationError(f"{IADJ_INCLUDE}: the {band} band's code {code} has no step of room both ways")
+    return code
+
+
+def figures(splits, vdd, critical=False, band=None):
+    code, margin = choose(splits, vdd, critical)
     index = CODES.index(code)
     result = [
         ("trim_code", code),
@@ -71,6 +86,8 @@ def figures(splits, vdd):
         ("split_more_mv", round(splits[CODES[index + 1]], 1)),
         ("window_room_mv", round(margin, 1)),
     ]
+    if band is not None:
+        result += [("band_code", band), ("band_room_mv", round(room(splits, band, window(vdd, critical)), 1))]
     return result + [(f"split_code{each}_mv", round(splits[each], 1)) for each in CODES]
 
 
@@ -144,8 +161,11 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = (os.environ["SIGNOFF_PROCESS"], vdd, float(os.environ["SIGNOFF_TEMP"]))
         with open(os.path.join(root, SPLIT_DECK)) as stream:
             split_text = stream.read()
+        with open(os.path.join(root, IADJ_INCLUDE)) as stream:
+            band = band_code(stream.read(), vdd)
         with open(os.path.join(folder, ".spiceinit"), "w") as stream:
             stream.write(SPICEINIT)
 
@@ -158,7 +178,7 @@ def main():
         print(f"vicrep.trim: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures(splits, vdd):
+    for name, value in figures(splits, vdd, corner == CRITICAL, band):
         print(f"{name} = {value}")
     return 0
 
