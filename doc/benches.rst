@@ -57,9 +57,11 @@ Step                 Meaning
 ``read A DDDD extra`` read and measure, but leave out of ``correct_bits``
 ``idle``             one cycle with CEN high
 ``deselect A DDDD``  one cycle with CEN high, WEN low, and A and D driven
-``sleep T``          PD high for T ns, then low
+``sleep T``          PD high for T ns, then low, T longer than one edge
+                     (a short PD pulse)
 ``sleep T high``     the same, with every other input pin driven high from
-                     2 ns after PD rises until PD falls (``low`` likewise)
+                     2 ns after PD rises until PD falls (``low`` likewise),
+                     T longer than 4 ns
 ``wake T``           wait T ns before the next cycle
 ``ready T``          right after PD falls: the next cycle's CLK edge is
                      launched by RDY, and T ns is the latest it may come

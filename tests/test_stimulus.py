@@ -189,7 +189,8 @@ def test_smallest_picks_the_least_in_any_order(values):
 
 @pytest.mark.parametrize("text", [
     "period 10\nwake 25\nwrite 0 0000\nsleep 40 medium\nwake 25\nread 0 0000\n",
-    "period 10\nwake 25\nwrite 0 0000\nsleep 3\nwake 25\nread 0 0000\n",
+    "period 10\nwake 25\nwrite 0 0000\nsleep 3 high\nwake 25\nread 0 0000\n",
+    "period 10\nwake 25\nwrite 0 0000\nsleep 0.1\nwake 25\nread 0 0000\n",
     "period 10\nwake 25\ndeselect 0\n",
     "period 10\nready 0.2\nread 0 0000\n",
 ])
@@ -208,3 +209,10 @@ def test_row_timing_leaves_out_a_cycle_launched_by_rdy():
     assert not any(line.split()[2].endswith("_0") for line in lines[:-2])
     assert lines[-2] == ".meas tran wl_to_precharge_ps param='1e12*min(gap_1, gap_2)'"
     assert lines[-1] == ".meas tran sae_raw_to_wl_off_ps param='1e12*turn_off_1'"
+
+
+def test_a_plain_sleep_can_be_a_short_pd_pulse():
+    text = stimulus.render(stimulus.parse("period 10\nready 10\nwrite 0 0000\nsleep 0.2\nready 20\nread 0 0000\n"), "case")
+    assert source_line(text, "pd").endswith("22n {vdd*0} 22.1n {vdd*1} 22.2n {vdd*1} 22.3n {vdd*0})")
+    assert ".param t_sleep0=22n t_quiet0=22.15n t_wake0=22.2n" in text
+    assert "22.7n {vdd*0} 22.8n {vdd*1}" in text.split("vready_src")[1].splitlines()[0]

@@ -76,8 +76,9 @@ def parse(text):
                 time, ready_from = time + period, None
             elif op == "sleep" and len(args) in (1, 2) and args[1:] in ([], ["high"], ["low"]):
                 length = float(args[0])
-                if length <= 2 * SLEEP_PIN_DELAY_NS:
-                    raise ScheduleError(f"{where}: a sleep lasts more than {2 * SLEEP_PIN_DELAY_NS:g} ns")
+                shortest = 2 * SLEEP_PIN_DELAY_NS if args[1:] else EDGE_NS
+                if length <= shortest:
+                    raise ScheduleError(f"{where}: a sleep lasts more than {shortest:g} ns")
                 sleeps.append((time, time + length))
                 levels.append({"high": 1, "low": 0}.get(args[1]) if args[1:] else None)
                 time += length
