@@ -13,7 +13,7 @@ SEQUENCER := build/sequencer/sequencer.spice
 # free, after 6 GB kept for signoff, the sample runs and the page cache
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1048576 - 6) / 3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all build layout netlists stimuli sequencer read check test signoff power-blocks retention-low dbd-sizing clean
+.PHONY: all build layout netlists stimuli sequencer read check test signoff power-blocks retention-low dbd-sizing crossings clean
 all: read
 
 build: netlists stimuli sequencer layout
@@ -83,6 +83,18 @@ dbd-sizing: netlists
 	rm -rf build/dbd_sizing
 	@echo $(DBD_SIZING_CASES) | tr ' :' '\n ' | xargs -P 2 -L 1 benches/dbd_sizing.sh
 	awk -f benches/dbd_sizing_summary.awk build/dbd_sizing/*/figures.txt | tee build/dbd_sizing/summary.txt
+
+# records at the crossings of the specification's ranges, two ngspice runs at a
+# time, the longest first
+CROSSINGS := pd_pulse:ss_cold pd_pulse:ff_hot $(foreach c,ss_high_cold ff_low_hot ff_high_cold ss_mid_cold,read:$(c)) \
+	read:rc_fast_ss_cold read:rc_slow_ff_hot read_iadj0:ss_cold write_busy:fs_cold pd_setup:fs_cold \
+	$(foreach c,ss_high_cold ff_low_hot ff_high_cold ss_mid_cold,split:$(c) rnm:$(c))
+
+crossings: netlists stimuli sequencer
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 2 -I RUN benches/crossing.sh RUN
+	benches/crossings_summary.sh $(CROSSINGS) > build/crossings/summary.txt; status=$$?; cat build/crossings/summary.txt; exit $$status
 
 clean:
 	rm -rf build
