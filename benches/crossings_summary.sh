@@ -1,7 +1,7 @@
 #!/bin/sh
 # summary of the crossing runs named as BENCH:CORNER: signoff's own row lines and
-# the bench's main figures from the ngspice log; exits 1 if a run did not finish,
-# printed no figure, or has a row that is not met
+# the bench's main figures from the ngspice log; exits 1 if a run printed no
+# figure, if signoff exited non-zero, or if a row is not met
 status=0
 for run in "$@"; do
     bench=${run%%:*} corner=${run#*:}
@@ -18,8 +18,11 @@ for run in "$@"; do
         *) keep='' ;;
     esac
     figures=$(grep -E "^($keep) *= *-?[0-9]" "$log" 2>/dev/null | awk '{ sub(/=/, " = "); printf "  %s %.4g\n", $1, $3 }')
-    if [ "$(cat "$out.rc" 2>/dev/null)" != 0 ] || [ -z "$figures" ]; then
-        echo "  FAILED: the run did not finish or printed no figure, see $out.txt"
+    if [ -z "$figures" ]; then
+        echo "  FAILED: no figure printed, see $out.txt"
+        status=1
+    elif [ "$(cat "$out.rc" 2>/dev/null)" != 0 ]; then
+        echo "  FAILED: signoff exit $(cat "$out.rc" 2>/dev/null || echo none), see $out.txt"
         status=1
     fi
     [ -n "$figures" ] && echo "$figures"

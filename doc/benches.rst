@@ -48,29 +48,29 @@ Schedule format
 
 One step a line, ``#`` starts a comment.
 
-===================  =========================================================
-Step                 Meaning
-===================  =========================================================
-``period T``         cycle time in ns for the cycles that follow
-``write A DDDD``     write word A (0 to 15) with four hex digits of data
-``read A DDDD``      read word A and expect the data
-``read A DDDD extra`` read and measure, but leave out of ``correct_bits``
-``idle``             one cycle with CEN high
-``deselect A DDDD``  one cycle with CEN high, WEN low, and A and D driven
-``sleep T``          PD high for T ns, then low, T longer than one edge
-                     (a short PD pulse)
-``sleep T high``     the same, with every other input pin driven high from
-                     2 ns after PD rises until PD falls (``low`` likewise),
-                     T longer than 4 ns
-``wake T``           wait T ns before the next cycle
-``ready T``          right after PD falls: the next cycle's CLK edge is
-                     launched by RDY, and T ns is the latest it may come
-``probe wordlines``  print the peak of every unselected wordline in each
-                     access and on every row in a deselected edge
-``probe access``     print the access time of the reads
-``probe timing``     print the wordline-to-precharge gap and the SAE_RAW to
-                     wordline turn-off
-===================  =========================================================
+=====================  =========================================================
+Step                   Meaning
+=====================  =========================================================
+``period T``           cycle time in ns for the cycles that follow
+``write A DDDD``       write word A (0 to 15) with four hex digits of data
+``read A DDDD``        read word A and expect the data
+``read A DDDD extra``  read and measure, but leave out of ``correct_bits``
+``idle``               one cycle with CEN high
+``deselect A DDDD``    one cycle with CEN high, WEN low, and A and D driven
+``sleep T``            PD high for T ns, then low, T longer than one edge
+                       (a short PD pulse)
+``sleep T high``       the same, with every other input pin driven high from
+                       2 ns after PD rises until PD falls (``low`` likewise),
+                       T longer than 4 ns
+``wake T``             wait T ns before the next cycle
+``ready T``            right after PD falls: the next cycle's CLK edge is
+                       launched by RDY, and T ns is the latest it may come
+``probe wordlines``    print the peak of every unselected wordline in each
+                       access and on every row in a deselected edge
+``probe access``       print the access time of the reads
+``probe timing``       print the wordline-to-precharge gap and the SAE_RAW to
+                       wordline turn-off
+=====================  =========================================================
 
 The macro starts with PD high, and PD falls at 2 ns, so a schedule starts with
 a ``wake`` or ``ready`` step before its first cycle.
@@ -130,6 +130,10 @@ Target                 Deck and figures
                        PD held low in power-down
 ``make dbd-sizing``    ``benches/dbd_sizing.sp``: the replica drivers' current,
                        delay and mismatch (see the replica driver sizing notes)
+``make crossings``     ``benches/crossings.toml``: the read, split and rnm benches
+                       at crossings of the supply, temperature and filter ranges,
+                       PD pulses, IADJ 0000 and PD at its setup after a write
+                       (see the crossings record)
 =====================  ===========================================================
 
 The input register's characterisation deck runs with ``signoff sim
