@@ -156,8 +156,8 @@ proc stub {x y channel net} {
 }
 
 # strip with its hook-ups {terminal dx channel net}, c<i> a contact row and
-# g<i> a gate whose contact sits at dx
-proc dev {kind x y w ls hooks {extra {}}} {
+# g<i> a gate whose contact sits at dx, its poly pad long in dir
+proc dev {kind x y w ls hooks {extra {}} {dir x}} {
     set centres [fet $kind $x $y $w $ls $extra]
     if {[llength $w] == 1} { set w [lrepeat [llength $ls] $w] }
     foreach {terminal dx channel net} $hooks {
@@ -172,7 +172,7 @@ proc dev {kind x y w ls hooks {extra {}}} {
             set half [expr {[lindex $ls $i] / 2.0}]
             set end [expr {$dx < 0 ? $x : $x + [lindex $w $i]}]
             rect poly $end [expr {$cy - $half}] $at [expr {$cy + $half}]
-            cut {pc mcon} $at $cy
+            cut {pc mcon} $at $cy $dir
         }
         stub $at $cy $channel $net
     }
@@ -256,10 +256,12 @@ set col_y 23.8
 # row below meets one from the row above, the lower row's net takes the lower level
 level ch0 0.4 VSS
 level ch0 0.9 z
-level ch0 1.4 g2_0 g2_3
-level ch0 1.9 g2_1 g2_4
-level ch0 2.4 g2_2
-level ch1 4.8 dbl
+level ch0 1.4 g2_0
+level ch0 1.9 g2_1 g2_3
+level ch0 2.4 g2_2 g2_4
+# dbl runs only over the short pass strips, so its level sits below the tops
+# of the branch strips to keep the stubs and its capacitance small
+level ch1 4.0 dbl
 level ch1 5.3 g1_0 g1_1 g1_2 g1_3 g1_4 pre
 level ch1 5.8 WLSUM
 level ch1 6.3 en_0 en_1 en_2 en_3 en_4
@@ -308,15 +310,18 @@ foreach i {1 2 3 4} { branch $i [lindex $slots $i] en_$i }
 rect nwell 0 [expr {$pr0 - 0.2}] [expr {3 * $pitch}] [expr {$pr0 + 2.4}]
 rect nwell [expr {6 * $pitch}] [expr {$pr0 - 0.2}] $width [expr {$pr0 + 2.4}]
 
-# the five pass gates in a row with dummy poly at both ends, then the shared
-# pull-down and the reset of z
-set pass_x 17.0
-dev n 26.9 $nr0 {0.42 1.28} {0.15 0.15} {c0 0.21 ch0 z c1 0.7 ch0 VSS c2 1.15 ch0 z g0 -0.4 ch1 pre g1 1.68 ch1 VVDD}
-foreach i {0 1 2 3 4} {
-    dev n [expr {$pass_x + 1.75 * $i}] $nr0 0.84 {0.15} [list c0 0.42 ch0 z g0 1.24 ch0 g2_$i c1 0.42 ch1 dbl]
+# unit pass gates, the base branch's four split between both ends, and dummy
+# poly at both ends, then the reset of z and the shared pull-down. The gate
+# pads stand upright so that the units fit at a pitch of 1.2
+set pass_x 17.3
+set x $pass_x
+foreach i {0 0 1 2 3 4 0 0} {
+    dev n $x $nr0 0.42 {0.15} [list c0 0.21 ch0 z g0 0.715 ch0 g2_$i c1 0.21 ch1 dbl] {} y
+    set x [expr {$x + 1.2}]
 }
-rect poly [expr {$pass_x - 0.84}] [expr {$nr0 + 0.32}] [expr {$pass_x - 0.34}] [expr {$nr0 + 0.47}]
-rect poly [expr {$pass_x + 8.615}] [expr {$nr0 + 0.32}] [expr {$pass_x + 9.1}] [expr {$nr0 + 0.47}]
+rect poly [expr {$pass_x - 0.85}] [expr {$nr0 + 0.32}] [expr {$pass_x - 0.35}] [expr {$nr0 + 0.47}]
+rect poly [expr {$x - 0.13}] [expr {$nr0 + 0.32}] [expr {$x + 0.37}] [expr {$nr0 + 0.47}]
+dev n 28.1 $nr0 {0.42 1.92} {0.15 0.15} {c0 0.21 ch0 z c1 0.7 ch0 VSS c2 1.15 ch0 z g0 -0.4 ch1 pre g1 2.32 ch1 VVDD}
 
 # sense amplifier halves, drawn twice about the column centre
 proc sense_half {bl sl slb sln out} {
@@ -357,7 +362,7 @@ dev p 36.3 $pr1 0.42 {0.25} {c0 0.21 ch3 pre g0 0.82 ch3 PRE_N c1 0.21 ch4 VVDD}
 dev p 31.7 $pr1 4 {0.15} {c0 1.5 ch3 SAE_RAW g0 -0.4 ch3 dbl c1 2.0 ch4 VVDD}
 dev n 4.0 $nr1 0.42 {0.15} {c0 0.21 ch2 VSS g0 0.82 ch3 PRE_N c1 0.21 ch3 pre}
 dev n 33.6 $nr1 0.42 {1.0} {c0 0.21 ch2 VSS g0 0.82 ch3 dbl c1 0.21 ch3 SAE_RAW}
-drop pre 25.9 {ch1 ch3}
+drop pre 27.1 {ch1 ch3}
 
 # taps of the upper rows
 foreach x {1.5 10.6 35.0} { tap p $x [expr {$nr1 + 0.2}] 0.41 0.2 ch2 VSS }
