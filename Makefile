@@ -13,7 +13,7 @@ SEQUENCER := build/sequencer/sequencer.spice
 # free, after 6 GB kept for signoff, the sample runs and the page cache
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1048576 - 6) / 3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all build layout netlists stimuli sequencer read check test signoff power-blocks retention-low dbd-sizing crossings clean
+.PHONY: all build layout plots netlists stimuli sequencer read check test signoff power-blocks retention-low dbd-sizing crossings clean
 all: read
 
 build: netlists stimuli sequencer layout
@@ -53,6 +53,12 @@ build/layout/rcore.gds: layout/rcore.tcl
 
 layout: build/layout/rcore.gds build/lvs/rcore.spice
 
+# the layout plot of the documents, committed with this rule as its generator
+plots: doc/rcore_layout.png
+
+doc/rcore_layout.png: build/layout/rcore.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
+
 read: build
 	signoff sim $(CONFIG) read --corner tt
 
@@ -91,9 +97,9 @@ dbd-sizing: netlists
 # time, the longest first
 CROSSINGS := pd_pulse:ss_cold pd_pulse:ff_hot $(foreach c,ss_high_cold ff_low_hot ff_high_cold ss_mid_cold,read:$(c)) \
 	read:rc_fast_ss_cold read:rc_slow_ff_hot read_iadj0:ss_cold write_busy:fs_cold pd_setup:fs_cold \
-	$(foreach c,ss_high_cold ff_low_hot ff_high_cold ss_mid_cold,split:$(c) rnm:$(c))
+	$(foreach c,ss_high_cold ff_low_hot ff_high_cold ss_mid_cold,split:$(c) trim:$(c) rnm:$(c))
 
-crossings: netlists stimuli sequencer
+crossings: build
 	rm -rf build/crossings
 	@mkdir -p build/crossings
 	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 2 -I RUN benches/crossing.sh RUN

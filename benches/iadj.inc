@@ -9,7 +9,7 @@
 * mid and high: every branch, the only code under 300 mV at tt
 .param iadj_code_low = 7
 .param iadj_code_mid = 7
-.param iadj_code_high = 7
+.param iadj_code_high = 3
 
 .param iadj_code = {iadj_band == 0 ? iadj_code_low : iadj_band == 1 ? iadj_code_mid : iadj_code_high}
 .param iadj1 = {vdd*(iadj_code - 2*floor(iadj_code/2))}
