@@ -2,13 +2,15 @@
 * bands: low 1.62 to 1.74 V, mid 1.74 to 1.86 V, high 1.86 to 1.98 V
 .param iadj_band = {vdd < 1.74 ? 0 : vdd < 1.86 ? 1 : 2}
 
-* code IADJ4..IADJ1 per band, first choices before the trim search
-* low band: base and one branch. Base and three branches gave a mean split under
-* 300 mV at ss_cold, but the cell's own mismatch puts sigma near 60 mV, so the mean
-* is raised until mean minus 3 sigma holds 100 mV
-* mid and high: every branch, the only code under 300 mV at tt
+* code IADJ4..IADJ1 per band, from the trim bench (signoff sim signoff/vicrep.toml
+* trim --corner CORNER) on commit 69f7e46 with the extracted core. Each code and both
+* neighbouring codes hold the split window at every corner of its band
+* low band: 0111 at ss_cold (345 mV, window raised to 265..403 mV for the split row),
+* sf_hot (204 mV) and fs_cold (256 mV)
 .param iadj_code_low = 7
+* mid band: 0111 at tt (257 mV)
 .param iadj_code_mid = 7
+* high band: 0011 at ff_hot (230 mV); 0111 leaves 188 mV at 1111, under 10% of VDD
 .param iadj_code_high = 3
 
 .param iadj_code = {iadj_band == 0 ? iadj_code_low : iadj_band == 1 ? iadj_code_mid : iadj_code_high}

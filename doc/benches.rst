@@ -93,15 +93,15 @@ The read deck caps the time step at 100 ps, because its timing figures move
 with the cap. Copies of the read deck at tt, on the circuit of commit 150f9d4
 (before the self-timing rework), gave these figures:
 
-========  ==========  =========  ====================  ===============
-Step cap  access, ns  wake, ns   wordline to PRE_N, ps  analysis time, s
-========  ==========  =========  ====================  ===============
-50 ps     1.635       3.67       -650                  377
-100 ps    1.699       3.68       -705                  262
-200 ps    1.681       3.34       -696                  218
-500 ps    1.681       3.16       -891                  193
-1 ns      1.682       3.16       -891                  173
-========  ==========  =========  ====================  ===============
+========  ==========  ========  =====================  ================
+Step cap  access, ns  wake, ns  wordline to PRE_N, ps  analysis time, s
+========  ==========  ========  =====================  ================
+50 ps     1.635       3.67      -650                   377
+100 ps    1.699       3.68      -705                   262
+200 ps    1.681       3.34      -696                   218
+500 ps    1.681       3.16      -891                   193
+1 ns      1.682       3.16      -891                   173
+========  ==========  ========  =====================  ================
 
 The split and path-B decks cap the step at 20 ps. On one ss_cold sample of the
 split deck (commit 8e43726 with caps changed in copies), the split at SAE was
@@ -120,21 +120,21 @@ Records outside CI
 These decks run once, from the Makefile, and their figures are recorded in
 the documents that use them.
 
-=====================  ===========================================================
-Target                 Deck and figures
-=====================  ===========================================================
-``make power-blocks``  ``benches/power_blocks.sp``: the power deck on a copy of the
-                       macro top written by ``python3 -m vicrep.blocks``, with a
-                       0 V sense source in each block's supply, ``BLOCK_uw``
-``make retention-low`` ``benches/retention_low.sp``: retention with every pin but
-                       PD held low in power-down
-``make dbd-sizing``    ``benches/dbd_sizing.sp``: the replica drivers' current,
-                       delay and mismatch (see the replica driver sizing notes)
-``make crossings``     ``benches/crossings.toml``: the read, split and rnm benches
-                       at crossings of the supply, temperature and filter ranges,
-                       PD pulses, IADJ 0000 and PD at its setup after a write
-                       (see the crossings record)
-=====================  ===========================================================
+======================  ===========================================================
+Target                  Deck and figures
+======================  ===========================================================
+``make power-blocks``   ``benches/power_blocks.sp``: the power deck on a copy of the
+                        macro top written by ``python3 -m vicrep.blocks``, with a
+                        0 V sense source in each block's supply, ``BLOCK_uw``
+``make retention-low``  ``benches/retention_low.sp``: retention with every pin but
+                        PD held low in power-down
+``make dbd-sizing``     ``benches/dbd_sizing.sp``: the replica drivers' current,
+                        delay and mismatch (see the replica driver sizing notes)
+``make crossings``      ``benches/crossings.toml``: the read, split, trim and rnm benches
+                        at crossings of the supply, temperature and filter ranges,
+                        PD pulses, IADJ 0000 and PD at its setup after a write
+                        (see the crossings record)
+======================  ===========================================================
 
 The input register's characterisation deck runs with ``signoff sim
 benches/dff_char.toml dff_char --corner tt``.
