@@ -42,9 +42,9 @@ build/stimulus/%.spice: benches/%.seq vicrep/stimulus.py
 # the core's LVS netlist: its level and the leaf cells it holds, without the
 # estimated wire loads of the schematics, which the extraction replaces
 RCORE_LEAVES := dbd bitcell precharge senseamp
-build/lvs/rcore.spice: spice/rcore.spice $(RCORE_LEAVES:%=build/netlist/%.spice)
+build/lvs/rcore.spice: spice/rcore.spice spice/dummy_column.spice $(RCORE_LEAVES:%=build/netlist/%.spice)
 	@mkdir -p $(@D)
-	cat $(RCORE_LEAVES:%=build/netlist/%.spice) $< | grep -v -i '^c' > $@
+	cat $(RCORE_LEAVES:%=build/netlist/%.spice) spice/dummy_column.spice $< | grep -v -i '^c' > $@
 
 build/layout/rcore.gds: layout/rcore.tcl
 	@mkdir -p $(@D)

@@ -1,6 +1,7 @@
 vicrep path B with the proposed and the stacked replica driver
-* one read of row 0 through the split netlist, once with each driver; path B is
-* CLK to SAE, and each sample draws its own mismatch for both copies
+* one read of row 0 through the split netlist, once with each driver, both cores in
+* schematic with the same loads; path B is CLK to SAE, and each sample draws its own
+* mismatch for both copies
 
 .include spice/readpath.spice
 .include benches/iadj.inc
@@ -33,7 +34,7 @@ xbuf_a0_s a0_src 0 0 vbench vbench a0_s sky130_fd_sc_hd__buf_2
 xbuf_data_s data_src 0 0 vbench vbench data_s sky130_fd_sc_hd__buf_2
 
 * RDY high, ISO low
-xprop clk_p cen_p wen_p a0_p vdd 0 data_p iadj1 iadj2 iadj3 iadj4 sae_p we_p wl_p out_p outb_p vdd 0 readpath
+xprop clk_p cen_p wen_p a0_p vdd 0 data_p iadj1 iadj2 iadj3 iadj4 sae_p we_p wl_p out_p outb_p vdd 0 readpath_unstacked
 xstack clk_s cen_s wen_s a0_s vdd 0 data_s iadj1 iadj2 iadj3 iadj4 sae_s we_s wl_s out_s outb_s vdd 0 readpath_stacked
 
 * start idle with the cycle flop clear, the wordlines off, and the cell holding 0

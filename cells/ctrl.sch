@@ -103,13 +103,13 @@ C {devices/lab_pin.sym} 280 610 0 0 {name=l60 lab=wlen_lead}
 C {devices/lab_pin.sym} 240 640 0 0 {name=l61 lab=dly3}
 C {devices/lab_pin.sym} 280 670 0 0 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l63 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 640 0 0 {name=M15 L=0.29 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 640 0 0 {name=M15 L=0.295 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 610 0 0 {name=l64 lab=VVDD}
 C {devices/lab_pin.sym} 600 640 0 0 {name=l65 lab=wlen_lead}
 C {devices/lab_pin.sym} 640 670 0 0 {name=l66 lab=dly5}
 C {devices/lab_pin.sym} 640 640 0 0 {name=l67 lab=VVDD}
 T {lead for g1, g2, trip and SAE; long devices scale like g1 and g2, and wide ones keep its mismatch to 6 ps at ss_cold} 660 690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 640 0 0 {name=M16 L=0.285 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 640 0 0 {name=M16 L=0.29 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 610 0 0 {name=l68 lab=dly5}
 C {devices/lab_pin.sym} 960 640 0 0 {name=l69 lab=wlen_lead}
 C {devices/lab_pin.sym} 1000 670 0 0 {name=l70 lab=VSS}
@@ -119,28 +119,28 @@ C {devices/lab_pin.sym} 1360 610 0 0 {name=l72 lab=VVDD}
 C {devices/lab_pin.sym} 1320 640 0 0 {name=l73 lab=dly5}
 C {devices/lab_pin.sym} 1360 670 0 0 {name=l74 lab=dly6}
 C {devices/lab_pin.sym} 1360 640 0 0 {name=l75 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 640 0 0 {name=M18 L=0.285 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 640 0 0 {name=M18 L=0.29 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 610 0 0 {name=l76 lab=dly6}
 C {devices/lab_pin.sym} 1680 640 0 0 {name=l77 lab=dly5}
 C {devices/lab_pin.sym} 1720 670 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 1720 640 0 0 {name=l79 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -100 840 0 0 {name=M19 L=0.29 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 840 0 0 {name=M19 L=0.295 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 810 0 0 {name=l80 lab=VVDD}
 C {devices/lab_pin.sym} -120 840 0 0 {name=l81 lab=dly6}
 C {devices/lab_pin.sym} -80 870 0 0 {name=l82 lab=dly7}
 C {devices/lab_pin.sym} -80 840 0 0 {name=l83 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 840 0 0 {name=M20 L=0.285 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 840 0 0 {name=M20 L=0.29 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 810 0 0 {name=l84 lab=dly7}
 C {devices/lab_pin.sym} 240 840 0 0 {name=l85 lab=dly6}
 C {devices/lab_pin.sym} 280 870 0 0 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 280 840 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 840 0 0 {name=M21 L=0.29 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 840 0 0 {name=M21 L=0.295 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 810 0 0 {name=l88 lab=VVDD}
 C {devices/lab_pin.sym} 600 840 0 0 {name=l89 lab=dly7}
 C {devices/lab_pin.sym} 640 870 0 0 {name=l90 lab=wlen}
 C {devices/lab_pin.sym} 640 840 0 0 {name=l91 lab=VVDD}
 T {row enable, after the address has settled} 660 890 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 840 0 0 {name=M22 L=0.285 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 840 0 0 {name=M22 L=0.29 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 810 0 0 {name=l92 lab=wlen}
 C {devices/lab_pin.sym} 960 840 0 0 {name=l93 lab=dly7}
 C {devices/lab_pin.sym} 1000 870 0 0 {name=l94 lab=VSS}

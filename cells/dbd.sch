@@ -236,7 +236,3 @@ C {devices/lab_pin.sym} 280 1610 0 0 {name=l165 lab=SAE_RAW}
 C {devices/lab_pin.sym} 240 1640 0 0 {name=l166 lab=DBL}
 C {devices/lab_pin.sym} 280 1670 0 0 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 280 1640 0 0 {name=l168 lab=VSS}
-C {devices/capa.sym} 620 1640 0 0 {name=C1 m=1 value=3f}
-C {devices/lab_pin.sym} 620 1610 0 0 {name=l169 lab=SAE_RAW}
-C {devices/lab_pin.sym} 620 1670 0 0 {name=l170 lab=VSS}
-T {run to the control block} 660 1690 0 0 0.15 0.15 {}

@@ -1,7 +1,7 @@
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WE DATA SAE OUT OUTB VVDD VDD VSS
 xpre bl blb PRE_N VVDD precharge
 
-* 16 cells, each with its own 0.38 fF of bitline wire
+* 16 cells, each with its own 0.45 fF of bitline wire
 xcell0 bl blb WL0 VDD VSS bitcell
 xcell1 bl blb WL1 VDD VSS bitcell
 xcell2 bl blb WL2 VDD VSS bitcell

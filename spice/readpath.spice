@@ -1,5 +1,6 @@
 .include decoder.spice
-.include rcore_stacked.spice
+.include dummy_column.spice
+.include replica_cores.spice
 .include column.spice
 
 .subckt readfront CLK CEN WEN A0 RDY ISO DATA WLSUM PRE_N SAE_RAW SAE WE WL OUT OUTB VVDD VDD VSS
@@ -10,6 +11,8 @@ xreg_a0 A0 CLK VVDD a0q a0qn VVDD VSS dff
 cw_clk CLK VSS 58f
 
 xctrl CLK CEN wenq RDY ISO SAE_RAW wlcopy PRE_N wloff wloff_replica WE SAE busy iso_fb VVDD VSS ctrl
+* SAE_RAW run from the replica core to the control block
+csae_raw SAE_RAW VSS 3f
 
 * row 0: both of its predecoded lines fall together, so one predecoder feeds both
 xpa a0q VSS pa0 pa1 pa2 pa3 VVDD VSS predecoder
@@ -76,6 +79,12 @@ xheader VDD vvdd VSS VSS header
 xfront CLK CEN WEN A0 RDY ISO DATA wlsum pre_n sae_raw SAE WE WL OUT OUTB vvdd VDD VSS readfront
 xcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw vvdd VDD VSS rcore
 .ends readpath
+
+.subckt readpath_unstacked CLK CEN WEN A0 RDY ISO DATA IADJ1 IADJ2 IADJ3 IADJ4 SAE WE WL OUT OUTB VDD VSS
+xheader VDD vvdd VSS VSS header
+xfront CLK CEN WEN A0 RDY ISO DATA wlsum pre_n sae_raw SAE WE WL OUT OUTB vvdd VDD VSS readfront
+xcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw vvdd VDD VSS rcore_unstacked
+.ends readpath_unstacked
 
 .subckt readpath_stacked CLK CEN WEN A0 RDY ISO DATA IADJ1 IADJ2 IADJ3 IADJ4 SAE WE WL OUT OUTB VDD VSS
 xheader VDD vvdd VSS VSS header

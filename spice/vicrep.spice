@@ -42,6 +42,8 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre
 + out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 outb0 outb1 outb2 outb3
 + outb4 outb5 outb6 outb7 outb8 outb9 outb10 outb11 outb12 outb13 outb14 outb15 vvdd VDD VSS array
 xrcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw vvdd VDD VSS rcore
+* SAE_RAW run from the replica core to the control block
+csae_raw sae_raw VSS 3f
 
 * output latches on the always-on rail
 xdout0 out0 outb0 iso Q0 VDD VSS dout

@@ -12,9 +12,9 @@ WINDOW_HIGH_MV = 300.0
 
 # at the critical corner the split row asks mean minus 3 sigma of at least 100 mV,
 # so there both edges rise until the floor is 100 mV plus 3 sigma. sigma is the
-# split row's own, 50 samples at ss_cold in the run named in benches/iadj.inc
+# split row's own, 50 samples at ss_cold, from the run named in benches/iadj.inc
 SPLIT_ROW_MV = 100.0
-SPLIT_SIGMA_MV = 54.9
+SPLIT_SIGMA_MV = 56.5
 CRITICAL = ("ss", 1.62, -20.0)
 
 # thermometer codes IADJ4..IADJ1, one replica branch more at each step

@@ -1,27 +1,0 @@
-.subckt rcore_stacked WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VVDD VDD VSS
-xdbd dbl WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VVDD VSS dbd_stacked
-
-* dummy column: the bitline load of a real column, precharged from the gated rail like it
-xpre dbl dblb PRE_N VVDD precharge
-xcell0 dbl dblb VSS VDD VSS bitcell
-xcell1 dbl dblb VSS VDD VSS bitcell
-xcell2 dbl dblb VSS VDD VSS bitcell
-xcell3 dbl dblb VSS VDD VSS bitcell
-xcell4 dbl dblb VSS VDD VSS bitcell
-xcell5 dbl dblb VSS VDD VSS bitcell
-xcell6 dbl dblb VSS VDD VSS bitcell
-xcell7 dbl dblb VSS VDD VSS bitcell
-xcell8 dbl dblb VSS VDD VSS bitcell
-xcell9 dbl dblb VSS VDD VSS bitcell
-xcell10 dbl dblb VSS VDD VSS bitcell
-xcell11 dbl dblb VSS VDD VSS bitcell
-xcell12 dbl dblb VSS VDD VSS bitcell
-xcell13 dbl dblb VSS VDD VSS bitcell
-xcell14 dbl dblb VSS VDD VSS bitcell
-xcell15 dbl dblb VSS VDD VSS bitcell
-xwd dbl dblb VSS VSS VSS wdriver
-xsa dbl dblb VSS sa_out sa_outb VVDD VSS senseamp
-cbl dbl VSS 1.5f
-cblb dblb VSS 1.5f
-cblx dbl dblb 0.5f
-.ends rcore_stacked
