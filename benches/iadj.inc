@@ -3,14 +3,15 @@
 .param iadj_band = {vdd < 1.74 ? 0 : vdd < 1.86 ? 1 : 2}
 
 * code IADJ4..IADJ1 per band, from the trim bench (signoff sim signoff/vicrep.toml
-* trim --corner CORNER) on commit 69f7e46 with the extracted core. Each code and both
-* neighbouring codes hold the split window at every corner of its band
-* low band: 0111 at ss_cold (345 mV, window raised to 265..403 mV for the split row),
-* sf_hot (204 mV) and fs_cold (256 mV)
+* trim --corner CORNER) on commit fb5562b with the extracted core; the code and both
+* neighbouring codes hold the split window at each sign-off corner of the band. the
+* window at ss_cold is raised to 270..408 mV by the split row's sigma of 56.5 mV
+* (signoff sim signoff/vicrep.toml split --corner ss_cold --samples 50, same commit)
+* low band: 0111 at ss_cold (356 mV), sf_hot (206 mV) and fs_cold (264 mV)
 .param iadj_code_low = 7
-* mid band: 0111 at tt (257 mV)
+* mid band: 0111 at tt (262 mV)
 .param iadj_code_mid = 7
-* high band: 0011 at ff_hot (230 mV); 0111 leaves 188 mV at 1111, under 10% of VDD
+* high band: 0011 at ff_hot (237 mV); 0111 would leave 184 mV at 1111, under 10% of VDD
 .param iadj_code_high = 3
 
 .param iadj_code = {iadj_band == 0 ? iadj_code_low : iadj_band == 1 ? iadj_code_mid : iadj_code_high}
