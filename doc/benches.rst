@@ -40,8 +40,27 @@ retention  idd_ua, the VDD pin and every input pin with every pin but PD
            held high, correct_bits of the whole array with a different
            word at each address, and rail_asleep_mv
 power      power_uw, writes and reads alternating at 50 MHz
-pathb      proposed_ps and stacked_ps, CLK to SAE with each replica driver
+pathb      proposed_ps and stacked_ps, CLK to SAE with each replica driver,
+           both cores in schematic with the drawn core's dummy-bitline wire
+pd_short   correct_bits of a word and its inverse, the inverse written just
+           before a 1 ns PD pulse and read as RDY returns
+trim       the split at each IADJ strength through the split netlist, the
+           best code, and band_room_mv of the band's code (a command bench,
+           ``python3 -m vicrep.trim``)
 ========== ===============================================================
+
+The drawn replica core has a bench of its own in ``signoff/rcore.toml``:
+``benches/rcore_trip.sp`` precharges the core, raises WLSUM through a kit
+buffer and prints ``trip_ps``, WLSUM rising to SAE_RAW rising with the band's
+IADJ code.
+
+The trim bench writes one deck per strength (0000, 0001, 0011, 0111 and 1111),
+each the split deck with its IADJ include replaced by the code, runs them in
+turn and reads ``split_mv`` from each log. The window is 10% of VDD to 300 mV.
+At the critical corner (ss, 1.62 V, -20 C) both edges rise until the floor is
+100 mV plus three times the split row's sigma. ``band_room_mv`` is the least
+distance by which the band's code and both neighbouring codes lie inside the
+window, negative when one is outside.
 
 Schedule format
 ---------------

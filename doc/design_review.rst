@@ -297,6 +297,84 @@ pulse, a write followed by a read, and IADJ = 0000 sound at the corners run.
      - PD is allowed only after the PD setup, which the datasheet states.
      - *waits* with M3.
 
+Review of the drawn replica core
+--------------------------------
+
+The drawn core, its extraction in the macro, the resized driver and lead, the
+trim bench and its band codes were read by a reviewer with no part in them, who
+ran twelve single-corner split and trim runs on the extracted core (commit
+f52008c) and reported the faults below. Rows D4 to D6 were fixed before the
+sign-off run named in the README. D1 to D3 stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 6 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The band codes leave the window at crossings that share them: 0111
+       gives 151 mV at 1111 for ff at 1.62 V and 85 C, every mid-band code
+       is above 300 mV for ss at 1.74 V and -20 C, and 0011 gives 411 mV for
+       ss at 1.98 V and -20 C.
+     - medium
+     - None in this landing. The sign-off corners hold with room, and the
+       crossings are recorded and listed as open.
+     - trim bench at the crossings (``make crossings``), and the pending row
+       on the crossing codes.
+   * - D2
+     - The lead is 19 to 34% longer than the fixed part of path B it stands
+       for, and the excess swings by 38 ps between corners, because its long
+       devices do not scale like g1, g2, the trip inverter and the SAE stage.
+     - medium
+     - None in this landing. The lead is to be built from the same device
+       types and lengths as the fixed part, with the driver strengthened to
+       match.
+     - the same as D1.
+   * - D3
+     - One 0.42 um branch moves the split by 17 to 38 mV at the band codes,
+       about half the split sigma, and the codes from 0001 to 1111 span only
+       91 to 140 mV, less than a band's spread across its corners.
+     - medium
+     - None in this landing (a stronger pull-down or binary branch weights).
+     - the same as D1.
+   * - D4
+     - The real columns carried 9.2 fF of bitline wire and 1.95 um2 of
+       pass-gate junction a bitline, against 10.3 fF and 1.21 um2 in the
+       drawn column. A 1.45 fF rise on the real bitlines cut the split at
+       ss_cold from 345 to 323 mV.
+     - low
+     - The bitcell's bitline wire is 0.45 fF and its bitline contact is the
+       drawn shared one (0.0672 um2, 0.74 um).
+     - split, trim and read benches at every corner.
+   * - D5
+     - The LVS netlist drops the driver's 3 fF run from SAE_RAW to the
+       control block, and the extraction has no such wire, so every macro
+       and split run missed it.
+     - low
+     - The run is a capacitor at the level above the core, in the split
+       netlist and the macro top.
+     - split, trim and read benches at every corner.
+   * - D6
+     - The path-B stretch compared the extracted proposed core with the
+       schematic stacked one on the old wire loads.
+     - low
+     - Both cores are schematic copies of the drawn core with its extracted
+       dummy-bitline wire, and differ only in the driver.
+     - pathb bench, 50 samples at ss_cold.
+   * - D7
+     - The README, the pending list and the crossing record came from runs
+       before the layout; the trip row's window was wide; the layout fault
+       opens the whole dummy bitline, so only LVS sees it.
+     - low
+     - The records come from the sign-off run of this landing, and the trip
+       row is 150 to 550 ps. A fault that keeps connectivity and moves only
+       capacitance is not planted.
+     - the sign-off run named in the README.
+
 Further cases on the plan
 -------------------------
 

@@ -1,0 +1,63 @@
+Replica core layout
+===================
+
+The replica core holds the dummy bitline driver, the 16-cell dummy column, the
+column's precharge, one sense amplifier and the drains of an idle write driver,
+so that the dummy bitline carries the load of a real column. It is the one
+drawn cell of the macro. ``layout/rcore.tcl`` draws it in Magic on the sky130A
+technology by painting each device and straight wire from a few short
+procedures, and ``make layout`` writes ``build/layout/rcore.gds`` and the LVS
+netlist ``build/lvs/rcore.spice``. No GDS or extraction is kept in the
+repository.
+
+.. image:: rcore_layout.png
+   :width: 600
+
+The plot is written by ``make plots`` (``layout/plot.py``, KLayout's layer
+properties of the kit) from the GDS of the build.
+
+Floorplan
+---------
+
+The dummy column stands at the top, 16 rows of one drawn bitcell of 5.6 by
+1.21 um, every other row mirrored so that neighbours share their bitline and
+supply contacts. The cell's wordline is tied to VSS inside it. The bitlines run
+straight down the column in metal 2, and a strap at each end of the column
+holds the well taps on VDD and the substrate taps on VSS.
+
+Below the column, four device rows alternate with five routing channels over
+eight column pitches (44.8 um). From the top: the pfets of the sense amplifier,
+the precharge and the trip inverter on VVDD; the sense amplifier's nfets and
+the write-driver drains; the pfets of the driver's gates g1 and g2; and the
+driver's nfets with the pass-gate row. Each device terminal reaches one metal 2
+track of its channel by a straight metal 1 stub, and metal 3 joins the tracks of
+one net between channels. The array's pfets sit in an nwell on VDD and every
+other pfet in wells on VVDD.
+
+Matching
+--------
+
+The driver's pass gates are eight identical 0.42/0.15 strips in one row under
+the column, in the order 0 0 1 2 3 4 0 0 of the branch they belong to, so that
+the base branch's four units sit at both ends and the four IADJ units in the
+middle. They share one straight ``z`` wire and one straight ``dbl`` track, and
+dummy poly stands at both ends of the row. The shared pull-down (1.92/0.15) and
+the reset of ``z`` are one strip beside the row. The two halves of the sense
+amplifier are mirror images about its centre with one orientation for each
+pair, and dummy poly stands outside them.
+
+Sign-off
+--------
+
+``signoff/rcore.toml`` judges the drawn core at tt, ss_cold and ff_hot: the
+kit's KLayout DRC deck and Magic's rules, LVS by Magic and Netgen, extraction of
+capacitance only, and the core's own row, the delay from WLSUM rising to
+SAE_RAW rising with the band's IADJ code (``benches/rcore_trip.sp``). The LVS
+netlist is the core's level and its leaf cells without the estimated wire loads
+of the schematics, which the extraction replaces. The macro's benches simulate
+the extracted netlist in place of ``spice/rcore.spice`` (the layout key of
+``rcore`` in ``signoff/vicrep.toml``).
+
+A planted fault (``tests/faults/rcore_bitline_via.patch``) leaves out the via
+from one bitline contact of the drawn cell to the metal 2 bitline, so that no
+cell reaches the dummy bitline. LVS must fail on it.
