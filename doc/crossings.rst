@@ -8,9 +8,10 @@ power-good filter against the header, and through three power-down cases that
 the sign-off benches do not reach: short PD pulses, IADJ at 0000, and PD at its
 setup after a write. They are records kept outside CI.
 
-Every run was made by ``make crossings`` on commit 2d9b549, from the
-schematics, one ngspice thread a run and two runs at a time. Each run is one
-bench at one corner in its shortest form, with no mismatch samples::
+Every run was made by ``make crossings`` on commit fb5562b, with the drawn
+replica core extracted and every other block from its schematic, one ngspice
+thread a run and two runs at a time. Each run is one bench at one corner in its
+shortest form, with no mismatch samples::
 
     signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0
 
@@ -49,29 +50,23 @@ are access (at most 5 ns), function_corners (at least 64 bits), wake (at most
 20 ns), wake_rail (at least 95%), wake_read (at least 16 bits),
 wl_to_precharge (at least 0 ps) and rail_asleep (at most 50 mV).
 
-===================  =========  ====  =======  =======  =========  ========  ==========  ===========================
+===================  =========  ====  =======  =======  =========  ========  ==========  ===============
 Corner               Access,    Bits  Wake,    Rail at  Wake read  WL to     Rail        Rows
                      ns               ns       RDY, %   bits       PRE_N,    asleep, mV
                                                                    ps
-===================  =========  ====  =======  =======  =========  ========  ==========  ===========================
-``ss_high_cold``     1.403      64    4.258    99.97    16         78.0      1.096       six met, rail_asleep not
-                                                                                         measured
-``ff_low_hot``       1.547      64    3.720    99.95    16         90.1      1.641       all seven met
-``ff_high_cold``     1.046      64    2.854    99.97    16         67.1      0.797       six met, rail_asleep not
-                                                                                         measured
-``ss_mid_cold``      1.821      64    4.988    99.98    16         104.7     1.335       six met, rail_asleep not
-                                                                                         measured
-``rc_fast_ss_cold``  2.199      64    4.710    99.98    16         147.6     1.530       six met, rail_asleep not
-                                                                                         measured
-``rc_slow_ff_hot``   1.113      64    3.995    99.97    16         64.0      1.173       six met, rail_asleep not
-                                                                                         measured
-===================  =========  ====  =======  =======  =========  ========  ==========  ===========================
+===================  =========  ====  =======  =======  =========  ========  ==========  ===============
+``ss_high_cold``     1.509      64    4.306    99.98    16         96.8      1.183       all seven met
+``ff_low_hot``       1.579      64    3.745    99.95    16         83.6      1.869       all seven met
+``ff_high_cold``     1.093      64    2.862    99.97    16         72.4      0.869       all seven met
+``ss_mid_cold``      1.962      64    4.998    99.98    16         122.9     1.456       all seven met
+``rc_fast_ss_cold``  2.331      64    4.804    99.98    16         148.3     1.674       all seven met
+``rc_slow_ff_hot``   1.154      64    4.048    99.97    16         52.7      1.320       all seven met
+===================  =========  ====  =======  =======  =========  ========  ==========  ===============
 
-At five crossings signoff did not judge the rail_asleep row. It took a figure
-under 1.6 mV against a 50 mV limit as one printed without its unit's prefix,
-and it asks for ``as_printed = ["rail_asleep_mv"]`` on the read bench. The row
-therefore counts as failed there. The figures themselves are well inside the
-limit, and the read bench of ``signoff/vicrep.toml`` was left as it is.
+An earlier run on commit 2d9b549 could not judge the rail_asleep row at five
+of these crossings, because signoff took a figure under 1.6 mV against a 50 mV
+limit as one printed without its unit's prefix. The read bench now lists
+``rail_asleep_mv`` as printed in its unit.
 
 The read bench also prints figures that no row judges:
 
@@ -79,36 +74,56 @@ The read bench also prints figures that no row judges:
 Corner               Unselected WL       SAE_RAW to WL off,  Peak wake     Rail drop in
                      peak, mV            ps                  current, mA   reads, %
 ===================  ==================  ==================  ============  ===========
-``ss_high_cold``     44.9                249.0               10.33         1.77
-``ff_low_hot``       32.2                306.0               7.49          1.88
-``ff_high_cold``     37.9                192.7               12.88         2.02
-``ss_mid_cold``      37.2                316.2               6.57          1.69
-``rc_fast_ss_cold``  32.7                376.5               5.00          1.54
-``rc_slow_ff_hot``   43.5                223.7               13.16         2.07
+``ss_high_cold``     43.8                264.9               10.40         1.72
+``ff_low_hot``       31.8                287.1               7.55          1.81
+``ff_high_cold``     37.2                191.3               12.98         1.92
+``ss_mid_cold``      36.5                325.1               6.63          1.64
+``rc_fast_ss_cold``  32.0                374.5               5.04          1.58
+``rc_slow_ff_hot``   43.1                213.9               13.24         2.03
 ===================  ==================  ==================  ============  ===========
 
-Bitline split and read noise margin
------------------------------------
+Bitline split, trim and read noise margin
+-----------------------------------------
 
-The split bench (``benches/split.sp``) and the read noise margin bench
-(``benches/rnm.sp``) were run at the four process, supply and temperature
-crossings. The split row is mean minus 3 sigma over 50 mismatch samples, and
-``--samples 0`` leaves it out, so the split below is the nominal figure and
-no row judged it. The design aims at a mean split between 10% of VDD and
-300 mV at every corner. The nominal split is over 300 mV at both ff
-crossings, 475.1 mV at ``ff_low_hot`` (low band code) and 400.8 mV at
-``ff_high_cold`` (high band code). The rnm row (at least 130 mV) was met at all
-four.
+The split bench (``benches/split.sp``), the trim bench (``python3 -m
+vicrep.trim``) and the read noise margin bench (``benches/rnm.sp``) were run at
+the four process, supply and temperature crossings. The split row is mean minus
+3 sigma over 50 mismatch samples, and ``--samples 0`` leaves it out, so the
+split below is the nominal figure with the band's code and no row judged it.
+The trim_room row asks that the band's code and both neighbouring codes keep
+the mean split between 10% of VDD and 300 mV. The rnm row (at least 130 mV) was
+met at all four.
 
 ================  =========  ==========  ==========  ==========  ========  ======
 Corner            Split, mV  Path A, ps  Path B, ps  WLSUM to    Trip to   RNM,
                                                      trip, ps    SAE, ps   mV
 ================  =========  ==========  ==========  ==========  ========  ======
-``ss_high_cold``  283.7      1005        1018        227.4       100.9     411.6
-``ff_low_hot``    475.1      1017        1080        271.8       116.3     273.7
-``ff_high_cold``  400.8      712.6       734.9       169.1       74.6      324.7
-``ss_mid_cold``   248.2      1315        1330        293.6       126.5     385.9
+``ss_high_cold``  421.9      1086        1128        286.2       99.8      411.6
+``ff_low_hot``    168.6      1132        1134        304.1       113.8     273.7
+``ff_high_cold``  236.6      794.2       799.1       203.8       73.8      324.7
+``ss_mid_cold``   373.8      1422        1472        372.0       125.3     385.9
 ================  =========  ==========  ==========  ==========  ========  ======
+
+The split at every strength, in mV, with the band's code and its room:
+
+================  ======  ======  ======  ======  ======  ====  ==========  ======
+Corner            0000    0001    0011    0111    1111    Band  Room, mV    Row
+                                                          code
+================  ======  ======  ======  ======  ======  ====  ==========  ======
+``ss_high_cold``  630.7   493.8   421.9   386.9   357.2   0011  -193.8      missed
+``ff_low_hot``    352.4   241.0   192.9   168.6   146.7   0111  -15.3       missed
+``ff_high_cold``  432.3   293.2   236.6   206.5   176.4   0011  6.8         met
+``ss_mid_cold``   610.1   476.9   411.9   373.8   349.3   0111  -111.9      missed
+================  ======  ======  ======  ======  ======  ====  ==========  ======
+
+The trim_room row is missed at three of the four crossings. Slow process and
+cold at 1.74 or 1.98 V give splits far over 300 mV with the codes that fast or
+typical process needs in the same band, and fast process and hot at 1.62 V
+gives 147 mV at 1111, under 10% of VDD, with the code that ss_cold needs. No
+code of the five holds the window at both ends of a band. The replica lead's
+long devices do not scale with process and temperature like the gates of path
+B that it stands for, and one IADJ branch moves the split by only 20 to 40 mV
+(design review rows D1 to D3). The case is listed as open in the pending list.
 
 PD pulses
 ---------
@@ -129,35 +144,30 @@ Corner       Pulse,    Width at    Lowest RDY,   Wake, ns  Rail at      Read bit
              ns        pin, ns     mV                      RDY, %
 ===========  ========  ==========  ============  ========  ===========  =========
 ``ss_cold``  0.2       0.201       -148          0.348     99.99        16
-``ss_cold``  0.5       0.533       -172          2.212     99.82        16
-``ss_cold``  1         1.032       -89           4.210     99.97        0
-``ss_cold``  2         2.038       -101          4.348     99.97        0
-``ss_cold``  5         5.034       -111          4.703     99.98        0
+``ss_cold``  0.5       0.533       -175          2.213     99.82        16
+``ss_cold``  1         1.032       -89           4.211     99.97        16
+``ss_cold``  2         2.038       -101          4.348     99.97        16
+``ss_cold``  5         5.035       -115          4.705     99.98        16
 ``ff_hot``   0.2       0.200       -32           0.902     99.84        16
 ``ff_hot``   0.5       0.503       -8            2.319     99.90        16
-``ff_hot``   1         1.005       -9            2.376     99.90        16
+``ff_hot``   1         1.005       -9            2.377     99.90        16
 ``ff_hot``   2         2.002       -9            2.390     99.90        16
-``ff_hot``   5         5.002       -9            2.788     99.94        16
+``ff_hot``   5         5.002       -9            2.787     99.94        16
 ===========  ========  ==========  ============  ========  ===========  =========
 
-At ``ff_hot`` all three rows were met (2.788 ns, 99.84%, 96 bits). At
-``ss_cold`` pulse_wake (4.703 ns) and pulse_rail (99.82%) were met and
-pulse_function was missed with 48 bits of 96. RDY fell and returned after
-every pulse, and the read before the pulses and those after the 0.2 and 0.5 ns
-pulses were correct. After the 1, 2 and 5 ns pulses every bit of the read was
-wrong, which is the previous word left on Q.
+All three rows were met at both corners (slowest wake 4.705 and 2.787 ns,
+lowest rail at RDY 99.82 and 99.84%, 96 bits of 96).
 
-A separate run of the 1 ns pulse alone at ``ss_cold``, with inner nodes
-probed (a copy of the schedule and deck kept out of the repository), showed
-the read cycle taking place. RDY rose 4.47 ns after the PD source began to
-fall and CLK followed 0.62 ns later, the wordline of row 3 rose and fell, and
-SAE fired.
-The gated rail had not collapsed (its lowest level during the pulse was
-1.603 V), and on column 0, whose cell held 0, BL was 362 mV below BLB as SAE
-rose. The sense amplifier of that column nevertheless pulled OUTB low, the
-result for a stored 1, so dout kept Q at 1. During the pulse BLB and the sense
-outputs of column 0 stood at 1.675 V, 55 mV above VDD. Neither cause nor fix
-was looked for, and no circuit was changed.
+In the earlier run on commit 2d9b549, before the core was drawn, the reads
+after the 1, 2 and 5 ns pulses at ``ss_cold`` returned the previous word
+(48 bits of 96). A probed run of the 1 ns pulse showed the read cycle taking
+place with BL 362 mV below BLB on a column whose cell held 0, yet that
+column's sense amplifier resolved to 1, with the bitlines and sense nodes left
+at 1.675 V, 55 mV above VDD, by the pulse. The cause was not found, and the
+case no longer fails with the extracted core, the resized driver and the new
+lead. It is kept as a row of the sign-off configuration, pd_short_read: a word
+and its inverse, the inverse written just before a 1 ns PD pulse and read as
+RDY returns, at ss_cold.
 
 IADJ 0000
 ---------
@@ -172,35 +182,34 @@ Corner       Access,    Bits  Wake,    Rail at  Wake read  WL to     Rail
              ns               ns       RDY, %   bits       PRE_N,    asleep, mV
                                                            ps
 ===========  =========  ====  =======  =======  =========  ========  ==========
-``ss_cold``  2.272      64    5.610    99.98    16         143.5     1.570
+``ss_cold``  2.412      64    5.615    99.98    16         154.8     1.719
 ===========  =========  ====  =======  =======  =========  ========  ==========
 
-SAE_RAW to wordline turn-off was 384.3 ps and the unselected wordline peak
-32.7 mV.
+SAE_RAW to wordline turn-off was 386.6 ps and the unselected wordline peak
+32.1 mV.
 
 PD setup after a write
 ----------------------
 
 ``benches/write_busy.sp`` times CLK rising to BUSY falling (the cycle flop's
 output inside ctrl, both at 50% of VDD) in four writes at ``fs_cold`` that flip
-every cell of their word. The four took 2.233, 2.232, 2.200 and 2.241 ns, and
-the slowest, 2.241 ns, with 0.5 ns of margin gives a setup of 2.74 ns, which is
-rounded up to 2.75 ns.
+every cell of their word. The four took 2.282, 2.294, 2.295 and 2.290 ns. The
+slowest with 0.5 ns of margin gives a setup of 2.8 ns.
 
 ``benches/pd_setup.seq`` writes word 5 with 5555 and reads it, writes aaaa in
-a cycle whose period is the setup, so that PD rises 2.75 ns after that write's
+a cycle whose period is 2.75 ns, so that PD rises 2.75 ns after that write's
 CLK edge at the bench sources, sleeps for 25 ns, wakes, and reads the word
 back at the first RDY. At the pins PD rose 2.653 ns after CLK, because the
 bench's clock gate is slower than the PD buffer, so the run tests a setup
-0.1 ns shorter than the one chosen. All four rows were met at ``fs_cold``.
+0.15 ns shorter than the 2.8 ns above. All four rows were met at ``fs_cold``.
 
 ================================  ========  ===========
 Figure                            Value     Row
 ================================  ========  ===========
 CLK to PD at the pins, ns         2.653
-CLK to BUSY falling, ns           2.003
-BUSY falling to PD rising, ps     650.4     met (min 0)
-Wake, ns                          4.529     met (max 20)
+CLK to BUSY falling, ns           2.103
+BUSY falling to PD rising, ps     550.4     met (min 0)
+Wake, ns                          4.534     met (max 20)
 Word read back after the wake     16 bits   met (min 16)
 Both reads                        32 bits   met (min 32)
 ================================  ========  ===========
