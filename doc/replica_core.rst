@@ -58,6 +58,20 @@ of the schematics, which the extraction replaces. The macro's benches simulate
 the extracted netlist in place of ``spice/rcore.spice`` (the layout key of
 ``rcore`` in ``signoff/vicrep.toml``).
 
+================================  ========  ========  ========
+Figure                            tt        ss_cold   ff_hot
+================================  ========  ========  ========
+WLSUM to SAE_RAW, ps              277.9     452.9     199.4
+================================  ========  ========  ========
+
+The row holds the trip between 150 and 550 ps. The core's bounding box is
+44.8 by 44.1 um (``rcore.area_um2`` 1976.8), and its extraction holds 175.9 fF
+of wiring capacitance, of which 15.5 fF is on the dummy bitline and 10.6 fF on
+its complement, against about 6.8 fF that the schematics had estimated. The
+figures are from ``signoff run signoff/rcore.toml`` in the sign-off run named in
+the README. DRC had no marker, LVS matched 161 devices and 10 ports, and
+antenna and density rules were not run.
+
 A planted fault (``tests/faults/rcore_bitline_via.patch``) leaves out the via
 from one bitline contact of the drawn cell to the metal 2 bitline, so that no
 cell reaches the dummy bitline. LVS must fail on it.

@@ -87,3 +87,10 @@ isolate its latch from the bitline outside the read, smaller SAE, PRE_N and
 WLOFF loads, a row source that does not discharge between cycles, and less
 charge in the 22 flops' local clock inverters, each with its timing checked
 again at every corner. The row stays in the pending list.
+
+With the replica core drawn and extracted, power rose to 331 uW at tt in the
+sign-off run of the landing that drew it. The dummy bitline carries twice the
+wire of the schematic estimate and is discharged by a stronger driver, the
+replica lead's four stages are three times wider to cut their mismatch, and
+every real bitline carries the wire taken from the drawn column. No further
+attempt on power was made in that landing.
