@@ -43,7 +43,9 @@ core notes (`doc/replica_core.rst`).
 ## Results
 
 The figures are from `bash .ci/run` in a clean clone of commit 747551e on 2026-12-23 (empty HOME,
-CI=true, 8 cores, `signoff run -j 6`), exit 0. `signoff run signoff/rcore.toml` ended in
+CI=true, 8 cores, `signoff run -j 6`), exit 0. A second clean-clone run of commit 59788f3, whose
+only change to a bench moves the read deck's measures into an include shared with its IADJ 0000
+copy, exited 0 with the same two verdicts and every figure of signoff's table equal. `signoff run signoff/rcore.toml` ended in
 SIGNOFF PASS and `signoff run signoff/vicrep.toml` in SIGNOFF OPEN (everything that failed is in
 `signoff/pending`). Only SIGNOFF PASS is signed off. Every macro and split-netlist run simulated
 the extracted replica core (each run's `cells.spice` begins with `rcore, extracted by Magic`) and
@@ -196,7 +198,8 @@ wall time of a run is more than its own CPU time.
 
 The whole of `.ci/run` took 29.2 minutes of wall time and 111 CPU-minutes (the shell's `time`),
 against the plan's budget of 90 CPU-minutes and 30 minutes of wall time, and the checkerboard run
-took 22.9 minutes against 20 for any one run. Both budgets are missed (the pending list). On the
+took 22.9 minutes against 20 for any one run. The second run took 27.1 minutes of wall time and
+105 CPU-minutes, with the checkerboard run at 22.1 minutes. Both budgets are missed (the pending list). On the
 schematic core the same benches took 76 CPU-minutes in the run of commit c8474b0, with five runs at
 once. All macro decks cap the time step at 100 ps and the split and path-B decks at 20 ps (see the
 bench notes).
