@@ -47,6 +47,10 @@ pd_short   correct_bits of a word and its inverse, the inverse written just
 trim       the split at each IADJ strength through the split netlist, the
            best code, and band_room_mv of the band's code (a command bench,
            ``python3 -m vicrep.trim``)
+margin     margin_yield_ps, the mean of path B less path A minus three
+           sigma of the difference, with the means, sigmas, rho,
+           probability and criterion of 50 mismatch samples of the split
+           netlist (a command bench, ``python3 -m vicrep.margin_bench``)
 ========== ===============================================================
 
 The drawn replica core has a bench of its own in ``signoff/rcore.toml``:
@@ -61,6 +65,21 @@ At the critical corner (ss, 1.62 V, -20 C) both edges rise until the floor is
 100 mV plus three times the split row's sigma. ``band_room_mv`` is the least
 distance by which the band's code and both neighbouring codes lie inside the
 window, negative when one is outside.
+
+The margin bench runs the split deck 50 times in turn, with the kit's mismatch
+switched on (``MC_MM_SWITCH``) and ``.option seed`` set to 1 to 50 in the
+corner's header, as signoff does for a row with samples, so its samples are the
+split row's. A sample whose run fails or prints no ``path_a_ps`` or
+``path_b_ps`` fails the bench. The delays go to ``samples.csv`` in the run's
+folder, and ``python3 -m vicrep.margin FILE`` prints the figures again from
+such a table. The figures follow A Novel Dummy Bitline Driver for Read Margin
+Improvement in an eSRAM, Section 2 and Appendix A, with sample sigmas (n - 1):
+``margin_mean_ps`` is mu_D, ``sigma_d_ps`` is sigma_D of eq. 1,
+``margin_3sigma_ps`` is 3 sigma_D, ``required_margin_ps`` is the required mean
+margin of eq. 3, which rescales sigma_B with mu_B, ``probability`` is eq. 2 and
+``criterion`` is mu_A mu_B / (mu_B - mu_A)^2 of Section 4, eq. 4. Eq. 2 and
+eq. 4 hold only for mu_B above mu_A, so the bench fails when the race is lost
+in the mean, after printing the figures before them.
 
 Schedule format
 ---------------

@@ -91,67 +91,87 @@ def figures(splits, vdd, critical=False, band=None):
     return result + [(f"split_code{each}_mv", round(splits[each], 1)) for each in CODES]
 
 
-def deck(split_text, code, header, netlist, root):
-    """The split deck with the IADJ include replaced by the code under test."""
+def local_deck(split_text, label, head, root, iadj=None):
+    """The split deck behind the head lines, with absolute includes and the IADJ include replaced unless iadj is None."""
     title, *body = split_text.splitlines()
-    lines = [f"{title}, IADJ {code:04b}", f".include {header}", f".include {netlist}"]
-    replaced = 0
+    lines = [f"{title}, {label}", *head]
+    found = 0
     for line in body:
         words = line.split() + [""]
         if words[0] == ".include" and words[1] == IADJ_INCLUDE:
-            for bit in range(1, 5):
-                level = "{vdd}" if code >> (bit - 1) & 1 else "0"
-                lines.append(f".param iadj{bit} = {level}")
-            replaced += 1
-        elif words[0] == ".include" and not os.path.isabs(words[1]):
+            found += 1
+            if iadj is not None:
+                lines += iadj
+                continue
+        if words[0] == ".include" and not os.path.isabs(words[1]):
             lines.append(f".include {os.path.join(root, words[1])}")
         else:
             lines.append(line)
-    if replaced != 1:
-        raise SimulationError(f"{SPLIT_DECK} includes {IADJ_INCLUDE} {replaced} times, not once")
+    if found != 1:
+        raise SimulationError(f"{SPLIT_DECK} includes {IADJ_INCLUDE} {found} times, not once")
     return "\n".join(lines) + "\n"
 
 
-def read_split(log):
-    """split_mv from an ngspice log, refusing a log with an error other than a failed measure."""
+def deck(split_text, code, header, netlist, root):
+    """The split deck with the IADJ include replaced by the code under test."""
+    iadj = [f".param iadj{bit} = {'{vdd}' if code >> (bit - 1) & 1 else '0'}" for bit in range(1, 5)]
+    return local_deck(split_text, f"IADJ {code:04b}", [f".include {header}", f".include {netlist}"], root, iadj)
+
+
+def read_figures(log, names):
+    """The named figures from an ngspice log, refusing a log with an error other than a failed measure."""
     try:
         with open(log) as stream:
             text = stream.read()
     except OSError as error:
         raise SimulationError(f"{log}: {error}") from error
-    values, finished = [], False
+    values, finished = {name: [] for name in names}, False
     for line in text.splitlines():
         lowered = line.lower()
         if "error" in lowered and not lowered.startswith("error: measure"):
             raise SimulationError(f"{log}: {line.strip()}")
         if "aborted" in lowered or "timestep too small" in lowered:
             raise SimulationError(f"{log}: {line.strip()}")
-        found = re.match(r"split_mv\s*=\s*(\S+)\s*$", line)
-        if found:
-            values.append(found.group(1))
-        finished = finished or bool(values) and line.startswith("Total analysis time")
-    if len(values) != 1:
-        raise SimulationError(f"{log}: {len(values)} split_mv lines, not one")
+        found = re.match(r"(\w+)\s*=\s*(\S+)\s*$", line)
+        if found and found.group(1) in values:
+            values[found.group(1)].append(found.group(2))
+        finished = finished or any(values.values()) and line.startswith("Total analysis time")
+
+    figures = {}
+    for name, printed in values.items():
+        if len(printed) != 1:
+            raise SimulationError(f"{log}: {len(printed)} {name} lines, not one")
+        try:
+            figures[name] = float(printed[0])
+        except ValueError:
+            raise SimulationError(f"{log}: {name} = {printed[0]}") from None
+        if not math.isfinite(figures[name]):
+            raise SimulationError(f"{log}: {name} = {printed[0]}")
     if not finished:
         raise SimulationError(f"{log}: the run did not finish")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise SimulationError(f"{log}: split_mv = {values[0]}") from None
-    if not math.isfinite(value):
-        raise SimulationError(f"{log}: split_mv = {values[0]}")
-    return value
+    return figures
 
 
-def simulate(code, split_text, header, netlist, root, folder, command=NGSPICE):
-    name = os.path.join(folder, f"trim_{code:02d}")
+def read_split(log):
+    """split_mv from an ngspice log."""
+    return read_figures(log, ("split_mv",))["split_mv"]
+
+
+def run(name, text, folder, command=NGSPICE):
+    """Write the deck NAME.sp in folder and run it into NAME.log."""
+    name = os.path.join(folder, name)
     with open(name + ".sp", "w") as stream:
-        stream.write(deck(split_text, code, header, netlist, root))
+        stream.write(text)
     with open(name + ".log", "w") as log:
         status = subprocess.run([*command, name + ".sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise SimulationError(f"{name}.log: ngspice exit code {status}")
-    return read_split(name + ".log")
+    return name + ".log"
+
+
+def simulate(code, split_text, header, netlist, root, folder, command=NGSPICE):
+    text = deck(split_text, code, header, netlist, root)
+    return read_split(run(f"trim_{code:02d}", text, folder, command))
 
 
 def main():
