@@ -375,6 +375,96 @@ sign-off run named in the README. D1 to D3 stand in the pending list.
        capacitance is not planted.
      - the sign-off run named in the README.
 
+Review of the drawn-core landing
+--------------------------------
+
+The landing that drew the replica core was run whole in a clean clone, its 50
+split samples at ss_cold were read sample by sample, a copy of the split deck
+with segment measures was run with 50 samples, and a reviewer with no part in
+the design ran single nominal split and path-B decks at ss_cold, at ff with
+1.62 V and 85 C, and at tt. A row marked *waits* has no fix in the circuits
+yet and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 6 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At 1.62 V with one code the split runs from 169 mV (ff, 85 C) to
+       356 mV (ss, -20 C). The driver's first 10% of discharge scales like
+       the cell, but the four long-channel lead stages do not scale like the
+       gates they stand for, and the dummy bitline falls to 0.2 V before the
+       loaded trip inverter moves SAE_RAW.
+     - serious
+     - A balanced trip inverter near half VDD with one gate of load, a
+       driver that reaches the trip in about the cell's 10%-split time, and
+       a lead built of copies of the fixed gates of path B.
+     - *waits*: split at ss_cold, at ff with 1.62 V and 85 C and at sf_hot
+       with the band code, and trim at the four crossings.
+   * - C2
+     - By the reference paper's criterion (Section 4, equation 4) the race
+       is most critical at ff with 1.62 V and 85 C (6.4e5, B - A 1.4 ps),
+       not at ss_cold (964), and there the split's mean minus 3 sigma is
+       69 mV over 50 samples.
+     - serious
+     - The margin module computes the criterion, and the design is to make
+       ss_cold the critical point, with split rows of the project's own at
+       the points of largest criterion.
+     - the margin bench at ss_cold prints the criterion from 50 samples
+       (``race_margin``, a row of the project's own). The sweep over supply
+       and temperature and the own split rows *wait*.
+   * - C3
+     - The path-B comparison cannot show the driver: the two cores lack the
+       drawn wire, run at the same code with unequal current, draw their own
+       front mismatch, and 98% of path B's variance is the cycle flop's CLK
+       to BUSY.
+     - moderate
+     - Both cores on the drawn core's loads, the stacked reference sized to
+       the same mean path B and split, one front, and each segment's sigma
+       printed beside the stretch rows.
+     - *waits*: pathb at ss_cold, 50 samples, with the segment sigmas.
+   * - C4
+     - Power is 331 uW at tt, spread over the sense-amplifier nodes, the
+       dummy bitline, the write bitlines, the flop clocks, the wordlines and
+       the control nets. Trimming devices in the present structure reaches
+       about 230 uW.
+     - serious
+     - Structural cuts: the sense amplifier isolated outside its read, the
+       driver cut off at the trip, the wordline off within three gate
+       delays, gated data-register clocks, smaller control loads.
+     - *waits*: power at tt and ``make power-blocks`` after each cut.
+   * - C5
+     - Two runs of the same split netlist that differ only in saved nodes
+       gave 356 and 344 mV, because a 20 ps step cap is worth 66 to 158 mV
+       of split.
+     - moderate
+     - A step cap small enough that halving it moves the split by under
+       2 mV, in the split and path-B decks.
+     - *waits*: split at ss_cold twice with different save lists.
+   * - C6
+     - CI took 34.2 minutes and 135 CPU-minutes, and the checkerboard 22.9
+       minutes in one run against signoff's 30-minute bench time-out.
+     - serious
+     - The checkerboard runs at a 5 ns period after a 10 ns wake, the
+       shortest cycle that leaves the read strobe at 4.5 ns against a
+       1.5 ns access at tt.
+     - checker at tt alone, 512 bits in 11.1 CPU-minutes (``signoff sim
+       signoff/vicrep.toml checker --corner tt`` on commit f2cca84), and the
+       CPU time of each bench in the README from the CI run.
+   * - C7
+     - CLK reaches the 22 flops' clock inverters at the pin, so a buf_2
+       source gives a 0.7 ns edge at ss_cold, and the macro's timing and the
+       cycle flop's sigma depend on the driver of CLK.
+     - moderate
+     - A local clock buffer in the macro, and the pin capacitance in the
+       datasheet.
+     - *waits*: read and split at ss_cold with the pin load printed.
+
 Further cases on the plan
 -------------------------
 
