@@ -13,7 +13,7 @@ SEQUENCER := build/sequencer/sequencer.spice
 # free, after 6 GB kept for signoff, the sample runs and the page cache
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1048576 - 6) / 3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all build layout plots netlists stimuli sequencer read check test signoff power-blocks retention-low dbd-sizing crossings clean
+.PHONY: all build layout plots netlists stimuli sequencer sequencer-bench sequencer-flow read check test signoff power-blocks retention-low dbd-sizing crossings clean
 all: read
 
 build: netlists stimuli sequencer layout
@@ -34,6 +34,13 @@ $(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl vicrep/gates.py
 	@mkdir -p $(@D)
 	yosys -q -l $(@D)/synth.log -c rtl/synth.tcl
 	$(PYTHON) -m vicrep.gates $(@D)/sequencer.json -o $@ --ports PD PGOOD ISO_FB SLEEP ISO RDY
+
+# the Icarus bench runs on the RTL and on this netlist; the flow writes build/flow
+sequencer-bench: $(SEQUENCER)
+	$(PYTHON) -m vicrep.sequencer_bench
+
+sequencer-flow:
+	flow/run.sh
 
 build/stimulus/%.spice: benches/%.seq vicrep/stimulus.py
 	@mkdir -p $(@D)

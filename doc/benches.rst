@@ -47,6 +47,12 @@ pd_short   correct_bits of a word and its inverse, the inverse written just
 trim       the split at each IADJ strength through the split netlist, the
            best code, and band_room_mv of the band's code (a command bench,
            ``python3 -m vicrep.trim``)
+sequencer  failures and checks of the sequencer's Icarus bench and reset
+           test, on the RTL and on the synthesised netlist (a command
+           bench, ``python3 -m vicrep.sequencer_bench``)
+flow       route_violations, setup_slack_ns and hold_slack_ns of the
+           sequencer after the stock OpenROAD flow (a command bench,
+           ``python3 -m vicrep.flow_bench``)
 ========== ===============================================================
 
 The drawn replica core has a bench of its own in ``signoff/rcore.toml``:
@@ -61,6 +67,46 @@ At the critical corner (ss, 1.62 V, -20 C) both edges rise until the floor is
 100 mV plus three times the split row's sigma. ``band_room_mv`` is the least
 distance by which the band's code and both neighbouring codes lie inside the
 window, negative when one is outside.
+
+Sequencer
+---------
+
+``tb/sequencer_tb.sv`` drives the sequencer as the macro does. A model of the
+gated rail collapses it 3 ns after PD rises and brings it back 2.5 ns after PD
+falls. The detector model pulls PGOOD low 0.2 ns after PD rises and raises it
+3 ns after both PD has fallen and the rail is back. ISO_FB is ISO delayed by a
+transport delay that the bench sets (0.05 to 40 ns), and it is low while the
+rail is down, because ctrl sits on the gated rail. The directed cases are the
+power-up, PD pulses of 0.01 to 20 ns through the detector model, pulses of
+0.01 to 1.5 ns with PGOOD held high (design review row S5), PGOOD falling and
+pulsing while PD is low, ISO_FB 5 and 40 ns late (row M2), ISO_FB held low, and
+PD rising in every state of the sequencer. A fixed-seed walk then draws 240
+pulse widths, low times and PGOOD drops at four feedback delays.
+
+Each directed step checks SLEEP, ISO and RDY. Every change of a pin also checks
+that no output is unknown, that SLEEP follows PD, that PD high holds ISO high
+and RDY low, and that RDY is high only with ISO and ISO_FB low. RDY may rise
+only after ctrl has returned this ISO high and then low, and may fall only
+with PD. ISO may fall only with PD low and PGOOD high after ctrl has returned
+it high, and may rise only with PD. ``tb/sequencer_reset_tb.sv`` starts with
+every input and both latches unknown and fails on any unknown output while PD
+is high and after PD falls with PGOOD low. Both benches run on the RTL and on
+``build/sequencer/sequencer.v`` with the kit's cell models (``-DFUNCTIONAL``,
+zero delay), and the command bench sums their checks and failures.
+
+``flow/run.sh`` takes the RTL through the stock OpenROAD flow for sky130hd at
+the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, on
+at most two cores, into ``build/flow``. The flow's ``make lvs`` is left out,
+because its deck cannot read a resistor of the cells' CDL. Each corner is
+then timed in an OpenROAD session of its own on the routed design and its
+extraction, with the committed constraints and a 5% derate early and late.
+The sequencer has no clock, so ``flow/sequencer.sdc`` holds every stage to
+2 ns: each input to the latch enables, to the latch data and to the outputs,
+and each latch to the outputs. A clock created on the latch enable pins gives
+each latch a clock, so that ``check_setup`` is clean, and the bench fails
+unless it is. The latch data pins have no hold check, because each latch
+keeps its stored value through its own hold term while its enable closes.
+Outputs are held to a minimum delay of 0.
 
 Schedule format
 ---------------

@@ -63,8 +63,9 @@ A row marked *waits* has its fix in the circuits but no run of its own yet.
      - serious
      - PD discharges the filter and forces PGOOD low itself, and the
        release latch is set by the PGOOD level while PD is low.
-     - *waits*: the sequencer bench case and the PD pulse runs at ss_cold
-       and ff_hot.
+     - sequencer bench, PD pulses of 0.01 to 1.5 ns with PGOOD held high
+       and of 0.01 to 20 ns through the detector model, on the RTL and the
+       synthesised netlist. The PD pulse runs at ss_cold and ff_hot *wait*.
    * - S6
      - No Schmitt threshold can sit at 95% of VDD, and with a MOS filter
        capacitor RDY rose with VVDD at 86 to 93%.
@@ -104,8 +105,11 @@ A row marked *waits* has its fix in the circuits but no run of its own yet.
      - RDY rises only once ISO_FB shows ISO low at ctrl, and the cycle flop
        samples RDY with CEN.
      - read bench at every corner, whose first read after wake-up is clocked
-       by RDY through the bench's setup delay (``rdy_to_clk_ns``); the
-       sequencer bench *waits*.
+       by RDY through the bench's setup delay (``rdy_to_clk_ns``), and the
+       sequencer bench with ISO_FB up to 40 ns late. The bench found RDY
+       rising on a stale ISO_FB after a short PD pulse (failure note on RDY
+       and a stale ISO_FB), and the sequencer now releases only once ctrl
+       has returned ISO high.
    * - M3
      - PD soon after a write clamped the wordline before the write ended,
        and IADJ = 0000 left the cycle unended.

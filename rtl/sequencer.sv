@@ -8,13 +8,30 @@ module sequencer (
 );
 
     logic released;
+    logic in_flight;
+    logic release_level;
 
-    // release latch, cleared by PD and set by the PGOOD level
-    // The data input holds the stored 1 while PGOOD falls with PD low, so the
-    // closing gate never races its own data.
+    // ISO low sent to ctrl and not yet returned on ISO_FB
+    // A PD pulse in that window finds ISO_FB still high from before the pulse,
+    // and that stale high must not release the macro. ISO_FB low clears the
+    // latch; ctrl returns low whenever the gated rail is down, as it is after
+    // power-up with PD high.
     always_latch begin
-        if (PD | PGOOD)
-            released = ~PD & (PGOOD | released);
+        if (~ISO | ~ISO_FB)
+            in_flight = ISO_FB & (~ISO | in_flight);
+    end
+
+    // ISO stays high until ctrl has returned it, so RDY never rises on a
+    // stale ISO_FB low: ctrl reads low while the gated rail is down, and a PD
+    // pulse shorter than the ISO round trip has not reached ctrl when PD falls.
+    assign release_level = PGOOD & ISO_FB & ~in_flight;
+
+    // release latch, cleared by PD and set by the release level
+    // In both latches the input that closes the gate cannot move the data
+    // while the stored value holds, so no gate races its own data.
+    always_latch begin
+        if (PD | release_level)
+            released = ~PD & (release_level | released);
     end
 
     assign SLEEP = PD;

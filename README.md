@@ -154,10 +154,13 @@ of the cores and one bench per 3 GB of available memory after 6 GB held back, be
 holds about 2.9 GB. One bench at one corner runs with `signoff sim signoff/vicrep.toml BENCH
 --corner tt`. The records outside CI run with `make crossings`, `make power-blocks`,
 `make retention-low` and `make dbd-sizing`, and `make plots` writes the layout plot.
+`make sequencer-bench` and `make sequencer-flow` run the sequencer's Icarus bench and its
+OpenROAD flow outside signoff.
 
 ## Tools
 
-xschem, ngspice, Yosys (with read_slang), Magic, Netgen, KLayout (its Python module for the plot),
+xschem, ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD and the stock OpenROAD flow
+under $FLOW_HOME, Magic, Netgen, KLayout (its Python module for the plot),
 Python 3.11 with pytest, GNU make, and `signoff`, the project's sign-off command. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list. The kit is sky130A under $PDK_ROOT.
@@ -170,7 +173,9 @@ is on the pending list. The kit is sky130A under $PDK_ROOT.
 | spice/ | hand-written SPICE levels: column, array, decoder, replica core, dummy column, split netlist, macro top |
 | layout/ | the Magic script of the replica core and its plot script |
 | rtl/ | the clockless sequencer and its Yosys script |
-| vicrep/ | stimulus generator for the macro benches, the gate-netlist writer for the sequencer, the per-block supply copy of the macro top, and the trim search |
+| tb/ | the sequencer's Icarus bench and reset test |
+| flow/ | the stock OpenROAD flow script for the sequencer, its configuration and constraints |
+| vicrep/ | stimulus generator for the macro benches, the gate-netlist writer for the sequencer, the per-block supply copy of the macro top, the trim search, and the sequencer and flow benches |
 | benches/ | ngspice decks, access schedules and the crossing configuration |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests, their cases, and the planted faults |
