@@ -13,7 +13,7 @@ SEQUENCER := build/sequencer/sequencer.spice
 # free, after 6 GB kept for signoff, the sample runs and the page cache
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1048576 - 6) / 3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all build layout plots netlists stimuli sequencer sequencer-bench sequencer-flow read check test signoff power-blocks retention-low dbd-sizing crossings clean
+.PHONY: all build layout plots area netlists stimuli sequencer sequencer-bench sequencer-flow read check test signoff power-blocks retention-low dbd-sizing crossings clean
 all: read
 
 build: netlists stimuli sequencer layout
@@ -60,8 +60,31 @@ build/layout/rcore.gds: layout/rcore.tcl
 
 layout: build/layout/rcore.gds build/lvs/rcore.spice
 
-# the layout plot of the documents, committed with this rule as its generator
-plots: doc/rcore_layout.png
+# the datasheet's plots, committed with these rules as their generator: the
+# layout, the waveform run at tt and the margin bench's samples at ss_cold
+PLOTS := doc/rcore_layout.png doc/read_waveform.png doc/wake_waveform.png doc/path_histogram.png
+plots: $(PLOTS)
+
+WAVES := build/signoff/waves.sim.waves/spec/waves/tt/waves.txt
+SAMPLES := build/signoff/vicrep.sim.margin/spec/margin/ss_cold/samples.csv
+
+$(WAVES): build benches/waves.sp benches/waves.seq
+	signoff sim benches/waves.toml waves --corner tt
+	@test -s $@ || { echo "no $@"; exit 1; }
+
+$(SAMPLES): build
+	signoff sim $(CONFIG) margin --corner ss_cold
+	@test -s $@ || { echo "no $@"; exit 1; }
+
+doc/read_waveform.png doc/wake_waveform.png &: $(WAVES) vicrep/plots.py
+	$(PYTHON) -m vicrep.plots --waves $(WAVES) --read doc/read_waveform.png --wake doc/wake_waveform.png
+
+doc/path_histogram.png: $(SAMPLES) vicrep/plots.py
+	$(PYTHON) -m vicrep.plots --samples $(SAMPLES) --paths $@
+
+# the macro's area by block, at the drawn core's density
+area: build
+	$(PYTHON) -m vicrep.area --netlists spice/*.spice $(SEQUENCER) $(NETLISTS) --core build/lvs/rcore.spice --gds build/layout/rcore.gds
 
 doc/rcore_layout.png: build/layout/rcore.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
