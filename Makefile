@@ -8,21 +8,24 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEDULES := $(basename $(notdir $(wildcard benches/*.seq)))
 STIMULI := $(SCHEDULES:%=build/stimulus/%.spice)
 SEQUENCER := build/sequencer/sequencer.spice
+MODEL := build/model/vicrep_model.vvp
 
 # a macro run holds about 2.9 GB, so one bench per 3 GB of what the machine has
 # free, after 6 GB kept for signoff, the sample runs and the page cache
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1048576 - 6) / 3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all build layout plots netlists stimuli sequencer read check test signoff power-blocks retention-low dbd-sizing crossings clean
+.PHONY: all build layout plots netlists stimuli sequencer model read check test signoff power-blocks retention-low dbd-sizing crossings clean
 all: read
 
-build: netlists stimuli sequencer layout
+build: netlists stimuli sequencer layout model
 
 netlists: $(NETLISTS)
 
 stimuli: $(STIMULI)
 
 sequencer: $(SEQUENCER)
+
+model: $(MODEL)
 
 # xschem exits 0 on a bad schematic, so the netlist itself is checked
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -34,6 +37,11 @@ $(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl vicrep/gates.py
 	@mkdir -p $(@D)
 	yosys -q -l $(@D)/synth.log -c rtl/synth.tcl
 	$(PYTHON) -m vicrep.gates $(@D)/sequencer.json -o $@ --ports PD PGOOD ISO_FB SLEEP ISO RDY
+
+# the model bench compiles its own copy in its run folder; this one checks the sources
+$(MODEL): model/vicrep_model.sv model/vicrep_model_top.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
 
 build/stimulus/%.spice: benches/%.seq vicrep/stimulus.py
 	@mkdir -p $(@D)
