@@ -47,6 +47,9 @@ pd_short   correct_bits of a word and its inverse, the inverse written just
 trim       the split at each IADJ strength through the split netlist, the
            best code, and band_room_mv of the band's code (a command bench,
            ``python3 -m vicrep.trim``)
+model      access_error_pct of the real-number model against the macro,
+           both access times, the model's split_mv and wake_ns, and the
+           model's parameters (a command bench, ``python3 -m vicrep.model``)
 ========== ===============================================================
 
 The drawn replica core has a bench of its own in ``signoff/rcore.toml``:
@@ -61,6 +64,104 @@ At the critical corner (ss, 1.62 V, -20 C) both edges rise until the floor is
 100 mV plus three times the split row's sigma. ``band_room_mv`` is the least
 distance by which the band's code and both neighbouring codes lie inside the
 window, negative when one is outside.
+
+Model bench
+-----------
+
+The model bench compares the real-number model (``model/vicrep_model.sv``)
+with the macro at the corner that it runs in. It simulates the block decks of
+``benches/model/`` one at a time through the corner's netlist, runs the model
+in Icarus Verilog with their figures as plusargs, and then runs
+``benches/model.sp`` on the macro. There the macro wakes from power-up, words 0
+and 15 are written with aaaa and 5555 and read back, and the access time of the
+second read, in which every Q bit changes, is measured as in the read bench.
+The bench prints ``access_error_pct``, 100 times the magnitude of model minus
+macro over macro, beside both access times, the model's split and wake-up
+beside the macro's wake-up from power-up (``macro_wake_ns``), and every
+parameter of the model.
+The core and column decks bring the dummy bitline and the bitline out of a copy
+of the core under test and of the column, written by the bench.
+
+=============== ================================================================
+Deck            Figures
+=============== ================================================================
+trip.sp         the trip inverter's threshold V_trip, the dummy bitline swept
+                in DC with precharge on
+core.sp         C_DBL from VDD to V_trip, the driver's mean current I_DBD over
+                that swing (VDD - V_trip over the integral of dV/I), and the
+                driver gate's level at half the driver's current
+column.sp       C_BL and the cell's mean current I_cell over a fall of 20% of
+                VDD, and the wordline's level at half the cell's current
+path.sp         gate segments through the split netlist with an output latch
+                and its Q load, once with each cell value: CLK to BUSY, BUSY
+                to WLSUM, WLSUM to the driver gate at half current, DBL at
+                V_trip to SAE_RAW, SAE_RAW to SAE, BUSY to the wordline at
+                half current, SAE to the falling sense output and that output
+                to Q
+header_dc.sp    the header's mean current I_header while its rail rises to 95%
+                of VDD
+header_ac.sp    the header's own charge on the rail, from its capacitance at
+                five levels
+rail.sp         the charge of one register, one column and the rest of the
+                gated rail's loads on a ramped rail, scaled by the 21 registers
+                and 16 columns of the macro
+pgood.sp        the detector's rising threshold V_th, on a 40 ns ramp
+wake.sp         PD to SLEEP, SLEEP to each header stage, the weak stage's share
+                of the header current, the filter's time constant tau, V_th
+                to PGOOD, and PGOOD to RDY through ISO and its loads
+=============== ================================================================
+
+The model's equations, with m = I_DBD / I_cell and the charge Q = C_VVDD x
+0.95 VDD, are these:
+
+============ =================================================================
+Figure       Equation
+============ =================================================================
+t_DBL        C_DBL (VDD - V_trip) / (m I_cell)
+t_SAE        t_CLK-BUSY + t_lead + t_driver + t_DBL + t_trip + t_SAE stage
+t_access     t_SAE + the larger of t_sense + t_dout over the two Q edges
+split        I_cell (t_SAE - t_WL) / C_BL, with t_WL = t_CLK-BUSY +
+             t_wordline
+t_rail       t_weak + Q / I_weak on the weak stage alone (I_weak = share x
+             I_header), otherwise t_main + (Q - I_weak (t_main - t_weak)) /
+             I_header
+t_filter     tau ln((VDD - v_f) / (VDD - V_th)), where v_f = s (T - tau
+             (1 - exp(-T / tau))) is the filter at the end of a rail ramp of
+             slope s = 0.95 VDD / T and length T = t_rail - t_weak
+t_wake       t_sleep + t_rail + t_filter + t_detect + t_ISO-RDY
+============ =================================================================
+
+Both discharges start where their gate reaches the level of half its current,
+which lies well above half of VDD (67 to 79% of VDD for the wordline and 59 to
+70% for the driver gate at the five corners), not at the gate's 50% point.
+
+The block decks cap the step at 20 ps, as the split deck does, and the macro
+deck at 100 ps, as the read deck does. At tt the path deck's CLK to Q (cell
+value 1) is 1451 ps with a 20 ps cap and 1492 ps with 100 ps (copies of the
+deck on commit ff232db), so about 2.7 points of the model's error at tt come
+from the macro deck's cap. Most of the rest lies in the control path: in a copy
+of the macro deck that saved the segment nodes, CLK to BUSY and BUSY to WLSUM
+of the second read took 299 and 485 ps at tt, against 293 and 466 ps in the
+path deck with the same cap. The macro's clock net carries 22 flops and its
+gated rail the whole periphery, where the split netlist has two registers and
+one column.
+
+Runs of ``signoff sim signoff/vicrep.toml model --corner CORNER`` on commit
+ff232db, with the extracted replica core, gave these figures. The model's split
+is to be read against the split of the band's code in the trim table of the
+README (262, 356, 237, 206 and 264 mV).
+
+=========================== ====== ======= ====== ====== =======
+Figure                      tt     ss_cold ff_hot sf_hot fs_cold
+=========================== ====== ======= ====== ====== =======
+model access, ns            1.452  2.258   1.086  1.761  1.836
+macro access, ns            1.520  2.349   1.155  1.852  1.872
+access error, %             4.49   3.83    6.01   4.95   1.92
+model split, mV             248.5  335.7   219.6  185.4  255.8
+model wake-up, ns           3.866  5.580   3.006  4.421  4.461
+macro wake-up, ns           3.934  5.609   3.121  4.441  4.528
+bench CPU time, s           128    113     122    111    127
+=========================== ====== ======= ====== ====== =======
 
 Schedule format
 ---------------
