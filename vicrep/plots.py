@@ -37,7 +37,7 @@ def read_table(path):
 def crossing(times, values, level, rising, after=0.0):
     """First time after `after` at which values cross level in the given direction."""
     for index in range(1, len(times)):
-        if times[index - 1] <= after:
+        if times[index - 1] < after:
             continue
         before, now = values[index - 1], values[index]
         if (before < level <= now) if rising else (before > level >= now):
