@@ -3,6 +3,8 @@
 import argparse
 import sys
 
+from vicrep import margin
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -139,11 +141,10 @@ def main(argv=None):
         if args.paths:
             if not args.samples:
                 raise PlotError("--paths needs --samples")
-            samples = read_table(args.samples)
-            if "path_a_ps" not in samples or "path_b_ps" not in samples:
-                raise PlotError(f"{args.samples}: no path_a_ps and path_b_ps columns")
-            plot_paths(samples, args.paths)
-    except (PlotError, KeyError) as error:
+            with open(args.samples) as stream:
+                path_a, path_b = margin.read_table(stream.read(), args.samples)
+            plot_paths({"path_a_ps": path_a, "path_b_ps": path_b}, args.paths)
+    except (PlotError, margin.MarginError, OSError, KeyError) as error:
         print(f"vicrep.plots: {error}", file=sys.stderr)
         return 1
     return 0
