@@ -315,6 +315,12 @@ Target                  Deck and figures
                         PD held low in power-down
 ``make dbd-sizing``     ``benches/dbd_sizing.sp``: the replica drivers' current,
                         delay and mismatch (see the replica driver sizing notes)
+``make plots``          ``benches/waves.sp`` (``benches/waves.toml``): two writes, a
+                        power-down, a wake-up and two reads at tt, with the nodes of
+                        the datasheet's read and wake-up plots written to
+                        ``waves.txt``; the margin bench's ``samples.csv`` at ss_cold
+``make area``           no deck: the area estimate by block from the netlists and the
+                        drawn core's GDS (``python3 -m vicrep.area``)
 ``make crossings``      ``benches/crossings.toml``: the read, split, trim and rnm benches
                         at crossings of the supply, temperature and filter ranges,
                         PD pulses, IADJ 0000 and PD at its setup after a write

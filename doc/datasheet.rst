@@ -1,0 +1,326 @@
+Vicrep datasheet
+================
+
+Vicrep is a 256-bit single-port SRAM hard macro, 16 words of 16 bits, in
+SKY130 for the sensor hub of a wearable patch monitor. A read or write starts
+on the rising edge of CLK and times itself. Sense-enable comes from a replica
+bitline: a 16-cell dummy column discharged by a dummy bitline driver whose
+pass-gate branches are unstacked and share one pull-down, so that its current
+tracks a real cell's read current under mismatch. The static IADJ pins set the
+driver's branch count for the supply band. In power-down a PMOS header gates
+the periphery while the array and the output latches stay on VDD, and a
+clockless sequencer raises RDY once a Schmitt-trigger detector has seen the
+gated rail settle.
+
+The macro runs from 1.62 to 1.98 V and from -20 to 85 C. Its own cells use
+nfet_01v8 and pfet_01v8 only, with bit cells drawn under logic rules. The
+sequencer is synthesised to sky130_fd_sc_hd.
+
+Pins
+----
+
+==============  =====  ===================================================================
+Pin             Dir    Function
+==============  =====  ===================================================================
+CLK             in     Rising edge starts an access when CEN is low and RDY was high
+                       for the RDY to CLK setup
+CEN             in     Chip enable, active low, sampled on CLK with RDY
+WEN             in     Write enable, active low, registered on CLK
+A[3:0]          in     Word address, registered on CLK
+D[15:0]         in     Write data, registered on CLK
+Q[15:0]         out    Read data, held until the next read and through power-down
+PD              in     Power-down request, active high. It is also the sequencer's
+                       reset and must be high while VDD ramps
+RDY             out    High when the periphery is powered and accesses are accepted
+IADJ[4:1]       in     Static replica-branch enables, tied for the supply band
+                       (table below)
+VDD, VSS        power  1.62 to 1.98 V. Array, output latches, header driver, detector
+                       and sequencer stay on VDD
+==============  =====  ===================================================================
+
+Every input pin reaches the gated periphery on transistor gates only, so a pin
+may sit at either level in power-down without drawing current.
+
+Operation
+---------
+
+Read. With CEN low and RDY high, a rising CLK edge registers A, WEN and D and
+sets the cycle flop. The control block raises PRE_N and releases the selected
+row. The replica row, launched ahead of the real row by the fixed part of the
+sense-enable path, drives WLSUM into the dummy bitline driver, which
+discharges the dummy column. When the dummy bitline crosses the trip
+inverter, SAE_RAW resets the cycle flop and one buffer stage fires SAE into
+the 16 sense amplifiers. SAE_RAW also sets a latched wordline-off, so the
+wordline falls soon after the trip. The output latches take the sensed data
+and drive Q. Precharge returns only once a copy of a real row has fallen.
+
+Write. The registered data drive the write drivers while WE is high. The
+cycle ends on the replica trip plus a short extension in the control block,
+sized so that the wordline flips a cell at fs_cold. The wordline falls before
+WE ends and before precharge returns.
+
+Power-down. PD high clamps every wordline low, freezes the output latches,
+holds the control block idle, turns the header off and lets a weak clamp pull
+the gated rail to VSS. Q keeps its last value.
+
+Wake-up. PD low turns on the header's weak stage and then its main stage. The
+gated rail charges through the precharge devices to the bitlines. A linear RC
+filter on the rail feeds a Schmitt trigger whose rising threshold is at least
+0.6 VDD, so that PGOOD rises after the rail has passed 95% of VDD. The
+sequencer then drops ISO, and RDY rises once ISO has come back low from the
+control block (ISO_FB). A PD pulse of any width returns RDY within the wake
+time once PD falls.
+
+IADJ code per supply band
+-------------------------
+
+The IADJ pins are tied once for the band that the supply lies in. Each code
+was chosen by the trim bench, which runs the split netlist at every driver
+strength and picks the code whose split at SAE, and that of both neighbouring
+codes, lies between 10% of VDD and 300 mV (raised to 270 to 408 mV at ss,
+1.62 V, -20 C for the split row's three sigma).
+
+=========  ===============  =========  ===============================
+Band       Supply           IADJ4..1   Corners that chose it
+=========  ===============  =========  ===============================
+low        1.62 to 1.74 V   0111       ss_cold, sf_hot, fs_cold
+mid        1.74 to 1.86 V   0111       tt
+high       1.86 to 1.98 V   0011       ff_hot
+=========  ===============  =========  ===============================
+
+The codes hold the window at the five sign-off corners but not at three
+crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.74 V and -20 C, ss at
+1.98 V and -20 C), which are listed as open.
+
+Figures
+-------
+
+Every figure below comes from ``bash .ci/run`` in a clean clone of commit
+5d42647 (the run named in the README), unless its row names another run.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ff_hot (1.98 V,
+85 C), sf_hot (sf, 1.62 V, 85 C) and fs_cold (fs, 1.62 V, -20 C); in this kit
+sf is fast nfet and slow pfet. Macro figures are transistor simulations of the
+whole macro with the drawn replica core extracted (capacitance only) and every
+other block from its schematic with estimated wire loads. The benches feed the
+inputs through sky130_fd_sc_hd__buf_2 cells with 100 ps source edges and load
+each Q with a buf_2 input and 10 fF.
+
+Timing
+~~~~~~
+
+Access is CLK rising to the slowest Q bit at 50% of VDD in the read bench,
+whose last three reads change every Q bit. The cycle, setup and hold rows
+state what the benches ran and the register characterisation measured.
+
+====================================  ======  =======  ======  ======  =======  ================================
+Figure                                tt      ss_cold  ff_hot  sf_hot  fs_cold  Source and run
+====================================  ======  =======  ======  ======  =======  ================================
+Read access, ns (limit 5)             1.52    2.33     1.15    1.85    1.91     extracted core, read bench
+Model access, ns                      1.45    2.26     1.09    1.76    1.84     model, model bench
+Cycle run at every corner, ns         10      10       10      10      10       read bench, 64 of 64 bits
+Cycle run at tt, ns                   5                                         checker, 512 of 512 bits
+Register setup, ps                    147     261      93      204     155      dff alone, ``dff_char``
+Register hold, ps                     -43     -61      -33     -43     -59      dff alone, ``dff_char``
+Register CLK to Q, ps                 232     360      173     273     285      dff alone, ``dff_char``
+RDY to first CLK in the bench, ns     0.40    0.62     0.29    0.50    0.46     read bench
+====================================  ======  =======  ======  ======  =======  ================================
+
+The register rows come from ``signoff sim benches/dff_char.toml dff_char
+--corner CORNER`` on commit 8f256da, one flop driven by a sky130_fd_sc_hd__buf_2,
+and include none of the pin wiring. A and D must be stable from 0.3 ns
+before to 0.1 ns after the CLK edge at the pin, and the benches change them
+half a period before the edge.
+
+PD may rise only after the last cycle has ended. CLK to BUSY falling in a
+write that flips every cell took at most 2.295 ns at fs_cold (``make
+crossings`` on commit fb5562b, the crossings record), so the PD setup after
+CLK of a write is 2.8 ns. A read needs less. After RDY rises, the first CLK
+may come 1 ns later. The read bench launches its first read after a wake-up
+from RDY through a kit delay cell, 0.29 to 0.62 ns after RDY, and reads the
+word correctly at every corner.
+
+The CLK pin carries the clock inputs of the 22 flops (1.0 to 1.2 fF each in
+``dff_char``) and about 20 fF of wire in the schematic, about 45 fF in all.
+This is an estimate from those figures, not a bench's measurement.
+
+Power, retention and wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==========================================  ======  =======  ======  ======  =======
+Figure                                      tt      ss_cold  ff_hot  sf_hot  fs_cold
+==========================================  ======  =======  ======  ======  =======
+Power at 50 MHz, writes and reads, uW       329
+Retention current, VDD and every pin, uA                     0.203
+Array read back after power-down, bits                       256
+Wake-up, PD falling to RDY, ns (limit 20)   4.05    5.77     3.15    4.56    4.63
+Gated rail at RDY, % of VDD                 99.97   99.98    99.94   99.96   99.97
+First read after wake-up, bits              16      16       16      16      16
+Gated rail as PD falls, mV                  1.8     1.7      1.3     2.6     1.8
+Peak VDD current in wake-up, mA             8.8     5.1      13.2    6.0     6.5
+Gated-rail drop during reads, % of VDD      1.8     1.6      2.0     1.9     1.6
+Model wake-up from power-up, ns             3.96    5.72     3.07    4.55    4.56
+==========================================  ======  =======  ======  ======  =======
+
+Power is measured at the macro's VDD pin over four cycles of the power bench
+(``benches/power.seq``). It misses the specification's 200 uW, and the
+failure note on power over the limit gives the split by block. Retention is
+taken with every input pin but PD held high, after the clamp has collapsed the
+gated rail, and counts the VDD pin and every input pin together. Every figure
+of this table is a transistor simulation with the extracted core except the
+model's wake-up.
+
+Cell, sense amplifier and logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==============================================  ======  =======  ======  ======  =======  =========
+Figure                                          tt      ss_cold  ff_hot  sf_hot  fs_cold  Netlist
+==============================================  ======  =======  ======  ======  =======  =========
+Read noise margin, mV (limit 130)               344     366      279     240     397      schematic
+Sense-amplifier offset sigma, 50 samples, mV    6.30                                      schematic
+Wordline 10% to precharge, ps (own row)         94      155      53      117     107      extracted
+SAE_RAW to wordline at 10%, ps                  270     375      215     332     325      extracted
+Band code's room in the split window, mV        9.3     16.1     6.3     18.8     3.8     extracted
+==============================================  ======  =======  ======  ======  =======  =========
+
+The sequencer's Icarus bench and reset test made 5620 checks with no failure,
+on the RTL and on the synthesised netlist. After the stock OpenROAD flow on
+sky130hd the sequencer routed with no violation, with a worst setup slack of
+0.188 ns at the slow corner and a worst hold slack of 0.232 ns at the fast
+corner, each with a 5% derate.
+
+Read race margin
+~~~~~~~~~~~~~~~~
+
+The margin bench runs the split netlist (CLK through the registers, the
+control block, a predecoder, the replica row and a fully loaded real row, the
+extracted core, one column and the SAE stage with 15 more sense-amplifier
+loads) 50 times at ss_cold with the kit's mismatch models and signoff's seeds.
+Path A is CLK to a 10% VDD split on the selected column and path B is CLK to
+SAE. The figures follow A Novel Dummy Bitline Driver for Read Margin
+Improvement in an eSRAM, Section 2, Section 4 and Appendix A.
+
+==================================================  ===========
+Figure at ss_cold, 50 samples                       Value
+==================================================  ===========
+Path A mean and sigma, ps                           1723.8, 40.1
+Path B mean and sigma, ps                           1780.2, 40.3
+Correlation of A and B                              0.942
+Mean margin mu_D, ps                                56.4
+Sigma of the difference sigma_D, ps                 13.7
+Margin for 3-sigma yield, 3 sigma_D, ps             41.0
+Mean margin less 3 sigma_D, ps (own row, min 0)     15.4
+Required mean margin by equation 3, ps              40.8
+Probability of meeting the race (equation 2)        0.999995
+Criterion mu_A mu_B / (mu_B - mu_A)^2               964
+Split at SAE, mean and sigma, mV                    352.8, 56.5
+Split at SAE, mean minus 3 sigma, mV (limit 100)    183.2
+==================================================  ===========
+
+The criterion is computed at ss_cold only. Single runs of an earlier design
+(commit f3dcad5) put it at 6.4e5 at ff with 1.62 V and 85 C and at 1.5e4 at
+sf_hot, so the race is not yet most critical at the specification's critical
+corner. That sweep and the split rows at those points are open.
+
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+``model/vicrep_model.sv`` is a real-number SystemVerilog model of access
+time, bitline split and wake-up. The model bench simulates the blocks at the
+corner it runs in (the trip inverter, the core's driver and dummy bitline,
+the column, the gate segments of both paths, the header, the gated rail's
+load, the detector and the wake path), runs the model in Icarus Verilog with
+those figures, and runs the macro for two writes and two reads. With m the
+driver's current in cell currents:
+
+============ =================================================================
+Figure       Equation
+============ =================================================================
+t_DBL        C_DBL (VDD - V_trip) / (m I_cell)
+t_SAE        t_CLK-BUSY + t_lead + t_driver + t_DBL + t_trip + t_SAE stage
+t_access     t_SAE + the larger of t_sense + t_dout over the two Q edges
+split        I_cell (t_SAE - t_WL) / C_BL, t_WL = t_CLK-BUSY + t_wordline
+t_wake       t_sleep + t_rail + t_filter + t_detect + t_ISO-RDY
+============ =================================================================
+
+==================================  ======  =======  ======  ======  =======
+Figure                              tt      ss_cold  ff_hot  sf_hot  fs_cold
+==================================  ======  =======  ======  ======  =======
+Model access, ns                    1.452   2.258    1.086   1.761   1.836
+Macro access in the model bench     1.520   2.345    1.155   1.852   1.884
+Access error, % (limit 10)          4.49    3.71     6.01    4.95    2.52
+Model split at SAE, mV              249     336      220     185     256
+Cell read current I_cell, uA        118.0   76.2     163.2   101.8   78.7
+Bitline capacitance C_BL, fF        24.6    25.0     24.4    24.3    25.1
+Driver strength m, cell currents    5.47    5.58     5.03    5.16    5.60
+Dummy bitline C_DBL, fF             43.6    40.3     45.0    42.3    43.7
+Trip threshold V_trip, mV           1035    788      1356    921     892
+Schmitt rising threshold, mV        1360    1258     1432    1186    1282
+==================================  ======  =======  ======  ======  =======
+
+The model reads low at every corner. About 2.7 points of the error at tt come
+from the block decks' 20 ps step cap against the macro deck's 100 ps, and
+most of the rest from the control path, whose clock net and gated rail carry
+more load in the macro than in the split netlist. The planted fault with the
+bitcell pass gates at 0.25 um moves the model's split at tt from 249 to 179 mV
+(I_cell 118 to 107 uA, one ``signoff sim`` run of the model bench on a patched
+copy of commit e8c9745), and its access by 0.5%.
+
+Area
+~~~~
+
+The drawn replica core is 44.8 by 44.1 um, 1976.8 um2 (``rcore.area_um2``).
+The rest of the macro is not drawn. ``make area`` estimates it from the
+netlists: every bitcell at the drawn cell's 5.6 by 1.21 um, every other
+transistor at the drawn core's periphery density (28.7 um2 a transistor,
+the core's area outside its column over its devices outside its cells), and
+the sequencer's kit cells at their Liberty area (on commit 8f256da).
+
+===========  ===========  ========  =========  ======
+Block        Transistors  Bitcells  Kit cells  um2
+===========  ===========  ========  =========  ======
+registers    630                               18109
+ctrl         132                               3794
+decoder      296                               8508
+array        1968         256                  14152
+replica      161          16                   1977
+dout         256                               7359
+header       24                                690
+detector     11                                316
+sequencer                           13         96
+macro        3478         272       13         55002
+===========  ===========  ========  =========  ======
+
+The periphery density is that of a core laid out with a routing channel
+between each device row, so the estimate of about 0.055 mm2 is an upper bound
+for a macro drawn the same way rather than a floorplan.
+
+Plots
+-----
+
+The read below is the last read of ``benches/waves.sp`` at tt, word 1 after
+a wake-up, whose cell on column 0 holds 1, so BLB falls and Q0 rises. The
+dummy bitline falls from WLSUM, SAE follows its trip, and the wordline falls
+soon after SAE.
+
+.. image:: read_waveform.png
+   :width: 600
+
+The wake-up of the same run starts from a gated rail that the clamp has
+collapsed during 25 ns of power-down. The dashed line is 95% of VDD.
+
+.. image:: wake_waveform.png
+   :width: 600
+
+Path A (CLK to a 10% split on the selected column) and path B (CLK to SAE) of
+the margin bench's 50 samples at ss_cold:
+
+.. image:: path_histogram.png
+   :width: 600
+
+The drawn replica core, 44.8 by 44.1 um:
+
+.. image:: rcore_layout.png
+   :width: 500
+
+``make plots`` writes all four (``vicrep/plots.py`` from the waveform run and
+the margin bench's samples, ``layout/plot.py`` from the GDS).

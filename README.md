@@ -38,59 +38,69 @@ driver has a base branch of four cell pass gates and four IADJ branches of one e
 pull-down of three cell pull-downs. The layout and its sign-off are described in the replica
 core notes (`doc/replica_core.rst`).
 
+A real-number SystemVerilog model (`model/vicrep_model.sv`) covers access time, bitline split
+and wake-up, with its parameters taken from block simulations at each corner, and a Python
+module (`vicrep/margin.py`) gives the statistical margin of the race between the wordline path
+and the sense-enable path after the reference paper. The pins, timing, IADJ codes, power, race
+margin and area are in the datasheet (`doc/datasheet.rst`).
+
 ![replica core](doc/rcore_layout.png)
 
 ## Results
 
-The figures are from `bash .ci/run` in a clean clone of commit 747551e on 2026-12-23 (empty HOME,
-CI=true, 8 cores, `signoff run -j 6`), exit 0. A second clean-clone run of commit 59788f3, whose
-only change to a bench moves the read deck's measures into an include shared with its IADJ 0000
-copy, exited 0 with the same two verdicts and every figure of signoff's table equal. `signoff run signoff/rcore.toml` ended in
-SIGNOFF PASS and `signoff run signoff/vicrep.toml` in SIGNOFF OPEN (everything that failed is in
-`signoff/pending`). Only SIGNOFF PASS is signed off. Every macro and split-netlist run simulated
-the extracted replica core (each run's `cells.spice` begins with `rcore, extracted by Magic`) and
-every other block from its schematic with estimated wire loads; signoff's table marks these
-figures as schematic because the rest of the macro is. The read noise margin and the offset are
-schematic, and the path-B stretch rows compare two schematic cores. Rows with samples use
-signoff's fixed seeds.
+The figures are from `bash .ci/run` in a clean clone of commit 5d42647 on 2026-12-23 (empty HOME,
+CI=true, 8 cores, `signoff run -j 5`), exit 0, 28.6 minutes of wall time. `signoff run
+signoff/rcore.toml` ended in SIGNOFF PASS and `signoff run signoff/vicrep.toml` in SIGNOFF OPEN
+(everything that failed is in `signoff/pending`). Only SIGNOFF PASS is signed off. Every macro and
+split-netlist run simulated the extracted replica core and every other block from its schematic
+with estimated wire loads; signoff's table marks these figures as schematic because the rest of
+the macro is. The read noise margin and the offset are schematic, the path-B stretch rows compare
+two schematic cores, and the model rows compare the model with the transistors. Rows with samples
+use signoff's fixed seeds. Later commits change only documents and this list.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to slowest Q, extracted core | at most 5 ns | 1.52 | 2.33 | 1.15 | 1.85 | 1.89 | met |
+| Read access, CLK to slowest Q, extracted core | at most 5 ns | 1.52 | 2.33 | 1.15 | 1.85 | 1.91 | met |
 | Short pattern read back | at least 64 bits | 64 | 64 | 64 | 64 | 64 | met |
-| Checkerboard and inverse | at least 512 bits | 512 | | | | | met |
+| Checkerboard and inverse, 5 ns cycle | at least 512 bits | 512 | | | | | met |
 | Split at SAE, mean minus 3 sigma, 50 samples, extracted core | at least 100 mV | | 183 | | | | met |
 | Sense-amplifier offset sigma, 50 samples | at most 12 mV | 6.30 | | | | | met |
 | Read noise margin | at least 130 mV | 344 | 366 | 279 | 240 | 397 | met |
-| Retention, VDD pin and every input pin, pins high | at most 2 uA | | | 0.197 | | | met |
+| Retention, VDD pin and every input pin, pins high | at most 2 uA | | | 0.203 | | | met |
 | Array read back after power-down | at least 256 bits | | | 256 | | | met |
-| Wake-up, PD falling to RDY | at most 20 ns | 3.99 | 5.62 | 3.05 | 4.48 | 4.54 | met |
-| Gated rail at RDY | at least 95 % | 99.97 | 99.98 | 99.95 | 99.97 | 99.98 | met |
+| Wake-up, PD falling to RDY | at most 20 ns | 4.05 | 5.77 | 3.15 | 4.56 | 4.63 | met |
+| Gated rail at RDY | at least 95 % | 99.97 | 99.98 | 99.94 | 99.96 | 99.97 | met |
 | First read after wake-up | at least 16 bits | 16 | 16 | 16 | 16 | 16 | met |
-| Power at 50 MHz | at most 200 uW | 331 | | | | | missed |
-| Wordline to precharge gap (own row) | at least 0 ps | 94 | 148 | 53 | 117 | 107 | met |
+| Power at 50 MHz | at most 200 uW | 329 | | | | | missed |
+| Model access error against the transistors | at most 10 % | 4.49 | 3.71 | 6.01 | 4.95 | 2.52 | met |
+| Sequencer bench and reset test, failures | at most 0 | 0 | | | | | met |
+| Sequencer bench checks | at least 10 | 5620 | | | | | met |
+| Sequencer flow, routing violations | at most 0 | 0 | | | | | met |
+| Sequencer flow, worst setup slack, slow and fast, 5% derate | at least 0 ns | 0.188 | | | | | met |
+| Sequencer flow, worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.232 | | | | | met |
+| Wordline to precharge gap (own row) | at least 0 ps | 94 | 155 | 53 | 117 | 107 | met |
 | Gated rail as PD falls (own row) | at most 50 mV | 1.8 | 1.7 | 1.3 | 2.6 | 1.8 | met |
 | Band code's room in the split window (own row) | at least 0 mV | 9.3 | 16.1 | 6.3 | 18.8 | 3.8 | met |
+| Race margin, mean less 3 sigma of B - A, 50 samples (own row) | at least 0 ps | | 15.4 | | | | met |
 | Read after a 1 ns PD pulse (own row) | at least 32 bits | | 32 | | | | met |
 | Path B sigma over mean, proposed driver (stretch) | 10% below stacked | | 0.0259 | | | | 11% above |
 | Path B sigma over mean, stacked driver (stretch) | | | 0.0234 | | | | printed |
 | Replica core bounding box (stretch) | | | 1977 um2 | | | | printed |
 
-The replica core's own configuration (`signoff/rcore.toml`) passed DRC (the kit's KLayout deck and
-Magic's rules, no marker), LVS (161 devices, 10 ports), extraction, the planted layout fault, and
-its row, WLSUM to SAE_RAW with the band's code: 278, 453 and 199 ps at tt, ss_cold and ff_hot
-(150 to 550 ps). The planted bitcell fault (pass-gate and pull-down widths exchanged) failed the
-read noise margin row in the same run. The model, sequencer and flow rows have no bench yet and
-stand in the pending list.
+The replica core's own configuration (`signoff/rcore.toml`) passed DRC, LVS, extraction, its
+trip row at tt, ss_cold and ff_hot and the planted layout fault in the same run. The three planted
+faults of `signoff/vicrep.toml` were each caught: the bitcell with its pass-gate and pull-down
+widths exchanged fails the read noise margin; the bitcell with its pass gates at the pull-ups'
+0.25 um length fails the band code's split window (-71.5 mV at ff_hot in one `signoff sim` run of
+the trim bench on a patched copy of commit 8f256da) and moves the model's split at tt from 249 to
+179 mV; and the sequencer patched to release RDY without waiting for ISO_FB fails its bench.
 
-The split at SAE over the 50 samples at ss_cold has a mean of 353 mV and a sigma of 56.5 mV, with
-path A at 1724 ps (sigma 40 ps) and path B at 1780 ps (sigma 40 ps); WLSUM to the dummy-bitline
-trip takes 450 ps and the trip to SAE 148 ps. With the same IADJ code and the schematic core
-instead of the extracted one, the split at ss_cold is 60 mV (one run, `signoff sim
-signoff/vicrep.toml split --corner ss_cold --samples 0 --schematic` on commit 747551e), and the
-50-sample run of the same command gave no figure, because the split never reached 10% of VDD: the
-core's level has no wire estimate of its own once drawn, and the drawn core has 15.5 fF of wire on
-the dummy bitline.
+The margin bench gives, from the 50 split samples at ss_cold, path A 1723.8 ps (sigma 40.1) and
+path B 1780.2 ps (sigma 40.3) with a correlation of 0.942, a mean margin of 56.4 ps against a
+3-sigma margin of 41.0 ps, a probability of 0.999995 of meeting the race, and a criterion of 964.
+The split has a mean of 352.8 mV and a sigma of 56.5 mV there. The criterion is computed at ss_cold
+only, and single runs of the previous landing found it larger at ff with 1.62 V and 85 C and at
+sf_hot (the pending list).
 
 The trim bench's split in mV at each IADJ strength, from the same run (the band's code in bold):
 
@@ -109,11 +119,14 @@ Figures that the run prints and no row judges:
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| SAE_RAW to selected wordline at 10%, ps | 270 | 374 | 214 | 334 | 333 |
+| SAE_RAW to selected wordline at 10%, ps | 270 | 375 | 215 | 332 | 325 |
 | Peak of an unselected wordline, mV | 37 | 32 | 43 | 31 | 31 |
-| RDY to the first CLK after wake-up, ns | 0.38 | 0.63 | 0.28 | 0.50 | 0.45 |
-| Peak VDD pin current in wake-up, mA | 8.8 | 5.0 | 13.2 | 6.0 | 6.5 |
-| Gated-rail drop during the reads, % of VDD | 1.8 | 1.6 | 2.0 | 1.8 | 1.6 |
+| RDY to the first CLK after wake-up, ns | 0.40 | 0.62 | 0.29 | 0.50 | 0.46 |
+| Peak VDD pin current in wake-up, mA | 8.8 | 5.1 | 13.2 | 6.0 | 6.5 |
+| Gated-rail drop during the reads, % of VDD | 1.8 | 1.6 | 2.0 | 1.9 | 1.6 |
+| Model access, ns | 1.452 | 2.258 | 1.086 | 1.761 | 1.836 |
+| Model split at SAE, mV | 249 | 336 | 220 | 185 | 256 |
+| Model wake-up from power-up, ns | 3.96 | 5.72 | 3.07 | 4.55 | 4.56 |
 
 Records outside CI: the crossings of the supply, temperature and filter ranges, PD pulses, IADJ
 0000 and PD at its setup after a write (`make crossings` on commit fb5562b, in the crossings
@@ -122,7 +135,7 @@ sizing notes). Retention with every pin low (`make retention-low`) and the power
 (`make power-blocks`) were last run before the core was drawn (0.201 uA on commit c8474b0, and the
 table below on commit f615ebc) and not repeated.
 
-Power misses its limit by 131 uW. The split by block below is from `make power-blocks` on commit
+Power misses its limit by 129 uW. The split by block below is from `make power-blocks` on commit
 f615ebc, when the macro drew 301 uW, averaged over the four measured cycles. The plan's budget
 lines are set beside it.
 
@@ -141,11 +154,13 @@ ctrl drives SAE into 16 sense amplifiers, PRE_N into 17 precharge cells, WE into
 WLOFF into the row source and 17 pull-downs, each every cycle or every other one, and the array's
 sense-amplifier latch nodes follow the bitlines in writes. The drawn core's wire, the stronger
 driver, the wider lead and the bitline wire taken from the drawn column added 30 uW since. The
-failure note on power records the three attempts and the cuts still open.
+failure note on power records the three attempts and the cuts still open. The power
+bench's figure went from 331 uW in the previous landing to 329 uW here, and the sequencer's
+netlist is the only circuit that changed between them.
 
 ## Use
 
-    make          # netlists, synthesised sequencer, stimulus, layout, and a read at tt
+    make          # netlists, synthesised sequencer, model, stimulus, layout, and a read at tt
     make check    # unit tests and the whole sign-off run
 
 `make check` is the test command. It runs `pytest` on the Python package and then `signoff run`
@@ -153,17 +168,19 @@ on each configuration in `signoff/` (`rcore.toml` and `vicrep.toml`), with `-j N
 of the cores and one bench per 3 GB of available memory after 6 GB held back, because a macro run
 holds about 2.9 GB. One bench at one corner runs with `signoff sim signoff/vicrep.toml BENCH
 --corner tt`. The records outside CI run with `make crossings`, `make power-blocks`,
-`make retention-low` and `make dbd-sizing`, and `make plots` writes the layout plot.
-`make sequencer-bench` and `make sequencer-flow` run the sequencer's Icarus bench and its
-OpenROAD flow outside signoff.
+`make retention-low` and `make dbd-sizing`. `make sequencer-bench` and `make sequencer-flow` run
+the sequencer's Icarus bench and its OpenROAD flow outside signoff, `make area` prints the area
+estimate by block, and `make plots` writes the datasheet's four plots (the waveform run at tt and
+the margin bench at ss_cold, about 7 CPU-minutes, and the layout).
 
 ## Tools
 
 xschem, ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD and the stock OpenROAD flow
-under $FLOW_HOME, Magic, Netgen, KLayout (its Python module for the plot),
-Python 3.11 with pytest, GNU make, and `signoff`, the project's sign-off command. Only a last line
-of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed
-is on the pending list. The kit is sky130A under $PDK_ROOT.
+under $FLOW_HOME, Magic, Netgen, KLayout (its Python module for the layout plot and the area
+estimate), Python 3.11 with pytest and matplotlib (for the plots), GNU make, and `signoff`, the
+project's sign-off command, which the project needs. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending
+list. The kit is sky130A under $PDK_ROOT.
 
 ## Layout of the project
 
@@ -173,46 +190,52 @@ is on the pending list. The kit is sky130A under $PDK_ROOT.
 | spice/ | hand-written SPICE levels: column, array, decoder, replica core, dummy column, split netlist, macro top |
 | layout/ | the Magic script of the replica core and its plot script |
 | rtl/ | the clockless sequencer and its Yosys script |
+| model/ | the real-number model and the top that prints its figures |
 | tb/ | the sequencer's Icarus bench and reset test |
 | flow/ | the stock OpenROAD flow script for the sequencer, its configuration and constraints |
-| vicrep/ | stimulus generator for the macro benches, the gate-netlist writer for the sequencer, the per-block supply copy of the macro top, the trim search, and the sequencer and flow benches |
+| vicrep/ | stimulus generator for the macro benches, the gate-netlist writer for the sequencer, the per-block supply copy of the macro top, the trim search, the margin module and bench, the model bench, the sequencer and flow benches, the plot script and the area estimate |
 | benches/ | ngspice decks, access schedules and the crossing configuration |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests, their cases, and the planted faults |
-| doc/ | bench notes, design review, replica core, driver sizing, crossings, failure notes |
+| doc/ | datasheet and its plots, bench notes, design review, replica core, driver sizing, crossings, failure notes |
 
 ## CPU time
 
-Wall time of each ngspice run in the run named above (the time its log was last written less the time
-its deck was written), summed by bench. Each run is one ngspice thread, but six ran at once, so the
-wall time of a run is more than its own CPU time.
+Wall time of each run in the run named above (the time its folder was last written less the time
+its command line was written), summed by bench. Each ngspice run is one thread, but five ran at
+once, so the wall time of a run is more than its own CPU time.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| read | 5 | 30.6 | 6.3 |
-| checker | 1 | 22.9 | 22.9 |
-| pathb | 50 | 19.0 | 0.6 |
-| retention | 1 | 12.0 | 12.0 |
-| offset | 50 | 9.8 | 0.2 |
-| split | 50 | 9.0 | 0.2 |
-| power | 1 | 3.8 | 3.8 |
-| trim | 5 | 3.5 | 0.7 |
-| pd_short | 1 | 2.4 | 2.4 |
-| rnm | 5 | 0.0 | 0.0 |
-| all | 169 | 113.4 | |
+| read | 5 | 25.3 | 5.5 |
+| pathb | 50 | 13.6 | 0.4 |
+| checker | 1 | 13.0 | 13.0 |
+| model | 5 | 12.6 | 2.6 |
+| retention | 1 | 10.0 | 10.0 |
+| offset | 50 | 7.6 | 0.2 |
+| split | 50 | 6.4 | 0.2 |
+| margin | 1 | 6.2 | 6.2 |
+| power | 1 | 3.5 | 3.5 |
+| trim | 5 | 2.8 | 0.6 |
+| pd_short | 1 | 1.9 | 1.9 |
+| flow | 1 | 0.9 | 0.9 |
+| rnm | 5 | 0.1 | 0.0 |
+| sequencer | 1 | 0.0 | 0.0 |
+| all | 177 | 104.0 | |
 
-The whole of `.ci/run` took 29.2 minutes of wall time and 111 CPU-minutes (the shell's `time`),
-against the plan's budget of 90 CPU-minutes and 30 minutes of wall time, and the checkerboard run
-took 22.9 minutes against 20 for any one run. The second run took 27.1 minutes of wall time and
-105 CPU-minutes, with the checkerboard run at 22.1 minutes. Both budgets are missed (the pending list). On the
-schematic core the same benches took 76 CPU-minutes in the run of commit c8474b0, with five runs at
-once. All macro decks cap the time step at 100 ps and the split and path-B decks at 20 ps (see the
-bench notes).
+The whole of `.ci/run` took 28.6 minutes of wall time and 108 CPU-minutes (the shell's `time`), and
+the planted faults 3 minutes of it. That is inside the plan's 120 CPU-minutes and 30 minutes of
+wall time but over the aim of 90 CPU-minutes, and the wall time is close to its limit (the pending
+list). The checkerboard now runs at a 5 ns period and took 13.0 minutes here, against 22.9 in the
+previous landing; alone at tt it took 11.1 CPU-minutes (`signoff sim signoff/vicrep.toml checker
+--corner tt` on commit f2cca84). All macro decks cap the time step at 100 ps and the split and
+path-B decks at 20 ps (see the bench notes).
 
 ## Pending
 
-Everything in `signoff/pending` is open: power, which misses; the rows with no bench yet (the model's
-access error, the sequencer bench and its flow); the parts not built yet (the model, the margin
-module, the datasheet, the circuit fault that moves a figure of the model and the logic fault); and
-the project's own open items (the wordline turn-off, the band codes at three crossings, the power
-budget from switched capacitance, and the CI time budget).
+Everything in `signoff/pending` is open: power, which misses; the project's own open items (the
+wordline turn-off, the band codes at three crossings, the power budget from switched capacitance
+and the CI time budget); and the findings of the review of the drawn-core landing that wait for
+the replica-tracking work (tracking over process and temperature, the critical-point sweep and its
+split rows, the path-B comparison on equal terms, the split deck's step cap and the local clock
+buffer).
