@@ -101,10 +101,10 @@ def estimate(subckts, core_subckts, core_box, areas):
 
     groups = {}
     for instance, master in subckts["vicrep"]:
-        group = group_of(instance)
-        devices, cells, kit = count(subckts, master) if not master.startswith(KIT_CELL) else (0, 0, {master: 1})
         if master.startswith("sky130_fd_pr__"):
             continue
+        group = group_of(instance)
+        devices, cells, kit = count(subckts, master) if not master.startswith(KIT_CELL) else (0, 0, {master: 1})
         total = groups.setdefault(group, [0, 0, {}])
         total[0] += devices
         total[1] += cells

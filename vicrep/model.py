@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-NGSPICE = ("ngspice", "-b")
+from vicrep.trim import NGSPICE, SimulationError, run
 IVERILOG = ("iverilog", "-g2012")
 VVP = ("vvp", "-n")
 
@@ -38,10 +38,6 @@ MODEL_FIGURES = ("access_ns", "split_mv", "wake_ns", "dbl_ps", "path_a_ps", "pat
 
 # the model deck writes and reads back two words
 MACRO_BITS = 32
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def figures(text, names, source):
@@ -146,14 +142,7 @@ def deck(text, root, header, netlist, params=(), includes=(), extra=()):
 
 def simulate(name, text, names, folder, command=NGSPICE):
     """Write a deck to folder, run it, and read its figures."""
-    path = os.path.join(folder, name)
-    with open(path + ".sp", "w") as stream:
-        stream.write(text)
-    with open(path + ".log", "w") as log:
-        status = subprocess.run([*command, path + ".sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise SimulationError(f"{path}.log: ngspice exit code {status}")
-    return read_log(path + ".log", names)
+    return read_log(run(name, text, folder, command), names)
 
 
 def parameters(blocks, vdd, registers, columns):
