@@ -4,6 +4,8 @@ vicrep bitline split at sense enable
 
 .include spice/readpath.spice
 .include benches/iadj.inc
+* step cap: halving it from 5 ps moved the split by 0.2 mV at ss_cold, from 10 ps by 0.7 mV
+.param tmax=5p
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
@@ -37,8 +39,8 @@ xdut clk cen wen a0 vdd 0 data iadj1 iadj2 iadj3 iadj4 sae we wl out outb vdd 0 
 * split of the selected column, positive as BL falls
 bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 
-.save v(clk) v(sae) v(split) v(xdut.wlsum) v(xdut.sae_raw)
-.tran 20p 4n
+.save v(clk) v(sae) v(split) v(wl) v(xdut.wlsum) v(xdut.sae_raw) v(xdut.xfront.busy) v(xdut.xfront.xctrl.wlen_lead)
+.tran 20p 4n 0 {tmax}
 
 .meas tran split_v find v(split) when v(sae)='vdd/2' rise=1
 .meas tran split_mv param='1e3*abs(split_v)'
@@ -47,8 +49,18 @@ bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 .meas tran t_sae when v(sae)='vdd/2' rise=1
 .meas tran path_a_ps param='1e12*(t_split - t_clk)'
 .meas tran path_b_ps param='1e12*(t_sae - t_clk)'
+
+* segments of both paths from the CLK pin
+.meas tran t_busy when v(xdut.xfront.busy)='vdd/2' rise=1
+.meas tran t_tap when v(xdut.xfront.xctrl.wlen_lead)='vdd/2' rise=1
 .meas tran t_wlsum when v(xdut.wlsum)='vdd/2' rise=1
+.meas tran t_wl when v(wl)='vdd/2' rise=1
 .meas tran t_trip when v(xdut.sae_raw)='vdd/2' rise=1
+.meas tran clk_to_busy_ps param='1e12*(t_busy - t_clk)'
+.meas tran busy_to_tap_ps param='1e12*(t_tap - t_busy)'
+.meas tran tap_to_wlsum_ps param='1e12*(t_wlsum - t_tap)'
+.meas tran tap_to_wl_ps param='1e12*(t_wl - t_tap)'
+.meas tran wl_to_split_ps param='1e12*(t_split - t_wl)'
 .meas tran wlsum_to_trip_ps param='1e12*(t_trip - t_wlsum)'
 .meas tran trip_to_sae_ps param='1e12*(t_sae - t_trip)'
 .end
