@@ -195,12 +195,6 @@ C {devices/lab_pin.sym} 1360 1010 0 0 {name=l137 lab=DBL}
 C {devices/lab_pin.sym} 1320 1040 0 0 {name=l138 lab=g2_4}
 C {devices/lab_pin.sym} 1360 1070 0 0 {name=l139 lab=z}
 C {devices/lab_pin.sym} 1360 1040 0 0 {name=l140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=M36 L=0.15 W=1.92 nf=1 mult=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 nrd=0.151 nrs=0.151 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1010 0 0 {name=l141 lab=z}
-C {devices/lab_pin.sym} 1680 1040 0 0 {name=l142 lab=VDD}
-C {devices/lab_pin.sym} 1720 1070 0 0 {name=l143 lab=VSS}
-C {devices/lab_pin.sym} 1720 1040 0 0 {name=l144 lab=VSS}
-T {shared PD type, three cell pull-downs} 1740 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 1240 0 0 {name=M37 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1210 0 0 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} -120 1240 0 0 {name=l146 lab=PRE_N}
@@ -224,15 +218,48 @@ C {devices/lab_pin.sym} -120 1440 0 0 {name=l158 lab=PRE_N}
 C {devices/lab_pin.sym} -80 1470 0 0 {name=l159 lab=DBL}
 C {devices/lab_pin.sym} -80 1440 0 0 {name=l160 lab=VDD}
 T {Pr} -60 1490 0 0 0.15 0.15 {}
-T {trip inverter} -220 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1640 0 0 {name=M41 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1610 0 0 {name=l161 lab=VDD}
-C {devices/lab_pin.sym} -120 1640 0 0 {name=l162 lab=DBL}
-C {devices/lab_pin.sym} -80 1670 0 0 {name=l163 lab=SAE_RAW}
-C {devices/lab_pin.sym} -80 1640 0 0 {name=l164 lab=VDD}
-T {wide pull-up and long pull-down lift the trip point} -60 1690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1640 0 0 {name=M42 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1610 0 0 {name=l165 lab=SAE_RAW}
-C {devices/lab_pin.sym} 240 1640 0 0 {name=l166 lab=DBL}
-C {devices/lab_pin.sym} 280 1670 0 0 {name=l167 lab=VSS}
-C {devices/lab_pin.sym} 280 1640 0 0 {name=l168 lab=VSS}
+T {shared PD type, two in series, cut off by the trip buffer} 1740 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=M36 L=0.15 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1010 0 0 {name=l161 lab=z}
+C {devices/lab_pin.sym} 1680 1040 0 0 {name=l162 lab=tripb}
+C {devices/lab_pin.sym} 1720 1070 0 0 {name=l163 lab=zs}
+C {devices/lab_pin.sym} 1720 1040 0 0 {name=l164 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1240 0 0 {name=M43 L=0.15 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1210 0 0 {name=l165 lab=zs}
+C {devices/lab_pin.sym} 1680 1240 0 0 {name=l166 lab=tripb}
+C {devices/lab_pin.sym} 1720 1270 0 0 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 1720 1240 0 0 {name=l168 lab=VSS}
+T {a stack of two keeps the cell length and quarters the mismatch of one cell pull-down} 1740 1290 0 0 0.15 0.15 {}
+T {trip inverter, balanced near half VDD, with the buffer as its only load} -220 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1640 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1610 0 0 {name=l169 lab=VDD}
+C {devices/lab_pin.sym} -120 1640 0 0 {name=l170 lab=DBL}
+C {devices/lab_pin.sym} -80 1670 0 0 {name=l171 lab=trip}
+C {devices/lab_pin.sym} -80 1640 0 0 {name=l172 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1640 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1610 0 0 {name=l173 lab=trip}
+C {devices/lab_pin.sym} 240 1640 0 0 {name=l174 lab=DBL}
+C {devices/lab_pin.sym} 280 1670 0 0 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} 280 1640 0 0 {name=l176 lab=VSS}
+T {trip buffer; tripb also gates the pull-down} 580 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=M44 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1610 0 0 {name=l177 lab=VDD}
+C {devices/lab_pin.sym} 600 1640 0 0 {name=l178 lab=trip}
+C {devices/lab_pin.sym} 640 1670 0 0 {name=l179 lab=tripb}
+C {devices/lab_pin.sym} 640 1640 0 0 {name=l180 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1640 0 0 {name=M45 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1610 0 0 {name=l181 lab=tripb}
+C {devices/lab_pin.sym} 960 1640 0 0 {name=l182 lab=trip}
+C {devices/lab_pin.sym} 1000 1670 0 0 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 1000 1640 0 0 {name=l184 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 1640 0 0 {name=M46 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1610 0 0 {name=l185 lab=VDD}
+C {devices/lab_pin.sym} 1320 1640 0 0 {name=l186 lab=tripb}
+C {devices/lab_pin.sym} 1360 1670 0 0 {name=l187 lab=SAE_RAW}
+C {devices/lab_pin.sym} 1360 1640 0 0 {name=l188 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1640 0 0 {name=M47 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1610 0 0 {name=l189 lab=SAE_RAW}
+C {devices/lab_pin.sym} 1680 1640 0 0 {name=l190 lab=tripb}
+C {devices/lab_pin.sym} 1720 1670 0 0 {name=l191 lab=VSS}
+C {devices/lab_pin.sym} 1720 1640 0 0 {name=l192 lab=VSS}
+T {drives SAE_RAW into ctrl} 1380 1690 0 0 0.15 0.15 {}
