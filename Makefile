@@ -14,7 +14,7 @@ MODEL := build/model/vicrep_model.vvp
 # free, after 6 GB kept for signoff, the sample runs and the page cache
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1048576 - 6) / 3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all build layout plots area netlists stimuli sequencer sequencer-bench sequencer-flow model read check test signoff power-blocks retention-low dbd-sizing crossings clean
+.PHONY: all build layout plots area netlists stimuli sequencer sequencer-bench sequencer-flow model read check test signoff power-blocks retention-low dbd-sizing crossings critical-point clean
 all: read
 
 build: netlists stimuli sequencer layout model
@@ -142,6 +142,15 @@ crossings: build
 	@mkdir -p build/crossings
 	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 2 -I RUN benches/crossing.sh RUN
 	benches/crossings_summary.sh $(CROSSINGS) > build/crossings/summary.txt; status=$$?; cat build/crossings/summary.txt; exit $$status
+
+# record of the race's criterion at every process, supply and temperature point,
+# the split deck without samples, two ngspice runs at a time
+critical-point: build
+	rm -rf build/critical_point
+	@mkdir -p build/critical_point
+	$(PYTHON) -m vicrep.critical_point corners build/critical_point/corners.toml
+	$(PYTHON) -m vicrep.critical_point names | xargs -P 2 -I RUN benches/critical_point.sh RUN
+	$(PYTHON) -m vicrep.critical_point table
 
 clean:
 	rm -rf build
