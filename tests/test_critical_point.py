@@ -86,8 +86,8 @@ def test_a_table_with_a_known_answer():
     assert [each.criterion for each in results] == [pytest.approx(110), pytest.approx(156)]
     lines = sweep.table(results).splitlines()
     assert lines[1].split() == ["Process", "VDD,", "V", "Temp,", "C", "Path", "A,", "ps", "Path", "B,", "ps", "B", "-", "A,", "ps", "Split,", "mV", "Criterion"]
-    assert lines[3].split() == ["tt", "1.80", "27", "1000.0", "1100.0", "100.0", "250.0", "110.0"]
-    assert lines[4].split() == ["ss", "1.62", "-20", "3000.0", "3250.0", "250.0", "300.0", "156.0"]
+    assert lines[3].split() == ["tt", "1.80", "27", "1000.0", "1100.0", "100.0", "250.0", "110"]
+    assert lines[4].split() == ["ss", "1.62", "-20", "3000.0", "3250.0", "250.0", "300.0", "156"]
     assert lines[0] == lines[2] == lines[5]
     assert len(lines) == 6
 
@@ -140,7 +140,7 @@ def test_failures_are_kept_in_the_table_and_out_of_the_choice(tmp_path):
     results = [sweep.read_point(folder, point) for point in (SS_COLD, lost, never, crashed, unrun)]
     assert [each.failure for each in results] == [
         None,
-        "race lost in the mean, B - A -10.0 ps",
+        "race lost in the mean",
         "measure split_v, t_sae, t_trip failed, signoff exit 1",
         "signoff exit -9",
         "no run log (No such file or directory), no exit status, the run did not take place",
@@ -148,14 +148,15 @@ def test_failures_are_kept_in_the_table_and_out_of_the_choice(tmp_path):
     assert sweep.critical(results).point == SS_COLD
 
     lines = sweep.table(results).splitlines()
-    assert lines[4].split()[3:] == ["1000.0", "990.0", "-10.0", "250.0", "failed:", "race", "lost", "in", "the", "mean,", "B", "-", "A", "-10.0", "ps"]
+    assert lines[4].split()[3:] == ["1000.0", "990.0", "-10.0", "250.0", "failed:", "race", "lost", "in", "the", "mean"]
     assert lines[5].split()[:4] == ["sf", "1.62", "85", "failed:"]
     assert len(lines) == 9
 
     text = sweep.summary(results)
     assert text.startswith("4 of 5 points failed:\n")
-    assert "- ff, 1.62 V, 85 C: race lost in the mean, B - A -10.0 ps" in text
-    assert "The criterion is largest at ss, 1.62 V, -20 C (criterion 110.0, B - A 100.0 ps)." in text
+    assert "- ff, 1.62 V, 85 C: race lost in the mean" in text
+    assert "The criterion is largest at ss, 1.62 V, -20 C (criterion 110, B - A 100.0 ps)." in text
+    assert "0 of the 1 points with a criterion lie above that of ss_cold (110)." in text
 
 
 def test_the_command_names_the_critical_point(tmp_path, capsys):
@@ -168,8 +169,11 @@ def test_the_command_names_the_critical_point(tmp_path, capsys):
 
     printed = capsys.readouterr().out
     assert printed == (tmp_path / "summary.rst").read_text()
-    assert "The criterion is largest at sf, 1.62 V, 85 C (criterion 420.0, B - A 50.0 ps)." in printed
-    assert "59 points have a criterion above that of ss_cold (51.1), largest first:" in printed
+    assert "The criterion is largest at sf, 1.62 V, 85 C (criterion 420, B - A 50.0 ps)." in printed
+    assert "59 of the 60 points with a criterion lie above that of ss_cold (51.1)." in printed
+    rows = {line.split()[0]: line for line in printed.splitlines()[-8:-1]}
+    assert rows["sf"].split() == ["sf", "1.62", "V,", "85", "C", "420", "50.0", "all", "12"]
+    assert rows["ss"].endswith("  1.62 V (27 and 85 C), 1.74, 1.86 and 1.98 V (-20, 27 and 85 C)")
     table = (tmp_path / "table.rst").read_text().splitlines()
     assert len(table) == 60 + 4
 
@@ -195,3 +199,18 @@ def test_a_garbled_run_fails_the_command(tmp_path, capsys):
         stream.write(case("critical_point_garbled.log"))
     assert sweep.main(["table", "--folder", folder]) == 1
     assert "ss, 1.62 V, -20 C: path_a_ps = 1.71l27e+03" in capsys.readouterr().err
+
+
+def test_the_points_above_ss_cold_by_supply():
+    results = [
+        result("tt", 1.62, -20, 1000, 1010),
+        result("tt", 1.62, 27, 1000, 1010),
+        result("tt", 1.74, 27, 1000, 1010),
+        result("tt", 1.86, 27, 1000, 1100),
+        result("tt", 1.98, 27, 1000, 1010),
+    ]
+    assert sweep._above(results, 500) == "1.62 V (-20 and 27 C), 1.74 and 1.98 V (27 C)"
+    assert sweep._above(results, 1e5) == "none"
+    assert sweep._above(results, 100) == "all 5"
+    results[3].failure = "signoff exit 1"
+    assert sweep._above(results, 500) == "all 4 with a criterion"

@@ -77,7 +77,7 @@ def points():
 
 def corners_toml(sweep, config=CONFIG):
     """A configuration that includes the sign-off one and adds a corner at every point."""
-    lines = [f"# written by python3 -m vicrep.critical_point corners; one corner a point", f'include = "{config}"']
+    lines = ["# written by python3 -m vicrep.critical_point corners; one corner a point", f'include = "{config}"']
     for point in sweep:
         lines += ["", "[[corner]]", f'name = "{point.name}"', f'process = "{point.process}"',
                   f"vdd = {point.vdd:.2f}", f"temp = {point.temp}"]
@@ -166,7 +166,7 @@ def read_point(folder, point):
     try:
         result.criterion
     except margin.MarginError:
-        result.failure = f"race lost in the mean, B - A {result.margin:.1f} ps"
+        result.failure = "race lost in the mean"
     return result
 
 
@@ -219,13 +219,39 @@ def table(results):
             cells += ["", "", "", ""]
         else:
             cells += [f"{result.path_a:.1f}", f"{result.path_b:.1f}", f"{result.margin:.1f}", f"{result.split:.1f}"]
-        cells.append(f"failed: {result.failure}" if result.failure else f"{result.criterion:.1f}")
+        cells.append(f"failed: {result.failure}" if result.failure else _criterion(result.criterion))
         rows.append(cells)
     return _table(header, rows)
 
 
+def _criterion(value):
+    return f"{value:.0f}" if value >= 100 else f"{value:.1f}"
+
+
 def _describe(result):
-    return f"{result.point.label()} (criterion {result.criterion:.1f}, B - A {result.margin:.1f} ps)"
+    return f"{result.point.label()} (criterion {_criterion(result.criterion)}, B - A {result.margin:.1f} ps)"
+
+
+def _above(results, limit):
+    """The points of one process above the limit, by supply."""
+    with_criterion = scored(results)
+    above = [result for result in with_criterion if result.criterion > limit]
+    if not above:
+        return "none"
+    if len(above) == len(with_criterion):
+        return f"all {len(above)}" + (" with a criterion" if len(above) < len(results) else "")
+    temps = {}
+    for result in above:
+        temps.setdefault(result.point.vdd, []).append(result.point.temp)
+    supplies = {}
+    for vdd, each in temps.items():
+        supplies.setdefault(tuple(each), []).append(f"{vdd:.2f}")
+    return ", ".join(f"{_and(vdds)} V ({_and(map(str, each))} C)" for each, vdds in supplies.items())
+
+
+def _and(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
 def summary(results):
@@ -233,8 +259,7 @@ def summary(results):
     lines = []
     failures = [result for result in results if result.failure]
     if failures:
-        lines.append(f"{len(failures)} of {len(results)} points failed:")
-        lines.append("")
+        lines += [f"{len(failures)} of {len(results)} points failed:", ""]
         lines += [f"- {result.point.label()}: {result.failure}" for result in failures]
         lines.append("")
 
@@ -242,25 +267,25 @@ def summary(results):
         lines.append("No point has a criterion, so no critical point is named.")
         return "\n".join(lines) + "\n"
 
-    lines.append(f"The criterion is largest at {_describe(critical(results))}.")
-    lines.append("")
-    header = ("Process", "Largest at", "Criterion", "B - A, ps")
-    rows = [(process, f"{result.point.vdd:.2f} V, {result.point.temp} C", f"{result.criterion:.1f}", f"{result.margin:.1f}")
-            for process, result in per_process(results).items()]
-    lines += _table(header, rows).splitlines()
-    lines.append("")
-
+    lines += [f"The criterion is largest at {_describe(critical(results))}.", ""]
     try:
         reference, above = above_reference(results)
     except SweepError as error:
-        lines.append(f"No point is compared with ss_cold, because {error}.")
+        reference = None
+        lines += [f"No point is compared with ss_cold, because {error}.", ""]
     else:
-        if above:
-            lines.append(f"{len(above)} points have a criterion above that of ss_cold ({reference.criterion:.1f}), largest first:")
-            lines.append("")
-            lines += [f"- {_describe(result)}" for result in above]
+        lines += [f"{len(above)} of the {len(scored(results))} points with a criterion lie above that of ss_cold ({_criterion(reference.criterion)}).", ""]
+
+    header = ("Process", "Largest at", "Criterion", "B - A, ps", "Above ss_cold")
+    rows = []
+    for process, result in per_process(results).items():
+        row = [process, f"{result.point.vdd:.2f} V, {result.point.temp} C", _criterion(result.criterion), f"{result.margin:.1f}"]
+        if reference:
+            row.append(_above([each for each in results if each.point.process == process], reference.criterion))
         else:
-            lines.append(f"No point has a criterion above that of ss_cold ({reference.criterion:.1f}).")
+            row.append("")
+        rows.append(row)
+    lines += _table(header, rows).splitlines()
     return "\n".join(lines) + "\n"
 
 
