@@ -214,6 +214,126 @@ Word read back after the wake     16 bits   met (min 16)
 Both reads                        32 bits   met (min 32)
 ================================  ========  ===========
 
+Critical point of the race
+--------------------------
+
+The criterion mu_A mu_B / (mu_B - mu_A)^2 of A Novel Dummy Bitline Driver for
+Read Margin Improvement in an eSRAM (Section 4, Step 1) is largest at the
+race's critical point. Path A is CLK to a 10% VDD split on the selected column
+and path B is CLK to SAE, both as the split bench prints them without
+mismatch. The design is meant to keep the critical point at ``ss_cold`` (ss,
+1.62 V, -20 C).
+
+``make critical-point`` runs the split bench at 60 points, each process corner
+at 1.62, 1.74, 1.86 and 1.98 V and at -20, 27 and 85 C. Each point keeps the
+res and cap corner of its process's sign-off corner (high with ss, low with ff,
+nominal with tt, sf and fs) and takes the IADJ code of its supply band.
+``python3 -m vicrep.critical_point corners`` writes the points as the corners
+of ``build/critical_point/corners.toml``, which includes
+``signoff/vicrep.toml``, and each point is one run, two at a time::
+
+    signoff sim build/critical_point/corners.toml split --corner POINT --samples 0
+
+``python3 -m vicrep.critical_point table`` then reads path_a_ps, path_b_ps and
+split_mv from every run's log and computes each point's criterion with
+``vicrep.margin``. It writes ``build/critical_point/summary.rst`` and
+``table.rst`` and exits with 1 when a run failed or a point lost the race in
+the mean. A point loses the race in the mean when B - A is zero or negative,
+because SAE then fires before the split reaches 10% of VDD, and its criterion is
+undefined. Failed points stay in the table with their reason and are left out
+of the choice.
+
+The summary and the table below are those two files from the run on commit
+ae4f30a, with the drawn replica core extracted and every other block from its
+schematic, one ngspice thread a run. The 60 runs took 24 CPU-minutes and 12
+minutes of wall time, and signoff exited 0 for every one of them.
+
+4 of 60 points failed:
+
+- ff, 1.62 V, -20 C: race lost in the mean
+- ff, 1.62 V, 27 C: race lost in the mean
+- ff, 1.74 V, -20 C: race lost in the mean
+- ff, 1.74 V, 27 C: race lost in the mean
+
+The criterion is largest at ff, 1.62 V, 85 C (criterion 4047641, B - A 0.6 ps).
+
+52 of the 56 points with a criterion lie above that of ss_cold (911).
+
+=======  ============  =========  =========  =========================================
+Process  Largest at    Criterion  B - A, ps  Above ss_cold
+=======  ============  =========  =========  =========================================
+tt       1.74 V, 85 C  9495       12.0       all 12
+ss       1.74 V, 85 C  2167       30.6       1.62, 1.74, 1.86 and 1.98 V (27 and 85 C)
+ff       1.62 V, 85 C  4047641    0.6        all 8 with a criterion
+sf       1.62 V, 85 C  21220      9.0        all 12
+fs       1.74 V, 85 C  5882       15.8       all 12
+=======  ============  =========  =========  =========================================
+
+=======  ======  =======  ==========  ==========  =========  =========  =============================
+Process  VDD, V  Temp, C  Path A, ps  Path B, ps  B - A, ps  Split, mV  Criterion
+=======  ======  =======  ==========  ==========  =========  =========  =============================
+tt       1.62    -20      1392.4      1414.9      22.5       259.9      3888
+tt       1.62    27       1359.2      1378.4      19.2       237.2      5056
+tt       1.62    85       1333.2      1347.4      14.2       211.1      8922
+tt       1.74    -20      1175.0      1196.3      21.2       282.1      3119
+tt       1.74    27       1171.1      1186.5      15.5       244.5      5821
+tt       1.74    85       1166.3      1178.3      12.0       222.4      9495
+tt       1.86    -20      1026.3      1049.6      23.3       320.8      1989
+tt       1.86    27       1034.6      1054.3      19.8       288.8      2785
+tt       1.86    85       1044.1      1060.3      16.2       260.7      4208
+tt       1.98    -20      915.0       936.1       21.1       335.1      1926
+tt       1.98    27       931.5       949.2       17.7       301.4      2823
+tt       1.98    85       950.8       964.6       13.8       269.3      4820
+ss       1.62    -20      1711.3      1768.9      57.6       353.8      911
+ss       1.62    27       1665.4      1713.7      48.3       308.1      1222
+ss       1.62    85       1627.0      1665.2      38.2       265.0      1857
+ss       1.74    -20      1419.4      1467.9      48.5       367.4      886
+ss       1.74    27       1415.0      1453.8      38.8       314.2      1364
+ss       1.74    85       1407.7      1438.3      30.6       271.9      2167
+ss       1.86    -20      1223.5      1271.8      48.3       408.2      666
+ss       1.86    27       1235.8      1276.8      41.0       355.8      941
+ss       1.86    85       1247.7      1282.2      34.5       312.7      1344
+ss       1.98    -20      1081.3      1122.4      41.1       413.8      720
+ss       1.98    27       1103.4      1138.8      35.5       365.5      998
+ss       1.98    85       1126.8      1156.2      29.5       321.0      1501
+ff       1.62    -20      1154.3      1149.2      -5.1       136.2      failed: race lost in the mean
+ff       1.62    27       1139.0      1134.7      -4.3       142.5      failed: race lost in the mean
+ff       1.62    85       1126.4      1126.9      0.6        164.3      4047641
+ff       1.74    -20      990.2       986.9       -3.3       154.2      failed: race lost in the mean
+ff       1.74    27       991.7       989.6       -2.1       162.5      failed: race lost in the mean
+ff       1.74    85       995.1       996.1       1.0        178.6      1040506
+ff       1.86    -20      872.4       874.9       2.5        203.5      119151
+ff       1.86    27       883.8       887.3       3.5        207.3      63511
+ff       1.86    85       897.2       902.7       5.5        216.2      26639
+ff       1.98    -20      785.0       787.9       2.9        220.0      72640
+ff       1.98    27       802.1       805.8       3.7        223.3      47140
+ff       1.98    85       821.8       826.4       4.7        226.5      31141
+sf       1.62    -20      1431.1      1451.4      20.3       264.5      5030
+sf       1.62    27       1365.7      1380.7      15.0       231.4      8391
+sf       1.62    85       1312.4      1321.4      9.0        199.3      21220
+sf       1.74    -20      1190.6      1211.8      21.2       299.6      3219
+sf       1.74    27       1168.2      1181.8      13.6       247.0      7475
+sf       1.74    85       1144.3      1153.5      9.2        217.8      15596
+sf       1.86    -20      1030.8      1054.0      23.2       343.0      2020
+sf       1.86    27       1025.7      1044.2      18.4       298.4      3157
+sf       1.86    85       1022.8      1036.6      13.8       260.3      5567
+sf       1.98    -20      913.8       935.6       21.8       362.5      1795
+sf       1.98    27       921.4       938.6       17.2       314.5      2929
+sf       1.98    85       930.5       943.0       12.5       272.8      5583
+fs       1.62    -20      1393.3      1420.8      27.5       257.1      2614
+fs       1.62    27       1385.4      1410.7      25.3       239.8      3051
+fs       1.62    85       1381.0      1401.8      20.8       219.4      4496
+fs       1.74    -20      1183.4      1206.5      23.1       270.0      2671
+fs       1.74    27       1195.8      1214.7      18.9       244.5      4070
+fs       1.74    85       1207.0      1222.8      15.8       226.8      5882
+fs       1.86    -20      1036.5      1061.8      25.3       307.0      1721
+fs       1.86    27       1056.7      1079.7      23.0       285.4      2155
+fs       1.86    85       1078.1      1098.0      19.9       262.6      3004
+fs       1.98    -20      926.2       948.2       22.0       318.1      1821
+fs       1.98    27       952.2       971.6       19.4       294.1      2448
+fs       1.98    85       979.8       995.9       16.1       269.3      3760
+=======  ======  =======  ==========  ==========  =========  =========  =============================
+
 Not run
 -------
 
