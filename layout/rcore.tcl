@@ -261,7 +261,7 @@ level ch0 1.9 g2_1 g2_3
 level ch0 2.4 g2_2 g2_4
 # dbl runs only over the short pass strips, so its level sits below the tops
 # of the branch strips to keep the stubs and its capacitance small
-level ch1 4.0 dbl
+level ch1 4.0 dbl tripb
 level ch1 5.3 g1_0 g1_1 g1_2 g1_3 g1_4 pre
 level ch1 5.8 WLSUM
 level ch1 6.3 en_0 en_1 en_2 en_3 en_4
@@ -271,9 +271,9 @@ level ch2 10.3 VVDD
 level ch2 10.8 VSS
 level ch2 11.3 TAIL
 level ch2 11.8 XO
-level ch3 14.6 XO SLN SLBN
+level ch3 14.6 XO SLN SLBN trip
 level ch3 15.1 OUT OUTB SAE_RAW
-level ch3 15.6 SL
+level ch3 15.6 SL tripb
 level ch3 16.1 SLB
 level ch3 16.6 dbl
 level ch3 17.1 dblb
@@ -311,8 +311,9 @@ rect nwell 0 [expr {$pr0 - 0.2}] [expr {3 * $pitch}] [expr {$pr0 + 2.4}]
 rect nwell [expr {6 * $pitch}] [expr {$pr0 - 0.2}] $width [expr {$pr0 + 2.4}]
 
 # unit pass gates, the base branch's four split between both ends, and dummy
-# poly at both ends, then the reset of z and the shared pull-down. The gate
-# pads stand upright so that the units fit at a pitch of 1.2
+# poly at both ends, then the reset of z and the shared pull-down, two gates
+# in series between z and VSS. The gate pads stand upright so that the units
+# fit at a pitch of 1.2
 set pass_x 17.3
 set x $pass_x
 foreach i {0 0 1 2 3 4 0 0} {
@@ -321,7 +322,11 @@ foreach i {0 0 1 2 3 4 0 0} {
 }
 rect poly [expr {$pass_x - 0.85}] [expr {$nr0 + 0.32}] [expr {$pass_x - 0.35}] [expr {$nr0 + 0.47}]
 rect poly [expr {$x - 0.13}] [expr {$nr0 + 0.32}] [expr {$x + 0.37}] [expr {$nr0 + 0.47}]
-dev n 28.1 $nr0 {0.42 1.92} {0.15 0.15} {c0 0.21 ch0 z c1 0.7 ch0 VSS c2 1.15 ch0 z g0 -0.4 ch1 pre g1 2.32 ch1 VVDD}
+dev n 28.1 $nr0 {0.42 1.1 1.1} {0.15 0.15 0.15} {c0 0.21 ch0 z c1 0.7 ch0 VSS c3 0.21 ch0 z \
+    g0 -0.4 ch1 pre g1 1.5 ch1 tripb g2 1.5 ch1 tripb}
+# both tripb gate pads in one
+rect poly 29.435 [expr {$nr0 + 0.75}] 29.765 [expr {$nr0 + 1.49}]
+drop tripb 31.0 {ch1 ch3}
 
 # sense amplifier halves, drawn twice about the column centre
 proc sense_half {bl sl slb sln out} {
@@ -356,17 +361,24 @@ dev n 31.5 $nr1 1.5 {0.15} {c0 0.3 ch2 VSS g0 -0.4 ch2 VSS c1 0.75 ch3 dblb}
 dev p 27.3 $pr1 {1 0.5 1} {0.15 0.15 0.15} {c0 0.8 ch4 VVDD c3 0.8 ch4 VVDD c1 0.2 ch3 dbl c2 0.2 ch4 dblb \
     g0 -0.4 ch3 PRE_N g1 -0.88 ch3 PRE_N g2 1.4 ch3 PRE_N}
 
-# dummy bitline precharge, the reset inverter and the trip inverter
+# dummy bitline precharge and the reset inverter
 dev p 29.7 $pr1 1 {0.25} {c0 0.8 ch3 dbl g0 -0.4 ch3 PRE_N c1 0.5 ch4 VVDD}
-dev p 36.3 $pr1 0.42 {0.25} {c0 0.21 ch3 pre g0 0.82 ch3 PRE_N c1 0.21 ch4 VVDD}
-dev p 31.7 $pr1 4 {0.15} {c0 1.5 ch3 SAE_RAW g0 -0.4 ch3 dbl c1 2.0 ch4 VVDD}
+dev p 4.0 $pr1 0.42 {0.25} {c0 0.21 ch3 pre g0 0.82 ch3 PRE_N c1 0.21 ch4 VVDD}
 dev n 4.0 $nr1 0.42 {0.15} {c0 0.21 ch2 VSS g0 0.82 ch3 PRE_N c1 0.21 ch3 pre}
-dev n 33.6 $nr1 0.42 {1.0} {c0 0.21 ch2 VSS g0 0.82 ch3 dbl c1 0.21 ch3 SAE_RAW}
 drop pre 27.1 {ch1 ch3}
 
+# trip inverter and first buffer stage, stacked so that dbl, trip and tripb
+# run straight across the channel, trip apart from dbl and tripb
+dev p 34.9 $pr1 {1 2} {0.15 0.15} {c0 0.21 ch3 trip g0 -1.3 ch3 dbl c1 0.7 ch4 VVDD g1 -0.4 ch3 trip c2 1.5 ch3 tripb}
+dev n 34.9 $nr1 {0.42 1} {0.15 0.15} {c0 0.21 ch3 trip g0 -1.3 ch3 dbl c1 0.7 ch2 VSS g1 -0.4 ch3 trip c2 1.5 ch3 tripb}
+
+# output stage to SAE_RAW
+dev p 37.7 $pr1 6 {0.15} {c0 3.0 ch3 SAE_RAW g0 -0.4 ch3 tripb c1 3.0 ch4 VVDD}
+dev n 37.7 $nr1 3 {0.15} {c0 1.5 ch2 VSS g0 -0.4 ch3 tripb c1 1.5 ch3 SAE_RAW}
+
 # taps of the upper rows
-foreach x {1.5 10.6 35.0} { tap p $x [expr {$nr1 + 0.2}] 0.41 0.2 ch2 VSS }
-foreach x {2.0 12.5 37.6} { tap n $x [expr {$pr1 + 0.2}] 0.41 0.2 ch4 VVDD }
+foreach x {1.5 10.6 41.3} { tap p $x [expr {$nr1 + 0.2}] 0.41 0.2 ch2 VSS }
+foreach x {2.0 12.5 31.6} { tap n $x [expr {$pr1 + 0.2}] 0.41 0.2 ch4 VVDD }
 rect nwell 0 [expr {$pr1 - 0.2}] $width [expr {$pr1 + 2.0}]
 
 # dummy column, rows mirrored in turn, wordlines tied to ground in the cells
@@ -396,7 +408,7 @@ foreach x [list 1.1 [expr {$width - 1.1}]] { drop VVDD $x {ch1 ch2 ch4} }
 pin WLSUM ch1 WLSUM 1.0
 foreach i {1 2 3 4} { pin IADJ$i ch1 en_$i [expr {[lindex $slots $i] * $pitch + 0.6}] }
 pin PRE_N ch3 PRE_N 26.2
-pin SAE_RAW ch3 SAE_RAW 33.5
+pin SAE_RAW ch3 SAE_RAW 40.0
 pin VVDD ch2 VVDD 1.0
 pin VSS ch0 VSS 1.0
 tracks
