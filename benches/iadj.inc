@@ -8,7 +8,7 @@
 * window at ss_cold is raised to 270..408 mV by the split row's sigma of 56.5 mV
 * (signoff sim signoff/vicrep.toml split --corner ss_cold --samples 50, same commit)
 * low band: 0111 at ss_cold (356 mV), sf_hot (206 mV) and fs_cold (264 mV)
-.param iadj_code_low = 3
+.param iadj_code_low = 7
 * mid band: 0111 at tt (262 mV)
 .param iadj_code_mid = 7
 * high band: 0011 at ff_hot (237 mV); 0111 would leave 184 mV at 1111, under 10% of VDD

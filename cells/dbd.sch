@@ -219,17 +219,17 @@ C {devices/lab_pin.sym} -80 1470 0 0 {name=l159 lab=DBL}
 C {devices/lab_pin.sym} -80 1440 0 0 {name=l160 lab=VDD}
 T {Pr} -60 1490 0 0 0.15 0.15 {}
 T {shared PD type, two in series, cut off by the trip buffer} 1740 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=M36 L=0.15 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=M36 L=0.15 W=1.35 nf=1 mult=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 nrd=0.2148 nrs=0.2148 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1010 0 0 {name=l161 lab=z}
 C {devices/lab_pin.sym} 1680 1040 0 0 {name=l162 lab=tripb}
 C {devices/lab_pin.sym} 1720 1070 0 0 {name=l163 lab=zs}
 C {devices/lab_pin.sym} 1720 1040 0 0 {name=l164 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1240 0 0 {name=M43 L=0.15 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1240 0 0 {name=M43 L=0.15 W=1.35 nf=1 mult=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 nrd=0.2148 nrs=0.2148 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1210 0 0 {name=l165 lab=zs}
 C {devices/lab_pin.sym} 1680 1240 0 0 {name=l166 lab=tripb}
 C {devices/lab_pin.sym} 1720 1270 0 0 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 1720 1240 0 0 {name=l168 lab=VSS}
-T {a stack of two keeps the cell length and quarters the mismatch of one cell pull-down} 1740 1290 0 0 0.15 0.15 {}
+T {a stack of two keeps the cell length and cuts the mismatch of one cell pull-down} 1740 1290 0 0 0.15 0.15 {}
 T {trip inverter, balanced near half VDD, with the buffer as its only load} -220 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 1640 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1610 0 0 {name=l169 lab=VDD}

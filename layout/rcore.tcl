@@ -322,10 +322,10 @@ foreach i {0 0 1 2 3 4 0 0} {
 }
 rect poly [expr {$pass_x - 0.85}] [expr {$nr0 + 0.32}] [expr {$pass_x - 0.35}] [expr {$nr0 + 0.47}]
 rect poly [expr {$x - 0.13}] [expr {$nr0 + 0.32}] [expr {$x + 0.37}] [expr {$nr0 + 0.47}]
-dev n 28.1 $nr0 {0.42 1.1 1.1} {0.15 0.15 0.15} {c0 0.21 ch0 z c1 0.7 ch0 VSS c3 0.21 ch0 z \
-    g0 -0.4 ch1 pre g1 1.5 ch1 tripb g2 1.5 ch1 tripb}
+dev n 28.1 $nr0 {0.42 1.35 1.35} {0.15 0.15 0.15} {c0 0.21 ch0 z c1 0.7 ch0 VSS c3 0.21 ch0 z \
+    g0 -0.4 ch1 pre g1 1.75 ch1 tripb g2 1.75 ch1 tripb}
 # both tripb gate pads in one
-rect poly 29.435 [expr {$nr0 + 0.75}] 29.765 [expr {$nr0 + 1.49}]
+rect poly 29.685 [expr {$nr0 + 0.75}] 30.015 [expr {$nr0 + 1.49}]
 drop tripb 31.0 {ch1 ch3}
 
 # sense amplifier halves, drawn twice about the column centre
