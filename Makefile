@@ -33,6 +33,9 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@, see $(@D)/$*.log"; exit 1; }
 
+# xschem writes the flops into the control block's netlist
+build/netlist/ctrl.spice: cells/dff.sch cells/cycflop.sch
+
 $(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl vicrep/gates.py
 	@mkdir -p $(@D)
 	yosys -q -l $(@D)/synth.log -c rtl/synth.tcl

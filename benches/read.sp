@@ -9,5 +9,10 @@ vicrep read access and wake-up on a short pattern
 
 .include benches/read_measures.inc
 
+* CLK pin capacitance: the charge through the pin's sense source over the first
+* edge from the clock source, over VDD
+.meas tran clk_pin_q integ i(vi_clk) from={t_cycle1 - 0.1n} to={t_cycle1 + 1.5n}
+.meas tran clk_pin_ff param='1e15*clk_pin_q/vdd'
+
 .tran 100p {tstop}
 .end

@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1720 10 0 0 {name=l21 lab=cyc_d}
 C {devices/lab_pin.sym} 1680 40 0 0 {name=l22 lab=rdyb}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1720 40 0 0 {name=l24 lab=VSS}
-C {cells/dff.sym} -100 240 0 0 {name=x1}
+C {cells/cycflop.sym} -100 240 0 0 {name=x1}
 C {devices/lab_pin.sym} -180 240 0 0 {name=l25 lab=cyc_d}
 C {devices/lab_pin.sym} -180 260 0 0 {name=l26 lab=CLK}
 C {devices/lab_pin.sym} -180 280 0 0 {name=l27 lab=rn}
@@ -62,32 +62,33 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l29 lab=busyn}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l30 lab=VVDD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l31 lab=VSS}
 T {wordline enable delay} -220 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 440 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 440 0 0 {name=M7 L=0.2 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 410 0 0 {name=l32 lab=VVDD}
 C {devices/lab_pin.sym} -120 440 0 0 {name=l33 lab=BUSY}
 C {devices/lab_pin.sym} -80 470 0 0 {name=l34 lab=dly1}
 C {devices/lab_pin.sym} -80 440 0 0 {name=l35 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 440 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 440 0 0 {name=M8 L=0.2 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 410 0 0 {name=l36 lab=dly1}
 C {devices/lab_pin.sym} 240 440 0 0 {name=l37 lab=BUSY}
 C {devices/lab_pin.sym} 280 470 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 280 440 0 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 440 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide and long for mismatch, at the delay of minimum stages, so run is still set before the tap} 300 490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 440 0 0 {name=M9 L=0.2 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 410 0 0 {name=l40 lab=VVDD}
 C {devices/lab_pin.sym} 600 440 0 0 {name=l41 lab=dly1}
 C {devices/lab_pin.sym} 640 470 0 0 {name=l42 lab=dly2}
 C {devices/lab_pin.sym} 640 440 0 0 {name=l43 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 980 440 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 440 0 0 {name=M10 L=0.2 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 410 0 0 {name=l44 lab=dly2}
 C {devices/lab_pin.sym} 960 440 0 0 {name=l45 lab=dly1}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 1000 440 0 0 {name=l47 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 440 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 440 0 0 {name=M11 L=0.2 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 410 0 0 {name=l48 lab=VVDD}
 C {devices/lab_pin.sym} 1320 440 0 0 {name=l49 lab=dly2}
 C {devices/lab_pin.sym} 1360 470 0 0 {name=l50 lab=dly3}
 C {devices/lab_pin.sym} 1360 440 0 0 {name=l51 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 440 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 440 0 0 {name=M12 L=0.2 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 410 0 0 {name=l52 lab=dly3}
 C {devices/lab_pin.sym} 1680 440 0 0 {name=l53 lab=dly2}
 C {devices/lab_pin.sym} 1720 470 0 0 {name=l54 lab=VSS}

@@ -4,13 +4,15 @@
 .include column.spice
 
 .subckt readfront CLK CEN WEN A0 RDY ISO DATA WLSUM PRE_N SAE_RAW SAE WE WL OUT OUTB VVDD VDD VSS
-* registers and the cycle flop on one clock net
-xreg_wen WEN CLK VVDD wenq wenqn VVDD VSS dff
-xreg_a0 A0 CLK VVDD a0q a0qn VVDD VSS dff
+* local clock, then the registers and the cycle flop on its output
+xclkbuf CLK clkl VVDD VSS clkbuf
+cw_clk_pin CLK VSS 2f
+xreg_wen WEN clkl VVDD wenq wenqn VVDD VSS dff
+xreg_a0 A0 clkl VVDD a0q a0qn VVDD VSS dff
 * clock pins of the other 19 registers and the clock wire
-cw_clk CLK VSS 58f
+cw_clk clkl VSS 58f
 
-xctrl CLK CEN wenq RDY ISO SAE_RAW wlcopy PRE_N wloff wloff_replica WE SAE busy iso_fb VVDD VSS ctrl
+xctrl clkl CEN wenq RDY ISO SAE_RAW wlcopy PRE_N wloff wloff_replica WE SAE busy iso_fb VVDD VSS ctrl
 * SAE_RAW run from the replica core to the control block
 csae_raw SAE_RAW VSS 3f
 

@@ -7,32 +7,36 @@
 .subckt vicrep CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2
 + Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PD RDY IADJ1 IADJ2 IADJ3 IADJ4 VDD VSS
 
-* input registers on the one clock net with the cycle flop, which takes CEN itself
-xreg_a0 A0 CLK vvdd a0q a0qn vvdd VSS dff
-xreg_a1 A1 CLK vvdd a1q a1qn vvdd VSS dff
-xreg_a2 A2 CLK vvdd a2q a2qn vvdd VSS dff
-xreg_a3 A3 CLK vvdd a3q a3qn vvdd VSS dff
-xreg_wen WEN CLK vvdd wenq wenqn vvdd VSS dff
-xreg_d0 D0 CLK vvdd data0 datan0 vvdd VSS dff
-xreg_d1 D1 CLK vvdd data1 datan1 vvdd VSS dff
-xreg_d2 D2 CLK vvdd data2 datan2 vvdd VSS dff
-xreg_d3 D3 CLK vvdd data3 datan3 vvdd VSS dff
-xreg_d4 D4 CLK vvdd data4 datan4 vvdd VSS dff
-xreg_d5 D5 CLK vvdd data5 datan5 vvdd VSS dff
-xreg_d6 D6 CLK vvdd data6 datan6 vvdd VSS dff
-xreg_d7 D7 CLK vvdd data7 datan7 vvdd VSS dff
-xreg_d8 D8 CLK vvdd data8 datan8 vvdd VSS dff
-xreg_d9 D9 CLK vvdd data9 datan9 vvdd VSS dff
-xreg_d10 D10 CLK vvdd data10 datan10 vvdd VSS dff
-xreg_d11 D11 CLK vvdd data11 datan11 vvdd VSS dff
-xreg_d12 D12 CLK vvdd data12 datan12 vvdd VSS dff
-xreg_d13 D13 CLK vvdd data13 datan13 vvdd VSS dff
-xreg_d14 D14 CLK vvdd data14 datan14 vvdd VSS dff
-xreg_d15 D15 CLK vvdd data15 datan15 vvdd VSS dff
-cw_clk CLK VSS 20f
+* local clock: the pin drives one gate, and the registers and the cycle flop share its output
+xclkbuf CLK clkl vvdd VSS clkbuf
+cw_clk_pin CLK VSS 2f
+
+* input registers on the local clock with the cycle flop, which takes CEN itself
+xreg_a0 A0 clkl vvdd a0q a0qn vvdd VSS dff
+xreg_a1 A1 clkl vvdd a1q a1qn vvdd VSS dff
+xreg_a2 A2 clkl vvdd a2q a2qn vvdd VSS dff
+xreg_a3 A3 clkl vvdd a3q a3qn vvdd VSS dff
+xreg_wen WEN clkl vvdd wenq wenqn vvdd VSS dff
+xreg_d0 D0 clkl vvdd data0 datan0 vvdd VSS dff
+xreg_d1 D1 clkl vvdd data1 datan1 vvdd VSS dff
+xreg_d2 D2 clkl vvdd data2 datan2 vvdd VSS dff
+xreg_d3 D3 clkl vvdd data3 datan3 vvdd VSS dff
+xreg_d4 D4 clkl vvdd data4 datan4 vvdd VSS dff
+xreg_d5 D5 clkl vvdd data5 datan5 vvdd VSS dff
+xreg_d6 D6 clkl vvdd data6 datan6 vvdd VSS dff
+xreg_d7 D7 clkl vvdd data7 datan7 vvdd VSS dff
+xreg_d8 D8 clkl vvdd data8 datan8 vvdd VSS dff
+xreg_d9 D9 clkl vvdd data9 datan9 vvdd VSS dff
+xreg_d10 D10 clkl vvdd data10 datan10 vvdd VSS dff
+xreg_d11 D11 clkl vvdd data11 datan11 vvdd VSS dff
+xreg_d12 D12 clkl vvdd data12 datan12 vvdd VSS dff
+xreg_d13 D13 clkl vvdd data13 datan13 vvdd VSS dff
+xreg_d14 D14 clkl vvdd data14 datan14 vvdd VSS dff
+xreg_d15 D15 clkl vvdd data15 datan15 vvdd VSS dff
+cw_clk clkl VSS 20f
 
 * control and decode
-xctrl CLK CEN wenq RDY iso sae_raw wlcopy pre_n wloff wloff_replica we sae busy iso_fb vvdd VSS ctrl
+xctrl clkl CEN wenq RDY iso sae_raw wlcopy pre_n wloff wloff_replica we sae busy iso_fb vvdd VSS ctrl
 xdec a0q a1q a2q a3q wloff wloff_replica iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 + wl14 wl15 wlsum wlcopy vvdd VSS decoder
 

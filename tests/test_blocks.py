@@ -4,7 +4,8 @@ from vicrep import blocks
 
 TOP = """.include column.spice
 .subckt vicrep CLK VDD VSS
-xreg_a0 A0 CLK vvdd a0q a0qn vvdd VSS dff
+xclkbuf CLK clkl vvdd VSS clkbuf
+xreg_a0 A0 clkl vvdd a0q a0qn vvdd VSS dff
 xctrl CLK a0q sae
 + vvdd VSS ctrl
 xdout0 out0 Q0 VDD VSS dout
@@ -15,13 +16,14 @@ xheader VDD vvdd sleep VSS header
 
 def test_each_block_gets_its_own_supply_nets_behind_a_sense_source():
     text, used = blocks.split_supplies(TOP, "spice", "build/blocks")
-    assert "xreg_a0 A0 CLK vvdd_registers a0q a0qn vvdd_registers VSS dff" in text
+    assert "xclkbuf CLK clkl vvdd_clock VSS clkbuf" in text
+    assert "xreg_a0 A0 clkl vvdd_registers a0q a0qn vvdd_registers VSS dff" in text
     assert "xctrl CLK a0q sae vvdd_ctrl VSS ctrl" in text
     assert "xdout0 out0 Q0 vdd_dout VSS dout" in text
     assert "xheader vdd_header vvdd sleep VSS header" in text
     assert "vsense_registers_vvdd vvdd vvdd_registers 0" in text and "vsense_dout_vdd VDD vdd_dout 0" in text
     assert ".include ../../spice/column.spice" in text
-    assert used == {"registers": {"vvdd"}, "ctrl": {"vvdd"}, "dout": {"vdd"}, "header": {"vdd"}}
+    assert used == {"clock": {"vvdd"}, "registers": {"vvdd"}, "ctrl": {"vvdd"}, "dout": {"vdd"}, "header": {"vdd"}}
 
 
 def test_the_header_power_excludes_what_the_gated_blocks_draw():

@@ -5,6 +5,7 @@ import os
 import sys
 
 GROUPS = [
+    ("xclkbuf", "clock"),
     ("xreg_", "registers"),
     ("xctrl", "ctrl"),
     ("xdec", "decoder"),

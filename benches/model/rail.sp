@@ -2,8 +2,8 @@ vicrep model block: charge of the gated rail's loads
 * the gated rail ramps from 0 to vdd in about the time that the header takes, with the
 * pins as they stand in a wake-up (CLK low, CEN high, RDY low, ISO high). Each group of
 * loads draws its charge through its own 0 V sense source: one input register, one
-* column, and the rest (control, decoder, replica core and the detector's filter). The
-* bench scales the register and the column by their counts in the macro
+* column, and the rest (clock buffer, control, decoder, replica core and the detector's
+* filter). The bench scales the register and the column by their counts in the macro
 
 .include spice/decoder.spice
 .include spice/column.spice
@@ -24,9 +24,10 @@ vs_reg rail rail_reg 0
 vs_col rail rail_col 0
 vs_rest rail rail_rest 0
 
-xreg 0 0 rail_reg reg_q reg_qn rail_reg 0 dff
+xclkbuf 0 clkl rail_rest 0 clkbuf
+xreg 0 clkl rail_reg reg_q reg_qn rail_reg 0 dff
 
-xctrl 0 vdd 0 0 vdd sae_raw wlcopy pre_n wloff wloff_replica we sae busy iso_fb rail_rest 0 ctrl
+xctrl clkl vdd 0 0 vdd sae_raw wlcopy pre_n wloff wloff_replica we sae busy iso_fb rail_rest 0 ctrl
 xdec 0 0 0 0 wloff wloff_replica vdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14
 + wl15 wlsum wlcopy rail_rest 0 decoder
 xcore wlsum iadj1 iadj2 iadj3 iadj4 pre_n sae_raw rail_rest vdd 0 rcore

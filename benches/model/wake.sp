@@ -32,7 +32,8 @@ vin in 0 pwl(0 0 3n 0 3.1n {vdd})
 xpgood in pd pgood vdd 0 pgood
 
 * ISO and RDY loads
-xctrl 0 vdd 0 rdy iso 0 wlcopy pre_n wloff wloff_replica we sae busy iso_fb vvdd 0 ctrl
+xclkbuf 0 clkl vvdd 0 clkbuf
+xctrl clkl vdd 0 rdy iso 0 wlcopy pre_n wloff wloff_replica we sae busy iso_fb vvdd 0 ctrl
 xdec 0 0 0 0 wloff wloff_replica iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14
 + wl15 wlsum wlcopy vvdd 0 decoder
 xdout0 vvdd vvdd iso q0 vdd 0 dout
