@@ -35,6 +35,8 @@ xdut clk cen wen a0 vdd 0 data iadj1 iadj2 iadj3 iadj4 sae we wl out outb vdd 0 
 * start idle with the cycle flop clear, the wordlines off, and the cell holding 0
 .ic v(xdut.xfront.xctrl.x1.sc)={vdd} v(xdut.xfront.xctrl.stop)={vdd} v(xdut.xfront.xctrl.run)=0
 .ic v(xdut.xfront.xcol.xcell0.q)=0 v(xdut.xfront.xcol.xcell0.qb)={vdd}
+* the previous cycle was a read, WEN_Q high
+.ic v(xdut.xfront.xreg_wen.sc)=0
 
 * split of the selected column, positive as BL falls
 bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
