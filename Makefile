@@ -5,6 +5,7 @@ export TMPDIR := /tmp
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+WIRED := build/netlist/dbd_wired.spice build/netlist/dbd_stacked_wired.spice
 SCHEDULES := $(basename $(notdir $(wildcard benches/*.seq)))
 STIMULI := $(SCHEDULES:%=build/stimulus/%.spice)
 SEQUENCER := build/sequencer/sequencer.spice
@@ -19,7 +20,7 @@ all: read
 
 build: netlists stimuli sequencer layout model
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(WIRED)
 
 stimuli: $(STIMULI)
 
@@ -32,6 +33,14 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@, see $(@D)/$*.log"; exit 1; }
+
+# the path-B copies of both drivers carry the drawn core's wire on their inner nets
+build/netlist/%_wired.spice: build/netlist/%.spice spice/%_wire.spice
+	{ sed -n '/^\.subckt $* /,/^\.ends/p' $< | sed -e 's/^\.subckt $* /.subckt $*_wired /' -e '/^\.ends/d'; cat spice/$*_wire.spice; echo '.ends'; } > $@
+	@grep -q '^\.subckt $*_wired ' $@ || { echo "no .subckt $*_wired in $@"; exit 1; }
+	@for net in $$(awk '/^c/ { print $$2 }' spice/$*_wire.spice); do \
+	  awk -v net=$$net '/^X/ { for (i = 2; i <= 5; i++) if ($$i == net) found = 1 } END { exit !found }' $< \
+	    || { echo "$$net in spice/$*_wire.spice is no net of $*"; rm -f $@; exit 1; }; done
 
 $(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl vicrep/gates.py
 	@mkdir -p $(@D)

@@ -1,10 +1,11 @@
 vicrep path B with the proposed and the stacked replica driver
-* one read of row 0 through the split netlist, once with each driver, both cores in
-* schematic with the same loads; path B is CLK to SAE, and each sample draws its own
-* mismatch for both copies
+* one read of row 0; one front launches both replica rows, so its mismatch is common
+* to the two paths, and each core fires an SAE stage of its own on equal loads
 
-.include spice/readpath.spice
+.include spice/pathb.spice
 .include benches/iadj.inc
+* step cap: halving it from 5 ps moved every figure by under 0.3 ps and 0.1 mV at ss_cold
+.param tmax=5p
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
@@ -15,41 +16,65 @@ viadj2 iadj2 0 {iadj2}
 viadj3 iadj3 0 {iadj3}
 viadj4 iadj4 0 {iadj4}
 
-* inputs through kit buffers on the bench supply, one set per copy
+* inputs through kit buffers on the bench supply
 vbench vbench 0 {vdd}
 vclk_src clk_src 0 pwl(0 0 1n 0 1.1n {vdd})
 vcen_src cen_src 0 0
 vwen_src wen_src 0 {vdd}
 va0_src a0_src 0 0
 vdata_src data_src 0 0
-xbuf_clk_p clk_src 0 0 vbench vbench clk_p sky130_fd_sc_hd__buf_2
-xbuf_cen_p cen_src 0 0 vbench vbench cen_p sky130_fd_sc_hd__buf_2
-xbuf_wen_p wen_src 0 0 vbench vbench wen_p sky130_fd_sc_hd__buf_2
-xbuf_a0_p a0_src 0 0 vbench vbench a0_p sky130_fd_sc_hd__buf_2
-xbuf_data_p data_src 0 0 vbench vbench data_p sky130_fd_sc_hd__buf_2
-xbuf_clk_s clk_src 0 0 vbench vbench clk_s sky130_fd_sc_hd__buf_2
-xbuf_cen_s cen_src 0 0 vbench vbench cen_s sky130_fd_sc_hd__buf_2
-xbuf_wen_s wen_src 0 0 vbench vbench wen_s sky130_fd_sc_hd__buf_2
-xbuf_a0_s a0_src 0 0 vbench vbench a0_s sky130_fd_sc_hd__buf_2
-xbuf_data_s data_src 0 0 vbench vbench data_s sky130_fd_sc_hd__buf_2
+xbuf_clk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+xbuf_cen cen_src 0 0 vbench vbench cen sky130_fd_sc_hd__buf_2
+xbuf_wen wen_src 0 0 vbench vbench wen sky130_fd_sc_hd__buf_2
+xbuf_a0 a0_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
+xbuf_data data_src 0 0 vbench vbench data sky130_fd_sc_hd__buf_2
 
 * RDY high, ISO low
-xprop clk_p cen_p wen_p a0_p vdd 0 data_p iadj1 iadj2 iadj3 iadj4 sae_p we_p wl_p out_p outb_p vdd 0 readpath_unstacked
-xstack clk_s cen_s wen_s a0_s vdd 0 data_s iadj1 iadj2 iadj3 iadj4 sae_s we_s wl_s out_s outb_s vdd 0 readpath_stacked
+xdut clk cen wen a0 vdd 0 data iadj1 iadj2 iadj3 iadj4 sae sae_ref we wl out outb vdd 0 pathb_pair
 
 * start idle with the cycle flop clear, the wordlines off, and the cell holding 0
-.ic v(xprop.xfront.xctrl.x1.sc)={vdd} v(xprop.xfront.xctrl.stop)={vdd} v(xprop.xfront.xctrl.run)=0
-.ic v(xprop.xfront.xcol.xcell0.q)=0 v(xprop.xfront.xcol.xcell0.qb)={vdd}
-.ic v(xstack.xfront.xctrl.x1.sc)={vdd} v(xstack.xfront.xctrl.stop)={vdd} v(xstack.xfront.xctrl.run)=0
-.ic v(xstack.xfront.xcol.xcell0.q)=0 v(xstack.xfront.xcol.xcell0.qb)={vdd}
+.ic v(xdut.xfront.xctrl.x1.sc)={vdd} v(xdut.xfront.xctrl.stop)={vdd} v(xdut.xfront.xctrl.run)=0
+.ic v(xdut.xfront.xcol.xcell0.q)=0 v(xdut.xfront.xcol.xcell0.qb)={vdd}
 
-.save v(clk_p) v(clk_s) v(sae_p) v(sae_s)
-.tran 20p 4n
+* split of the selected column, positive as BL falls
+bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 
-.meas tran t_clk_p when v(clk_p)='vdd/2' rise=1
-.meas tran t_sae_p when v(sae_p)='vdd/2' rise=1
-.meas tran t_clk_s when v(clk_s)='vdd/2' rise=1
-.meas tran t_sae_s when v(sae_s)='vdd/2' rise=1
-.meas tran proposed_ps param='1e12*(t_sae_p - t_clk_p)'
-.meas tran stacked_ps param='1e12*(t_sae_s - t_clk_s)'
+.save v(clk) v(sae) v(sae_ref) v(split) v(wl) v(xdut.wlsum) v(xdut.wlsum_ref)
+.save v(xdut.sae_raw) v(xdut.sae_raw_ref) v(xdut.xfront.busy) v(xdut.xfront.xctrl.wlen_lead)
+.tran 20p 4n 0 {tmax}
+
+.meas tran t_clk when v(clk)='vdd/2' rise=1
+.meas tran t_sae when v(sae)='vdd/2' rise=1
+.meas tran t_sae_ref when v(sae_ref)='vdd/2' rise=1
+.meas tran proposed_ps param='1e12*(t_sae - t_clk)'
+.meas tran stacked_ps param='1e12*(t_sae_ref - t_clk)'
+
+* common segments from the CLK pin
+.meas tran t_busy when v(xdut.xfront.busy)='vdd/2' rise=1
+.meas tran t_tap when v(xdut.xfront.xctrl.wlen_lead)='vdd/2' rise=1
+.meas tran clk_to_busy_ps param='1e12*(t_busy - t_clk)'
+.meas tran busy_to_tap_ps param='1e12*(t_tap - t_busy)'
+
+* each copy from the tap to its SAE
+.meas tran t_wlsum when v(xdut.wlsum)='vdd/2' rise=1
+.meas tran t_wlsum_ref when v(xdut.wlsum_ref)='vdd/2' rise=1
+.meas tran t_trip when v(xdut.sae_raw)='vdd/2' rise=1
+.meas tran t_trip_ref when v(xdut.sae_raw_ref)='vdd/2' rise=1
+.meas tran proposed_tap_to_wlsum_ps param='1e12*(t_wlsum - t_tap)'
+.meas tran stacked_tap_to_wlsum_ps param='1e12*(t_wlsum_ref - t_tap)'
+.meas tran proposed_wlsum_to_trip_ps param='1e12*(t_trip - t_wlsum)'
+.meas tran stacked_wlsum_to_trip_ps param='1e12*(t_trip_ref - t_wlsum_ref)'
+.meas tran proposed_trip_to_sae_ps param='1e12*(t_sae - t_trip)'
+.meas tran stacked_trip_to_sae_ps param='1e12*(t_sae_ref - t_trip_ref)'
+
+* split of the one real column at each SAE
+.meas tran split_at_sae find v(split) when v(sae)='vdd/2' rise=1
+.meas tran split_at_sae_ref find v(split) when v(sae_ref)='vdd/2' rise=1
+.meas tran proposed_split_mv param='1e3*split_at_sae'
+.meas tran stacked_split_mv param='1e3*split_at_sae_ref'
+
+* path A for reference
+.meas tran t_wl when v(wl)='vdd/2' rise=1
+.meas tran t_split when v(split)='0.1*vdd' rise=1
+.meas tran path_a_ps param='1e12*(t_split - t_clk)'
 .end

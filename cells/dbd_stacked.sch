@@ -168,75 +168,65 @@ C {devices/lab_pin.sym} 1720 810 0 0 {name=l117 lab=g2_4}
 C {devices/lab_pin.sym} 1680 840 0 0 {name=l118 lab=g1_4}
 C {devices/lab_pin.sym} 1720 870 0 0 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 1720 840 0 0 {name=l120 lab=VSS}
-T {stacked branches} -220 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1040 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1010 0 0 {name=l121 lab=DBL}
-C {devices/lab_pin.sym} -120 1040 0 0 {name=l122 lab=g2_0}
-C {devices/lab_pin.sym} -80 1070 0 0 {name=l123 lab=z0}
-C {devices/lab_pin.sym} -80 1040 0 0 {name=l124 lab=VSS}
-T {PG type, a cell pass gate} -60 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=M32 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1010 0 0 {name=l125 lab=z0}
-C {devices/lab_pin.sym} 240 1040 0 0 {name=l126 lab=VDD}
-C {devices/lab_pin.sym} 280 1070 0 0 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 280 1040 0 0 {name=l128 lab=VSS}
-T {PD type, a cell pull-down} 300 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1040 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1010 0 0 {name=l129 lab=DBL}
-C {devices/lab_pin.sym} 600 1040 0 0 {name=l130 lab=g2_1}
-C {devices/lab_pin.sym} 640 1070 0 0 {name=l131 lab=z1}
-C {devices/lab_pin.sym} 640 1040 0 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 1040 0 0 {name=M34 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1010 0 0 {name=l133 lab=z1}
-C {devices/lab_pin.sym} 960 1040 0 0 {name=l134 lab=VDD}
-C {devices/lab_pin.sym} 1000 1070 0 0 {name=l135 lab=VSS}
-C {devices/lab_pin.sym} 1000 1040 0 0 {name=l136 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 1040 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 1010 0 0 {name=l137 lab=DBL}
-C {devices/lab_pin.sym} 1320 1040 0 0 {name=l138 lab=g2_2}
-C {devices/lab_pin.sym} 1360 1070 0 0 {name=l139 lab=z2}
-C {devices/lab_pin.sym} 1360 1040 0 0 {name=l140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=M36 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1010 0 0 {name=l141 lab=z2}
-C {devices/lab_pin.sym} 1680 1040 0 0 {name=l142 lab=VDD}
-C {devices/lab_pin.sym} 1720 1070 0 0 {name=l143 lab=VSS}
-C {devices/lab_pin.sym} 1720 1040 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1240 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1210 0 0 {name=l145 lab=DBL}
-C {devices/lab_pin.sym} -120 1240 0 0 {name=l146 lab=g2_3}
-C {devices/lab_pin.sym} -80 1270 0 0 {name=l147 lab=z3}
-C {devices/lab_pin.sym} -80 1240 0 0 {name=l148 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1240 0 0 {name=M38 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1210 0 0 {name=l149 lab=z3}
-C {devices/lab_pin.sym} 240 1240 0 0 {name=l150 lab=VDD}
-C {devices/lab_pin.sym} 280 1270 0 0 {name=l151 lab=VSS}
-C {devices/lab_pin.sym} 280 1240 0 0 {name=l152 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1240 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1210 0 0 {name=l153 lab=DBL}
-C {devices/lab_pin.sym} 600 1240 0 0 {name=l154 lab=g2_4}
-C {devices/lab_pin.sym} 640 1270 0 0 {name=l155 lab=z4}
-C {devices/lab_pin.sym} 640 1240 0 0 {name=l156 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 1240 0 0 {name=M40 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1210 0 0 {name=l157 lab=z4}
-C {devices/lab_pin.sym} 960 1240 0 0 {name=l158 lab=VDD}
-C {devices/lab_pin.sym} 1000 1270 0 0 {name=l159 lab=VSS}
-C {devices/lab_pin.sym} 1000 1240 0 0 {name=l160 lab=VSS}
+T {stacked branches, each a pass gate on a pull-down, the pull-downs cut off by the trip buffer} -220 960 0 0 0.2 0.2 {}
+T {two branches on the base enable and none on the IADJ enables, whose gates stay as load. At the low band code one cell-sized branch per enable would already outrun the proposed driver, so two branches at 1.27 cell widths match its mean path B and split at ss_cold} -220 920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1040 0 0 {name=M31 L=0.15 W=0.535 nf=1 mult=1 ad=0.1552 as=0.1552 pd=1.65 ps=1.65 nrd=0.5421 nrs=0.5421 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1010 0 0 {name=l1001 lab=DBL}
+C {devices/lab_pin.sym} -120 1040 0 0 {name=l1002 lab=g2_0}
+C {devices/lab_pin.sym} -80 1070 0 0 {name=l1003 lab=z0}
+C {devices/lab_pin.sym} -80 1040 0 0 {name=l1004 lab=VSS}
+T {PG type, the cell pass gate widened} -60 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=M32 L=0.15 W=0.815 nf=1 mult=1 ad=0.2363 as=0.2363 pd=2.21 ps=2.21 nrd=0.3558 nrs=0.3558 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1010 0 0 {name=l1005 lab=z0}
+C {devices/lab_pin.sym} 240 1040 0 0 {name=l1006 lab=tripb}
+C {devices/lab_pin.sym} 280 1070 0 0 {name=l1007 lab=VSS}
+C {devices/lab_pin.sym} 280 1040 0 0 {name=l1008 lab=VSS}
+T {PD type, the cell pull-down widened} 300 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1040 0 0 {name=M33 L=0.15 W=0.535 nf=1 mult=1 ad=0.1552 as=0.1552 pd=1.65 ps=1.65 nrd=0.5421 nrs=0.5421 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1010 0 0 {name=l1009 lab=DBL}
+C {devices/lab_pin.sym} 600 1040 0 0 {name=l1010 lab=g2_0}
+C {devices/lab_pin.sym} 640 1070 0 0 {name=l1011 lab=z1}
+C {devices/lab_pin.sym} 640 1040 0 0 {name=l1012 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1040 0 0 {name=M34 L=0.15 W=0.815 nf=1 mult=1 ad=0.2363 as=0.2363 pd=2.21 ps=2.21 nrd=0.3558 nrs=0.3558 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1010 0 0 {name=l1013 lab=z1}
+C {devices/lab_pin.sym} 960 1040 0 0 {name=l1014 lab=tripb}
+C {devices/lab_pin.sym} 1000 1070 0 0 {name=l1015 lab=VSS}
+C {devices/lab_pin.sym} 1000 1040 0 0 {name=l1016 lab=VSS}
 T {dummy bitline precharge} -220 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1440 0 0 {name=M41 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1410 0 0 {name=l161 lab=VDD}
-C {devices/lab_pin.sym} -120 1440 0 0 {name=l162 lab=PRE_N}
-C {devices/lab_pin.sym} -80 1470 0 0 {name=l163 lab=DBL}
-C {devices/lab_pin.sym} -80 1440 0 0 {name=l164 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1440 0 0 {name=M35 L=0.25 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1410 0 0 {name=l1017 lab=VDD}
+C {devices/lab_pin.sym} -120 1440 0 0 {name=l1018 lab=PRE_N}
+C {devices/lab_pin.sym} -80 1470 0 0 {name=l1019 lab=DBL}
+C {devices/lab_pin.sym} -80 1440 0 0 {name=l1020 lab=VDD}
 T {Pr} -60 1490 0 0 0.15 0.15 {}
-T {trip inverter} -220 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1640 0 0 {name=M42 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1610 0 0 {name=l165 lab=VDD}
-C {devices/lab_pin.sym} -120 1640 0 0 {name=l166 lab=DBL}
-C {devices/lab_pin.sym} -80 1670 0 0 {name=l167 lab=SAE_RAW}
-C {devices/lab_pin.sym} -80 1640 0 0 {name=l168 lab=VDD}
-T {wide pull-up and long pull-down lift the trip point} -60 1690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1640 0 0 {name=M43 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1610 0 0 {name=l169 lab=SAE_RAW}
-C {devices/lab_pin.sym} 240 1640 0 0 {name=l170 lab=DBL}
-C {devices/lab_pin.sym} 280 1670 0 0 {name=l171 lab=VSS}
-C {devices/lab_pin.sym} 280 1640 0 0 {name=l172 lab=VSS}
+T {trip inverter and buffer as in the proposed driver} -220 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1640 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1610 0 0 {name=l1021 lab=VDD}
+C {devices/lab_pin.sym} -120 1640 0 0 {name=l1022 lab=DBL}
+C {devices/lab_pin.sym} -80 1670 0 0 {name=l1023 lab=trip}
+C {devices/lab_pin.sym} -80 1640 0 0 {name=l1024 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1640 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1610 0 0 {name=l1025 lab=trip}
+C {devices/lab_pin.sym} 240 1640 0 0 {name=l1026 lab=DBL}
+C {devices/lab_pin.sym} 280 1670 0 0 {name=l1027 lab=VSS}
+C {devices/lab_pin.sym} 280 1640 0 0 {name=l1028 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1610 0 0 {name=l1029 lab=VDD}
+C {devices/lab_pin.sym} 600 1640 0 0 {name=l1030 lab=trip}
+C {devices/lab_pin.sym} 640 1670 0 0 {name=l1031 lab=tripb}
+C {devices/lab_pin.sym} 640 1640 0 0 {name=l1032 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1640 0 0 {name=M39 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1610 0 0 {name=l1033 lab=tripb}
+C {devices/lab_pin.sym} 960 1640 0 0 {name=l1034 lab=trip}
+C {devices/lab_pin.sym} 1000 1670 0 0 {name=l1035 lab=VSS}
+C {devices/lab_pin.sym} 1000 1640 0 0 {name=l1036 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 1640 0 0 {name=M40 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1610 0 0 {name=l1037 lab=VDD}
+C {devices/lab_pin.sym} 1320 1640 0 0 {name=l1038 lab=tripb}
+C {devices/lab_pin.sym} 1360 1670 0 0 {name=l1039 lab=SAE_RAW}
+C {devices/lab_pin.sym} 1360 1640 0 0 {name=l1040 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1640 0 0 {name=M41 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1610 0 0 {name=l1041 lab=SAE_RAW}
+C {devices/lab_pin.sym} 1680 1640 0 0 {name=l1042 lab=tripb}
+C {devices/lab_pin.sym} 1720 1670 0 0 {name=l1043 lab=VSS}
+C {devices/lab_pin.sym} 1720 1640 0 0 {name=l1044 lab=VSS}

@@ -1,6 +1,5 @@
 .include decoder.spice
 .include dummy_column.spice
-.include replica_cores.spice
 .include column.spice
 
 .subckt readfront CLK CEN WEN A0 RDY ISO DATA WLSUM PRE_N SAE_RAW SAE WE WL OUT OUTB VVDD VDD VSS
@@ -79,15 +78,3 @@ xheader VDD vvdd VSS VSS header
 xfront CLK CEN WEN A0 RDY ISO DATA wlsum pre_n sae_raw SAE WE WL OUT OUTB vvdd VDD VSS readfront
 xcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw vvdd VDD VSS rcore
 .ends readpath
-
-.subckt readpath_unstacked CLK CEN WEN A0 RDY ISO DATA IADJ1 IADJ2 IADJ3 IADJ4 SAE WE WL OUT OUTB VDD VSS
-xheader VDD vvdd VSS VSS header
-xfront CLK CEN WEN A0 RDY ISO DATA wlsum pre_n sae_raw SAE WE WL OUT OUTB vvdd VDD VSS readfront
-xcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw vvdd VDD VSS rcore_unstacked
-.ends readpath_unstacked
-
-.subckt readpath_stacked CLK CEN WEN A0 RDY ISO DATA IADJ1 IADJ2 IADJ3 IADJ4 SAE WE WL OUT OUTB VDD VSS
-xheader VDD vvdd VSS VSS header
-xfront CLK CEN WEN A0 RDY ISO DATA wlsum pre_n sae_raw SAE WE WL OUT OUTB vvdd VDD VSS readfront
-xcore wlsum IADJ1 IADJ2 IADJ3 IADJ4 pre_n sae_raw vvdd VDD VSS rcore_stacked
-.ends readpath_stacked
