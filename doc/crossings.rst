@@ -244,95 +244,128 @@ undefined. Failed points stay in the table with their reason and are left out
 of the choice.
 
 The summary and the table below are those two files from the run on commit
-ae4f30a, with the drawn replica core extracted and every other block from its
-schematic, one ngspice thread a run. The 60 runs took 24 CPU-minutes and 12
-minutes of wall time, and signoff exited 0 for every one of them.
+0680760, with the drawn replica core extracted and every other block from its
+schematic, one ngspice thread a run. The 60 runs took 18 CPU-minutes and 9.4
+minutes of wall time, and signoff exited 0 for every one of them. The local
+clock buffer and the WE gating that came after that commit change neither
+path's structure after BUSY, and the sweep was not repeated on them.
 
-4 of 60 points failed:
+2 of 60 points failed:
 
-- ff, 1.62 V, -20 C: race lost in the mean
-- ff, 1.62 V, 27 C: race lost in the mean
-- ff, 1.74 V, -20 C: race lost in the mean
-- ff, 1.74 V, 27 C: race lost in the mean
+- ff, 1.86 V, -20 C: race lost in the mean
+- ff, 1.98 V, -20 C: race lost in the mean
 
-The criterion is largest at ff, 1.62 V, 85 C (criterion 4047641, B - A 0.6 ps).
+The criterion is largest at ff, 1.74 V, -20 C (criterion 3394646, B - A 0.7 ps).
 
-52 of the 56 points with a criterion lie above that of ss_cold (911).
+52 of the 58 points with a criterion lie above that of ss_cold (2162).
 
-=======  ============  =========  =========  =========================================
-Process  Largest at    Criterion  B - A, ps  Above ss_cold
-=======  ============  =========  =========  =========================================
-tt       1.74 V, 85 C  9495       12.0       all 12
-ss       1.74 V, 85 C  2167       30.6       1.62, 1.74, 1.86 and 1.98 V (27 and 85 C)
-ff       1.62 V, 85 C  4047641    0.6        all 8 with a criterion
-sf       1.62 V, 85 C  21220      9.0        all 12
-fs       1.74 V, 85 C  5882       15.8       all 12
-=======  ============  =========  =========  =========================================
+=======  =============  =========  =========  =========================================================
+Process  Largest at     Criterion  B - A, ps  Above ss_cold
+=======  =============  =========  =========  =========================================================
+tt       1.98 V, -20 C  59701      4.7        all 12
+ss       1.98 V, -20 C  8233       14.4       1.74 V (-20 and 27 C), 1.86 and 1.98 V (-20, 27 and 85 C)
+ff       1.74 V, -20 C  3394646    0.7        all 10 with a criterion
+sf       1.98 V, -20 C  39582      6.0        all 12
+fs       1.98 V, -20 C  34897      6.0        1.62 V (-20 C), 1.74, 1.86 and 1.98 V (-20, 27 and 85 C)
+=======  =============  =========  =========  =========================================================
 
 =======  ======  =======  ==========  ==========  =========  =========  =============================
 Process  VDD, V  Temp, C  Path A, ps  Path B, ps  B - A, ps  Split, mV  Criterion
 =======  ======  =======  ==========  ==========  =========  =========  =============================
-tt       1.62    -20      1392.4      1414.9      22.5       259.9      3888
-tt       1.62    27       1359.2      1378.4      19.2       237.2      5056
-tt       1.62    85       1333.2      1347.4      14.2       211.1      8922
-tt       1.74    -20      1175.0      1196.3      21.2       282.1      3119
-tt       1.74    27       1171.1      1186.5      15.5       244.5      5821
-tt       1.74    85       1166.3      1178.3      12.0       222.4      9495
-tt       1.86    -20      1026.3      1049.6      23.3       320.8      1989
-tt       1.86    27       1034.6      1054.3      19.8       288.8      2785
-tt       1.86    85       1044.1      1060.3      16.2       260.7      4208
-tt       1.98    -20      915.0       936.1       21.1       335.1      1926
-tt       1.98    27       931.5       949.2       17.7       301.4      2823
-tt       1.98    85       950.8       964.6       13.8       269.3      4820
-ss       1.62    -20      1711.3      1768.9      57.6       353.8      911
-ss       1.62    27       1665.4      1713.7      48.3       308.1      1222
-ss       1.62    85       1627.0      1665.2      38.2       265.0      1857
-ss       1.74    -20      1419.4      1467.9      48.5       367.4      886
-ss       1.74    27       1415.0      1453.8      38.8       314.2      1364
-ss       1.74    85       1407.7      1438.3      30.6       271.9      2167
-ss       1.86    -20      1223.5      1271.8      48.3       408.2      666
-ss       1.86    27       1235.8      1276.8      41.0       355.8      941
-ss       1.86    85       1247.7      1282.2      34.5       312.7      1344
-ss       1.98    -20      1081.3      1122.4      41.1       413.8      720
-ss       1.98    27       1103.4      1138.8      35.5       365.5      998
-ss       1.98    85       1126.8      1156.2      29.5       321.0      1501
-ff       1.62    -20      1154.3      1149.2      -5.1       136.2      failed: race lost in the mean
-ff       1.62    27       1139.0      1134.7      -4.3       142.5      failed: race lost in the mean
-ff       1.62    85       1126.4      1126.9      0.6        164.3      4047641
-ff       1.74    -20      990.2       986.9       -3.3       154.2      failed: race lost in the mean
-ff       1.74    27       991.7       989.6       -2.1       162.5      failed: race lost in the mean
-ff       1.74    85       995.1       996.1       1.0        178.6      1040506
-ff       1.86    -20      872.4       874.9       2.5        203.5      119151
-ff       1.86    27       883.8       887.3       3.5        207.3      63511
-ff       1.86    85       897.2       902.7       5.5        216.2      26639
-ff       1.98    -20      785.0       787.9       2.9        220.0      72640
-ff       1.98    27       802.1       805.8       3.7        223.3      47140
-ff       1.98    85       821.8       826.4       4.7        226.5      31141
-sf       1.62    -20      1431.1      1451.4      20.3       264.5      5030
-sf       1.62    27       1365.7      1380.7      15.0       231.4      8391
-sf       1.62    85       1312.4      1321.4      9.0        199.3      21220
-sf       1.74    -20      1190.6      1211.8      21.2       299.6      3219
-sf       1.74    27       1168.2      1181.8      13.6       247.0      7475
-sf       1.74    85       1144.3      1153.5      9.2        217.8      15596
-sf       1.86    -20      1030.8      1054.0      23.2       343.0      2020
-sf       1.86    27       1025.7      1044.2      18.4       298.4      3157
-sf       1.86    85       1022.8      1036.6      13.8       260.3      5567
-sf       1.98    -20      913.8       935.6       21.8       362.5      1795
-sf       1.98    27       921.4       938.6       17.2       314.5      2929
-sf       1.98    85       930.5       943.0       12.5       272.8      5583
-fs       1.62    -20      1393.3      1420.8      27.5       257.1      2614
-fs       1.62    27       1385.4      1410.7      25.3       239.8      3051
-fs       1.62    85       1381.0      1401.8      20.8       219.4      4496
-fs       1.74    -20      1183.4      1206.5      23.1       270.0      2671
-fs       1.74    27       1195.8      1214.7      18.9       244.5      4070
-fs       1.74    85       1207.0      1222.8      15.8       226.8      5882
-fs       1.86    -20      1036.5      1061.8      25.3       307.0      1721
-fs       1.86    27       1056.7      1079.7      23.0       285.4      2155
-fs       1.86    85       1078.1      1098.0      19.9       262.6      3004
-fs       1.98    -20      926.2       948.2       22.0       318.1      1821
-fs       1.98    27       952.2       971.6       19.4       294.1      2448
-fs       1.98    85       979.8       995.9       16.1       269.3      3760
+tt       1.62    -20      1723.2      1744.7      21.5       255.6      6504
+tt       1.62    27       1696.9      1723.0      26.1       263.5      4292
+tt       1.62    85       1678.5      1706.0      27.5       256.5      3800
+tt       1.74    -20      1461.5      1476.4      14.9       250.2      9772
+tt       1.74    27       1467.3      1484.0      16.7       250.5      7789
+tt       1.74    85       1473.3      1493.7      20.4       256.3      5288
+tt       1.86    -20      1280.0      1288.2      8.2        234.1      24644
+tt       1.86    27       1299.5      1311.1      11.6       246.8      12618
+tt       1.86    85       1320.5      1335.7      15.1       255.8      7705
+tt       1.98    -20      1146.0      1150.7      4.7        228.7      59701
+tt       1.98    27       1173.9      1181.6      7.7        242.9      23273
+tt       1.98    85       1204.1      1215.0      11.0       254.7      12179
+ss       1.62    -20      2018.0      2061.9      43.9       311.5      2162
+ss       1.62    27       1978.0      2026.6      48.7       309.0      1694
+ss       1.62    85       1947.0      1998.8      51.8       299.1      1450
+ss       1.74    -20      1689.4      1721.2      31.8       304.8      2881
+ss       1.74    27       1693.5      1727.3      33.8       296.9      2566
+ss       1.74    85       1696.3      1733.2      37.0       291.7      2152
+ss       1.86    -20      1465.9      1487.2      21.2       288.4      4828
+ss       1.86    27       1488.8      1513.0      24.2       288.7      3856
+ss       1.86    85       1510.4      1538.2      27.8       289.1      3000
+ss       1.98    -20      1303.0      1317.4      14.4       277.2      8233
+ss       1.98    27       1335.8      1353.3      17.5       282.6      5937
+ss       1.98    85       1369.7      1390.6      20.9       286.4      4340
+ff       1.62    -20      1478.1      1483.6      5.5        190.7      73293
+ff       1.62    27       1469.7      1480.1      10.4       211.3      19996
+ff       1.62    85       1462.6      1478.7      16.1       229.8      8374
+ff       1.74    -20      1271.0      1271.6      0.7        178.2      3394646
+ff       1.74    27       1281.8      1287.4      5.5        204.2      53767
+ff       1.74    85       1293.9      1306.0      12.1       233.3      11466
+ff       1.86    -20      1122.5      1120.9      -1.6       175.3      failed: race lost in the mean
+ff       1.86    27       1143.6      1146.9      3.3        206.0      122661
+ff       1.86    85       1168.0      1177.0      9.0        236.0      16822
+ff       1.98    -20      1012.5      1009.3      -3.2       174.3      failed: race lost in the mean
+ff       1.98    27       1040.0      1041.4      1.4        207.5      560575
+ff       1.98    85       1071.3      1077.8      6.5        237.9      27161
+sf       1.62    -20      1837.0      1857.6      20.6       265.8      8057
+sf       1.62    27       1770.8      1793.7      22.9       269.2      6036
+sf       1.62    85       1715.6      1739.3      23.7       261.5      5312
+sf       1.74    -20      1534.9      1550.0      15.0       262.7      10504
+sf       1.74    27       1517.0      1533.9      16.9       265.2      8148
+sf       1.74    85       1498.4      1516.9      18.5       262.7      6655
+sf       1.86    -20      1332.4      1342.6      10.1       253.8      17364
+sf       1.86    27       1334.5      1345.9      11.5       255.4      13676
+sf       1.86    85       1339.5      1353.8      14.3       263.2      8819
+sf       1.98    -20      1184.8      1190.7      6.0        242.1      39582
+sf       1.98    27       1201.0      1209.3      8.2        252.9      21391
+sf       1.98    85       1219.1      1230.2      11.1       264.2      12151
+fs       1.62    -20      1662.5      1692.0      29.4       263.4      3246
+fs       1.62    27       1665.2      1702.2      36.9       273.8      2079
+fs       1.62    85       1671.8      1709.1      37.3       262.7      2053
+fs       1.74    -20      1422.7      1441.5      18.8       252.5      5796
+fs       1.74    27       1445.5      1467.8      22.3       256.7      4266
+fs       1.74    85       1468.7      1495.1      26.3       260.5      3163
+fs       1.86    -20      1251.8      1262.3      10.5       238.0      14197
+fs       1.86    27       1283.2      1298.2      15.0       251.5      7413
+fs       1.86    85       1317.4      1336.0      18.6       258.2      5060
+fs       1.98    -20      1123.4      1129.5      6.0        232.0      34897
+fs       1.98    27       1160.5      1170.3      9.7        246.8      14316
+fs       1.98    85       1201.2      1214.2      13.0       255.7      8643
 =======  ======  =======  ==========  ==========  =========  =========  =============================
+
+The design does not keep the critical point at ``ss_cold``. With the lead built
+of copies of the fixed gates and the driver cut off at the trip, the split
+tracks the cell from ss to ff at 1.62 V and 85 C (312 and 230 mV nominal at
+code 0111), but the fast corner at -20 C keeps the least margin, and at 1.86
+and 1.98 V there the split at SAE (175 and 174 mV) stays under 10% of VDD. The
+project's own split rows stand at ff with 1.62 V and 85 C and at sf_hot, with
+50 samples each. The cold fast points have no row and stand in the pending
+list.
+
+Band codes at the crossings
+---------------------------
+
+The trim bench was run at the four crossings that share a band's code with the
+sign-off corners, one run each of ``signoff sim benches/crossings.toml trim
+--corner CROSSING --samples 0`` on commit d4001aa. The split in mV at each IADJ
+strength (the band's code 0111 in bold) and the room of that code and both
+neighbours inside the window:
+
+==========================  ====  ====  ====  =========  ====  ========
+Crossing                    0000  0001  0011  0111       1111  Room, mV
+==========================  ====  ====  ====  =========  ====  ========
+ss, 1.98 V, -20 C (high)    455   342   295   **277**    264   4.7
+ff, 1.62 V, 85 C (low)      363   272   238   **230**    223   60.9
+ff, 1.98 V, -20 C (high)    329   220   182   **174**    168   -29.7
+ss, 1.74 V, -20 C (mid)     481   369   322   **305**    291   -22.1
+==========================  ====  ====  ====  =========  ====  ========
+
+Two crossings hold the window and two do not. At 1.74 V the mid band's code
+leaves 305 mV at ss and -20 C, over the window's 300 mV, and at 1.98 V the
+high band's code leaves 174 mV at ff and -20 C, under 10% of VDD. The high
+band's spread from ss to ff at -20 C (103 mV at code 0111) is wider than its
+window (102 mV), so no one code holds it, and the pending list keeps the item.
 
 Not run
 -------

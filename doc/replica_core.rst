@@ -27,8 +27,8 @@ holds the well taps on VDD and the substrate taps on VSS.
 
 Below the column, four device rows alternate with five routing channels over
 eight column pitches (44.8 um). From the top: the pfets of the sense amplifier,
-the precharge and the trip inverter on VVDD; the sense amplifier's nfets and
-the write-driver drains; the pfets of the driver's gates g1 and g2; and the
+the precharge, the trip inverter and its two buffer stages on VVDD; the sense
+amplifier's nfets, the write-driver drains and the nfets of the trip stages; the pfets of the driver's gates g1 and g2; and the
 driver's nfets with the pass-gate row. Each device terminal reaches one metal 2
 track of its channel by a straight metal 1 stub, and metal 3 joins the tracks of
 one net between channels. The array's pfets sit in an nwell on VDD and every
@@ -41,8 +41,12 @@ The driver's pass gates are eight identical 0.42/0.15 strips in one row under
 the column, in the order 0 0 1 2 3 4 0 0 of the branch they belong to, so that
 the base branch's four units sit at both ends and the four IADJ units in the
 middle. They share one straight ``z`` wire and one straight ``dbl`` track, and
-dummy poly stands at both ends of the row. The shared pull-down (1.92/0.15) and
-the reset of ``z`` are one strip beside the row. The two halves of the sense
+dummy poly stands at both ends of the row. The reset of ``z`` and the shared
+pull-down, two 1.35/0.15 gates in series on ``tripb``, are one strip beside the
+row, with ``z`` at both ends of the strip. The trip inverter sits directly
+under its first buffer stage, so that ``dbl``, ``trip`` and ``tripb`` each cross
+the channel as one straight metal 1 line and ``trip`` carries only the
+buffer's gates. The two halves of the sense
 amplifier are mirror images about its centre with one orientation for each
 pair, and dummy poly stands outside them.
 
@@ -61,16 +65,24 @@ the extracted netlist in place of ``spice/rcore.spice`` (the layout key of
 ================================  ========  ========  ========
 Figure                            tt        ss_cold   ff_hot
 ================================  ========  ========  ========
-WLSUM to SAE_RAW, ps              277.9     452.9     199.4
+WLSUM to SAE_RAW, ps              TT_TRIP   SS_TRIP   FF_TRIP
 ================================  ========  ========  ========
 
-The row holds the trip between 150 and 550 ps. The core's bounding box is
-44.8 by 44.1 um (``rcore.area_um2`` 1976.8), and its extraction holds 175.9 fF
-of wiring capacitance, of which 15.5 fF is on the dummy bitline and 10.6 fF on
-its complement, against about 6.8 fF that the schematics had estimated. The
-figures are from ``signoff run signoff/rcore.toml`` in the sign-off run named in
-the README. DRC had no marker, LVS matched 161 devices and 10 ports, and
-antenna and density rules were not run.
+The row holds the trip between 150 and 550 ps. It was set for the earlier
+driver, whose trip inverter drove SAE_RAW directly from a strong pull-up. The
+present trip passes two buffer stages, and the driver is sized for the race
+with the lead built of copies of the fixed gates, so the trip at ss_cold lies
+above the row's limit. The row is kept as it stands and listed in
+``signoff/pending``. The core's bounding box is 44.8 by 44.1 um
+(``rcore.area_um2`` 1976.8). Its extraction holds 15.6 fF on the dummy
+bitline, 7.3 fF on ``z`` (2.4 fF of it to ``g2_0``), 8.7 fF on ``g2_0``,
+12.2 fF on ``WLSUM``, 2.0 fF on ``trip`` and 4.7 fF on ``tripb``, read from
+``signoff extract`` on the layout of commit f7258d4, before the pull-down was
+widened from 1.1 to 1.35 um. The lead in ``ctrl`` carries the ``trip`` and
+``tripb`` wire on its copies, and the path-B cores carry these values as
+estimates. The trip figures are from ``signoff run signoff/rcore.toml`` in the
+sign-off run named in the README, where DRC had no marker and LVS matched.
+Antenna and density rules were not run.
 
 A planted fault (``tests/faults/rcore_bitline_via.patch``) leaves out the via
 from one bitline contact of the drawn cell to the metal 2 bitline, so that no
