@@ -77,26 +77,31 @@ IADJ code per supply band
 The IADJ pins are tied once for the band that the supply lies in. Each code
 was chosen by the trim bench, which runs the split netlist at every driver
 strength and picks the code whose split at SAE, and that of both neighbouring
-codes, lies between 10% of VDD and 300 mV (raised to 270 to 408 mV at ss,
-1.62 V, -20 C for the split row's three sigma).
+codes, lies between 10% of VDD and 300 mV (raised to 247 to 385 mV at ss,
+1.62 V, -20 C for the split row's three sigma of 49.0 mV).
 
 =========  ===============  =========  ===============================
 Band       Supply           IADJ4..1   Corners that chose it
 =========  ===============  =========  ===============================
 low        1.62 to 1.74 V   0111       ss_cold, sf_hot, fs_cold
 mid        1.74 to 1.86 V   0111       tt
-high       1.86 to 1.98 V   0011       ff_hot
+high       1.86 to 1.98 V   0111       ff_hot
 =========  ===============  =========  ===============================
 
-The codes hold the window at the five sign-off corners but not at three
-crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.74 V and -20 C, ss at
-1.98 V and -20 C), which are listed as open.
+The codes hold the window at the five sign-off corners and at two crossings
+of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -20 C), but not at ss
+with 1.74 V and -20 C (305 mV) or at ff with 1.98 V and -20 C (174 mV), which
+are listed as open (the crossings record).
 
 Figures
 -------
 
-Every figure below comes from ``bash .ci/run`` in a clean clone of commit
-5d42647 (the run named in the README), unless its row names another run.
+The access, model-access and cycle rows, the CLK pin capacitance and the race
+margin come from ``bash .ci/run`` in a clean clone of commit 5c1301b (the run
+named in the README, which exited 2 on the race margin row). Every other
+figure below comes from the clean-clone run of commit 5d42647, before the
+replica tracking and the local clock were rebuilt, and was not refreshed here,
+unless its row names another run.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ff_hot (1.98 V,
 85 C), sf_hot (sf, 1.62 V, 85 C) and fs_cold (fs, 1.62 V, -20 C); in this kit
 sf is fast nfet and slow pfet. Macro figures are transistor simulations of the
@@ -115,10 +120,10 @@ state what the benches ran and the register characterisation measured.
 ====================================  ======  =======  ======  ======  =======  ================================
 Figure                                tt      ss_cold  ff_hot  sf_hot  fs_cold  Source and run
 ====================================  ======  =======  ======  ======  =======  ================================
-Read access, ns (limit 5)             1.52    2.33     1.15    1.85    1.91     extracted core, read bench
-Model access, ns                      1.45    2.26     1.09    1.76    1.84     model, model bench
-Cycle run at every corner, ns         10      10       10      10      10       read bench, 64 of 64 bits
-Cycle run at tt, ns                   5                                         checker, 512 of 512 bits
+Read access, ns (limit 5)             1.78    2.58     1.36    2.20    2.12     extracted core, read bench
+Model access, ns                      1.73    2.56     1.34    2.17    2.10     model, model bench
+Cycle run at every corner, ns         7       7        7       7       7        read bench, 64 of 64 bits
+Cycle run at tt, ns                   4                                         checker, 512 of 512 bits
 Register setup, ps                    147     261      93      204     155      dff alone, ``dff_char``
 Register hold, ps                     -43     -61      -33     -43     -59      dff alone, ``dff_char``
 Register CLK to Q, ps                 232     360      173     273     285      dff alone, ``dff_char``
@@ -127,9 +132,13 @@ RDY to first CLK in the bench, ns     0.40    0.62     0.29    0.50    0.46     
 
 The register rows come from ``signoff sim benches/dff_char.toml dff_char
 --corner CORNER`` on commit 8f256da, one flop driven by a sky130_fd_sc_hd__buf_2,
-and include none of the pin wiring. A and D must be stable from 0.3 ns
-before to 0.1 ns after the CLK edge at the pin, and the benches change them
-half a period before the edge.
+and include none of the pin wiring. At the pins the local clock buffer delays
+every register's clock by its own CLK to CLKL delay (164, 111 and 88 ps at
+ss_cold, tt and ff_hot, from runs made while the buffer was sized and not
+repeated in CI), so
+setup at the pin is shorter and hold longer by that much. A and D must be
+stable from 0.3 ns before to 0.2 ns after the CLK edge at the pin, and the
+benches change them half a period before the edge.
 
 PD may rise only after the last cycle has ended. CLK to BUSY falling in a
 write that flips every cell took at most 2.295 ns at fs_cold (``make
@@ -139,9 +148,11 @@ may come 1 ns later. The read bench launches its first read after a wake-up
 from RDY through a kit delay cell, 0.29 to 0.62 ns after RDY, and reads the
 word correctly at every corner.
 
-The CLK pin carries the clock inputs of the 22 flops (1.0 to 1.2 fF each in
-``dff_char``) and about 20 fF of wire in the schematic, about 45 fF in all.
-This is an estimate from those figures, not a bench's measurement.
+The CLK pin drives only the input stage of the local clock buffer. The read
+bench measures the charge into the pin over a rising edge and prints 4.6, 4.6,
+4.1, 4.7 and 4.2 fF at tt, ss_cold, ff_hot, sf_hot and fs_cold, with 2 fF of
+pin wire in the schematic. The PD setup of 2.8 ns and the RDY to CLK figures
+were measured before the clock buffer and the new lead and were not repeated.
 
 Power, retention and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -149,10 +160,10 @@ Power, retention and wake-up
 ==========================================  ======  =======  ======  ======  =======
 Figure                                      tt      ss_cold  ff_hot  sf_hot  fs_cold
 ==========================================  ======  =======  ======  ======  =======
-Power at 50 MHz, writes and reads, uW       329
-Retention current, VDD and every pin, uA                     0.203
+Power at 50 MHz, writes and reads, uW       365
+Retention current, VDD and every pin, uA                     0.210
 Array read back after power-down, bits                       256
-Wake-up, PD falling to RDY, ns (limit 20)   4.05    5.77     3.15    4.56    4.63
+Wake-up, PD falling to RDY, ns (limit 20)   4.06    5.78     3.12    4.56    4.63
 Gated rail at RDY, % of VDD                 99.97   99.98    99.94   99.96   99.97
 First read after wake-up, bits              16      16       16      16      16
 Gated rail as PD falls, mV                  1.8     1.7      1.3     2.6     1.8
@@ -202,24 +213,28 @@ Improvement in an eSRAM, Section 2, Section 4 and Appendix A.
 ==================================================  ===========
 Figure at ss_cold, 50 samples                       Value
 ==================================================  ===========
-Path A mean and sigma, ps                           1723.8, 40.1
-Path B mean and sigma, ps                           1780.2, 40.3
-Correlation of A and B                              0.942
-Mean margin mu_D, ps                                56.4
-Sigma of the difference sigma_D, ps                 13.7
-Margin for 3-sigma yield, 3 sigma_D, ps             41.0
-Mean margin less 3 sigma_D, ps (own row, min 0)     15.4
-Required mean margin by equation 3, ps              40.8
-Probability of meeting the race (equation 2)        0.999995
-Criterion mu_A mu_B / (mu_B - mu_A)^2               964
-Split at SAE, mean and sigma, mV                    352.8, 56.5
-Split at SAE, mean minus 3 sigma, mV (limit 100)    183.2
+Path A mean and sigma, ps                           2022.6, 15.1
+Path B mean and sigma, ps                           2061.4, 13.2
+Correlation of A and B                              0.53
+Mean margin mu_D, ps                                38.8
+Sigma of the difference sigma_D, ps                 13.8
+Margin for 3-sigma yield, 3 sigma_D, ps             41.5
+Mean margin less 3 sigma_D, ps (own row, min 0)     -2.7 (missed)
+Required mean margin by equation 3, ps              41.5
+Probability of meeting the race (equation 2)        0.99833
+Criterion mu_A mu_B / (mu_B - mu_A)^2               2774
+Split at SAE, mean and sigma, mV                    295.8, 49.0
+Split at SAE, mean minus 3 sigma, mV (limit 100)    148.8
 ==================================================  ===========
 
-The criterion is computed at ss_cold only. Single runs of an earlier design
-(commit f3dcad5) put it at 6.4e5 at ff with 1.62 V and 85 C and at 1.5e4 at
-sf_hot, so the race is not yet most critical at the specification's critical
-corner. That sweep and the split rows at those points are open.
+The local clock took most of the common sigma out of both paths (CLK to BUSY
+4.6 ps against 40.4 ps before), so the correlation fell from 0.94 to 0.53 and
+the margin row misses by 2.7 ps, while the split row holds. The criterion
+over supply and temperature at every process corner (``make
+critical-point``, the crossings record) is largest at ff with 1.74 V and
+-20 C, not at ss_cold, and the race is lost in the mean at ff with 1.86 and
+1.98 V and -20 C. Split rows of the project's own stand at ff with 1.62 V
+and 85 C (mean minus 3 sigma 120.8 mV) and at sf_hot (136.6 mV).
 
 Real-number model
 ~~~~~~~~~~~~~~~~~

@@ -387,7 +387,8 @@ split samples at ss_cold were read sample by sample, a copy of the split deck
 with segment measures was run with 50 samples, and a reviewer with no part in
 the design ran single nominal split and path-B decks at ss_cold, at ff with
 1.62 V and 85 C, and at tt. A row marked *waits* has no fix in the circuits
-yet and stands in the pending list.
+yet and stands in the pending list. The runs named below are the clean-clone
+CI run of commit 5c1301b unless a row names another.
 
 .. list-table::
    :header-rows: 1
@@ -408,8 +409,13 @@ yet and stands in the pending list.
      - A balanced trip inverter near half VDD with one gate of load, a
        driver that reaches the trip in about the cell's 10%-split time, and
        a lead built of copies of the fixed gates of path B.
-     - *waits*: split at ss_cold, at ff with 1.62 V and 85 C and at sf_hot
-       with the band code, and trim at the four crossings.
+     - split at ss_cold (spec row) and the own rows ``split_fast_low`` (ff,
+       1.62 V, 85 C) and ``split_sf_hot``, 50 samples each, with code 0111:
+       148.8, 120.8 and 136.6 mV against 100 (split sigma 49.0, 35.2 and 40.5 mV). Trim at the five corners (own row ``trim_room``).
+       The trim bench at the four crossings (crossings record) holds two of
+       them, so ``crossing_codes`` stays pending. The trip row of the core
+       alone is over its limit at ss_cold and pending. Failure note
+       replica-launch-on-run-latch.
    * - C2
      - By the reference paper's criterion (Section 4, equation 4) the race
        is most critical at ff with 1.62 V and 85 C (6.4e5, B - A 1.4 ps),
@@ -420,8 +426,11 @@ yet and stands in the pending list.
        ss_cold the critical point, with split rows of the project's own at
        the points of largest criterion.
      - the margin bench at ss_cold prints the criterion from 50 samples
-       (``race_margin``, a row of the project's own). The sweep over supply
-       and temperature and the own split rows *wait*.
+       (``race_margin``); ``make critical-point`` on commit 0680760 (the
+       crossings record) names ff at 1.74 V and -20 C, not ss_cold, and
+       the race is lost in the mean at ff with 1.86 and 1.98 V and -20 C.
+       The own split rows stand at ff with 1.62 V and 85 C and at sf_hot.
+       The cold fast points have no row: ``critical_point`` stays pending.
    * - C3
      - The path-B comparison cannot show the driver: the two cores lack the
        drawn wire, run at the same code with unequal current, draw their own
@@ -431,7 +440,10 @@ yet and stands in the pending list.
      - Both cores on the drawn core's loads, the stacked reference sized to
        the same mean path B and split, one front, and each segment's sigma
        printed beside the stretch rows.
-     - *waits*: pathb at ss_cold, 50 samples, with the segment sigmas.
+     - pathb at ss_cold, 50 samples, one front, two replica rows and two
+       cores on the drawn core's wire, the stacked reference at 1.6 cell
+       widths matching the mean path B within 1 ps and the split within
+       2 mV (one nominal run on commit d4001aa). Path B sigma over mean 0.00604 (proposed) against 0.00663 (stacked), 8.9% below, short of 10%; WLSUM to SAE_RAW sigma 7.5 against 9.8 ps, with the common front at 6.9 ps (README). The race margin row missed by 2.7 ps in the same run and is pending.
    * - C4
      - Power is 331 uW at tt, spread over the sense-amplifier nodes, the
        dummy bitline, the write bitlines, the flop clocks, the wordlines and
@@ -449,7 +461,9 @@ yet and stands in the pending list.
      - moderate
      - A step cap small enough that halving it moves the split by under
        2 mV, in the split and path-B decks.
-     - *waits*: split at ss_cold twice with different save lists.
+     - split at ss_cold on commit 0680760 with a 5 ps cap: 315.43 mV, the
+       same with ten more saved nodes, and 315.38 mV with the cap halved.
+       The path-B deck moved under 0.3 ps with its cap halved.
    * - C6
      - CI took 34.2 minutes and 135 CPU-minutes, and the checkerboard 22.9
        minutes in one run against signoff's 30-minute bench time-out.
@@ -458,8 +472,10 @@ yet and stands in the pending list.
        shortest cycle that leaves the read strobe at 4.5 ns against a
        1.5 ns access at tt.
      - checker at tt alone, 512 bits in 11.1 CPU-minutes (``signoff sim
-       signoff/vicrep.toml checker --corner tt`` on commit f2cca84), and the
-       CPU time of each bench in the README from the CI run.
+       signoff/vicrep.toml checker --corner tt`` on commit f2cca84). The
+       cycle is now 4 ns; alone on commit 5c1301b's tree it took 18.3
+       CPU-minutes, over the 12 aimed at, and the CPU time of each bench
+       is in the README from the CI run (``ci_budget`` pending).
    * - C7
      - CLK reaches the 22 flops' clock inverters at the pin, so a buf_2
        source gives a 0.7 ns edge at ss_cold, and the macro's timing and the
@@ -467,7 +483,9 @@ yet and stands in the pending list.
      - moderate
      - A local clock buffer in the macro, and the pin capacitance in the
        datasheet.
-     - *waits*: read and split at ss_cold with the pin load printed.
+     - split at ss_cold, 50 samples: CLK to BUSY sigma 4.6 ps
+       (40.4 ps before). The read bench prints the CLK pin's capacitance
+       (4.6 fF at tt).
 
 Further cases on the plan
 -------------------------

@@ -65,7 +65,7 @@ the extracted netlist in place of ``spice/rcore.spice`` (the layout key of
 ================================  ========  ========  ========
 Figure                            tt        ss_cold   ff_hot
 ================================  ========  ========  ========
-WLSUM to SAE_RAW, ps              TT_TRIP   SS_TRIP   FF_TRIP
+WLSUM to SAE_RAW, ps              480.9     745.7     353.6
 ================================  ========  ========  ========
 
 The row holds the trip between 150 and 550 ps. It was set for the earlier

@@ -21,13 +21,14 @@ releases RDY.
  write drivers -> 16 columns (precharge+equalise, 16 bitcells, SA) -> dout latches (VDD) -> Q[15:0]
 ```
 
-A cycle starts when CLK rises with CEN low and RDY high: the cycle flop takes the CEN pin and RDY
-on its D input, on the same clock net as the 21 input registers (A, D and WEN). The predecoders
-follow the registered address only. After a delay chain that outlasts the slowest register and
-the predecoders, ctrl lets the shared row source drive the selected row, and four stages earlier
-it launches the replica row, so that the replica path stands in for the last stages of the real
-row as in the reference paper. The dummy bitline trips SAE_RAW, which fires SAE through one stage
-and sets the latched WLOFF; WLOFF cuts the row source and pulls every row down. A write ends the
+A cycle starts when CLK rises with CEN low and RDY high. The CLK pin drives one local clock
+buffer, and its output clocks the 21 input registers (A, D and WEN) and the cycle flop, which
+takes the CEN pin and RDY on its D input. The predecoders follow the registered address only.
+After a short chain that outlasts the slowest register, ctrl launches the replica row from the
+lead tap and, through a lead built of copies of the fixed gates of the sense-enable path (the
+driver's g1 and g2, the trip inverter and its buffer, and the SAE stage, each with its load),
+lets the shared row source drive the selected row. The dummy bitline trips SAE_RAW, which fires
+SAE through one stage and sets the latched WLOFF; WLOFF cuts the row source and pulls every row down. A write ends the
 same way after a short extension. Precharge returns only when a copy of a real row has fallen.
 The input registers take D and CLK on gates only, so a pin held at either level in power-down
 draws no current from the collapsed rail.
@@ -35,7 +36,8 @@ draws no current from the collapsed rail.
 The replica core (driver, dummy column, precharge, sense amplifier and write-driver drains) is
 drawn in Magic by `layout/rcore.tcl`, and the macro's benches simulate its extracted netlist. Its
 driver has a base branch of four cell pass gates and four IADJ branches of one each on a shared
-pull-down of three cell pull-downs. The layout and its sign-off are described in the replica
+pull-down of two 1.35 um devices in series. The pull-down's gate is the trip buffer's first
+output, so the driver is cut off once the balanced trip inverter fires. The layout and its sign-off are described in the replica
 core notes (`doc/replica_core.rst`).
 
 A real-number SystemVerilog model (`model/vicrep_model.sv`) covers access time, bitline split
@@ -48,94 +50,103 @@ margin and area are in the datasheet (`doc/datasheet.rst`).
 
 ## Results
 
-The figures are from `bash .ci/run` in a clean clone of commit 5d42647 on 2026-12-23 (empty HOME,
-CI=true, 8 cores, `signoff run -j 5`), exit 0, 28.6 minutes of wall time. `signoff run
-signoff/rcore.toml` ended in SIGNOFF PASS and `signoff run signoff/vicrep.toml` in SIGNOFF OPEN
-(everything that failed is in `signoff/pending`). Only SIGNOFF PASS is signed off. Every macro and
-split-netlist run simulated the extracted replica core and every other block from its schematic
-with estimated wire loads; signoff's table marks these figures as schematic because the rest of
-the macro is. The read noise margin and the offset are schematic, the path-B stretch rows compare
-two schematic cores, and the model rows compare the model with the transistors. Rows with samples
-use signoff's fixed seeds. Later commits change only documents and this list.
+The figures are from `bash .ci/run` in a clean clone of commit 5c1301b on 2026-12-23 (empty HOME,
+CI=true, 8 cores, `signoff run -j 5`). The run exited 2 after 46.5 minutes of wall time:
+`signoff run signoff/rcore.toml` ended in SIGNOFF OPEN (its trip row, on the pending list) and
+`signoff run signoff/vicrep.toml` in SIGNOFF FAIL, because the race margin row of the project's
+own missed and was not on the pending list. The list now holds it, and CI was not run again, so
+this landing is not green and nothing here is signed off. Only SIGNOFF PASS is signed off. Every
+macro and split-netlist run simulated the extracted replica core and every other block from its
+schematic with estimated wire loads; signoff's table marks these figures as schematic because the
+rest of the macro is. The read noise margin and the offset are schematic, the path-B stretch rows
+compare two schematic cores on the drawn core's estimated wire, and the model rows compare the
+model with the transistors. Rows with samples use signoff's fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to slowest Q, extracted core | at most 5 ns | 1.52 | 2.33 | 1.15 | 1.85 | 1.91 | met |
-| Short pattern read back | at least 64 bits | 64 | 64 | 64 | 64 | 64 | met |
-| Checkerboard and inverse, 5 ns cycle | at least 512 bits | 512 | | | | | met |
-| Split at SAE, mean minus 3 sigma, 50 samples, extracted core | at least 100 mV | | 183 | | | | met |
+| Read access, CLK to slowest Q, extracted core | at most 5 ns | 1.78 | 2.58 | 1.36 | 2.20 | 2.12 | met |
+| Short pattern read back, 7 ns cycle | at least 64 bits | 64 | 64 | 64 | 64 | 64 | met |
+| Checkerboard and inverse, 4 ns cycle | at least 512 bits | 512 | | | | | met |
+| Split at SAE, mean minus 3 sigma, 50 samples, extracted core | at least 100 mV | | 148.8 | | | | met |
 | Sense-amplifier offset sigma, 50 samples | at most 12 mV | 6.30 | | | | | met |
 | Read noise margin | at least 130 mV | 344 | 366 | 279 | 240 | 397 | met |
-| Retention, VDD pin and every input pin, pins high | at most 2 uA | | | 0.203 | | | met |
+| Retention, VDD pin and every input pin, pins high | at most 2 uA | | | 0.210 | | | met |
 | Array read back after power-down | at least 256 bits | | | 256 | | | met |
-| Wake-up, PD falling to RDY | at most 20 ns | 4.05 | 5.77 | 3.15 | 4.56 | 4.63 | met |
-| Gated rail at RDY | at least 95 % | 99.97 | 99.98 | 99.94 | 99.96 | 99.97 | met |
+| Wake-up, PD falling to RDY | at most 20 ns | 4.06 | 5.78 | 3.12 | 4.56 | 4.63 | met |
+| Gated rail at RDY | at least 95 % | 99.97 | 99.98 | 99.94 | 99.96 | 99.98 | met |
 | First read after wake-up | at least 16 bits | 16 | 16 | 16 | 16 | 16 | met |
-| Power at 50 MHz | at most 200 uW | 329 | | | | | missed |
-| Model access error against the transistors | at most 10 % | 4.49 | 3.71 | 6.01 | 4.95 | 2.52 | met |
+| Power at 50 MHz | at most 200 uW | 365 | | | | | missed |
+| Model access error against the transistors | at most 10 % | 1.27 | 1.00 | 0.77 | 0.33 | 0.01 | met |
 | Sequencer bench and reset test, failures | at most 0 | 0 | | | | | met |
 | Sequencer bench checks | at least 10 | 5620 | | | | | met |
 | Sequencer flow, routing violations | at most 0 | 0 | | | | | met |
 | Sequencer flow, worst setup slack, slow and fast, 5% derate | at least 0 ns | 0.188 | | | | | met |
 | Sequencer flow, worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.232 | | | | | met |
-| Wordline to precharge gap (own row) | at least 0 ps | 94 | 155 | 53 | 117 | 107 | met |
-| Gated rail as PD falls (own row) | at most 50 mV | 1.8 | 1.7 | 1.3 | 2.6 | 1.8 | met |
-| Band code's room in the split window (own row) | at least 0 mV | 9.3 | 16.1 | 6.3 | 18.8 | 3.8 | met |
-| Race margin, mean less 3 sigma of B - A, 50 samples (own row) | at least 0 ps | | 15.4 | | | | met |
+| Wordline to precharge gap (own row) | at least 0 ps | 85 | 152 | 56 | 111 | 111 | met |
+| Gated rail as PD falls (own row) | at most 50 mV | 1.8 | 1.8 | 1.4 | 2.7 | 1.9 | met |
+| Band code's room in the split window (own row) | at least 0 mV | 39.1 | 49.6 | 34.1 | 31.8 | 21.0 | met |
+| Race margin, mean less 3 sigma of B - A, 50 samples (own row) | at least 0 ps | | -2.7 | | | | missed |
+| Split at SAE at ff, 1.62 V, 85 C, mean minus 3 sigma, 50 samples (own row) | at least 100 mV | | | 120.8 | | | met |
+| Split at SAE at sf_hot, mean minus 3 sigma, 50 samples (own row) | at least 100 mV | | | | 136.6 | | met |
 | Read after a 1 ns PD pulse (own row) | at least 32 bits | | 32 | | | | met |
-| Path B sigma over mean, proposed driver (stretch) | 10% below stacked | | 0.0259 | | | | 11% above |
-| Path B sigma over mean, stacked driver (stretch) | | | 0.0234 | | | | printed |
+| Path B sigma over mean, proposed driver (stretch) | 10% below stacked | | 0.00604 | | | | 8.9% below |
+| Path B sigma over mean, stacked driver (stretch) | | | 0.00663 | | | | printed |
 | Replica core bounding box (stretch) | | | 1977 um2 | | | | printed |
 
-The replica core's own configuration (`signoff/rcore.toml`) passed DRC, LVS, extraction, its
-trip row at tt, ss_cold and ff_hot and the planted layout fault in the same run. The three planted
-faults of `signoff/vicrep.toml` were each caught: the bitcell with its pass-gate and pull-down
-widths exchanged fails the read noise margin; the bitcell with its pass gates at the pull-ups'
-0.25 um length fails the band code's split window (-71.5 mV at ff_hot in one `signoff sim` run of
-the trim bench on a patched copy of commit 8f256da) and moves the model's split at tt from 249 to
-179 mV; and the sequencer patched to release RDY without waiting for ISO_FB fails its bench.
+The replica core's configuration passed DRC, LVS, extraction and its planted layout fault. Its
+trip row, WLSUM to SAE_RAW with the core alone, gave 480.9, 745.7 and 353.6 ps at tt, ss_cold and
+ff_hot, over its 550 ps at ss_cold (the pending list). The three planted faults of
+`signoff/vicrep.toml` were each caught.
 
-The margin bench gives, from the 50 split samples at ss_cold, path A 1723.8 ps (sigma 40.1) and
-path B 1780.2 ps (sigma 40.3) with a correlation of 0.942, a mean margin of 56.4 ps against a
-3-sigma margin of 41.0 ps, a probability of 0.999995 of meeting the race, and a criterion of 964.
-The split has a mean of 352.8 mV and a sigma of 56.5 mV there. The criterion is computed at ss_cold
-only, and single runs of the previous landing found it larger at ff with 1.62 V and 85 C and at
-sf_hot (the pending list).
+The three split rows come from 150 samples of the split deck, whose segments give the sigma of
+each part of both paths at ss_cold: CLK to BUSY 4.6 ps (40.4 ps in the landing before, without
+the local clock buffer), BUSY to the lead tap 5.2 ps, the lead tap to WLSUM 3.2 ps and to WL
+8.2 ps, WL to the 10% split 7.6 ps, and WLSUM to SAE_RAW 8.2 ps. The split's mean and sigma are
+295.8 and 49.0 mV at ss_cold, 226.4 and 35.2 mV at ff with 1.62 V and 85 C, and 258.1 and
+40.5 mV at sf_hot. The margin bench gives at ss_cold path A 2022.6 ps (sigma 15.1) and path B
+2061.4 ps (sigma 13.2) with a correlation of 0.53, a mean margin of 38.8 ps against 41.5 ps for
+three sigma of the difference, a probability of 0.99833 and a criterion of 2774. The sharper
+clock took most of the common sigma out of both paths, so the correlation fell and the race
+margin row missed by 2.7 ps while the split row holds.
 
-The trim bench's split in mV at each IADJ strength, from the same run (the band's code in bold):
+The path-B pair (one front, two replica rows, two cores on the drawn core's wire, the stacked
+reference sized to the same mean path B) gives, from its 50 samples at ss_cold, path B
+2069.0 ps (sigma 12.5) for the proposed driver and 2067.1 ps (sigma 13.7) for the stacked one.
+The common segments are CLK to BUSY 4.6 ps and BUSY to the tap 5.2 ps, the tap to WLSUM 3.6 ps,
+and the drivers' own WLSUM to SAE_RAW 7.5 ps (proposed) against 9.8 ps (stacked), with SAE_RAW to
+SAE under 1 ps in both. The proposed driver's sigma over mean is 8.9% below the stacked one's,
+short of the 10% asked, because the common front (6.9 ps together) still takes a third of the
+proposed path's variance.
+
+The trim bench's split in mV at each IADJ strength, from the same run (the band's code 0111 in
+bold, the window at ss_cold raised to 247 to 385 mV):
 
 | Corner | 0000 | 0001 | 0011 | 0111 | 1111 |
 |---|---|---|---|---|---|
-| tt (mid band) | 478 | 352 | 291 | **262** | 237 |
-| ss_cold (low band, window raised to 270 to 408 mV) | 590 | 457 | 391 | **356** | 330 |
-| ff_hot (high band) | 403 | 285 | **237** | 204 | 184 |
-| sf_hot (low band) | 418 | 291 | 233 | **206** | 181 |
-| fs_cold (low band) | 466 | 353 | 296 | **264** | 240 |
+| tt (mid band) | 405 | 302 | 261 | **248** | 238 |
+| ss_cold (low band) | 491 | 377 | 329 | **312** | 297 |
+| ff_hot (high band) | 378 | 283 | 247 | **238** | 232 |
+| sf_hot (low band) | 416 | 309 | 268 | **262** | 252 |
+| fs_cold (low band) | 416 | 321 | 279 | **263** | 250 |
 
-At three crossings that share the band codes the window is not held (the crossings record, and the
-pending list).
+These five rows are the single runs on commit 012536e named in `benches/iadj.inc`, which the CI
+run's room figures repeat. At two of the four crossings that share the band codes the window is
+not held, and the race's critical point lies at ff at -20 C, not at ss_cold (the crossings record,
+and the pending list).
 
-Figures that the run prints and no row judges:
-
-| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-|---|---|---|---|---|---|
-| SAE_RAW to selected wordline at 10%, ps | 270 | 375 | 215 | 332 | 325 |
-| Peak of an unselected wordline, mV | 37 | 32 | 43 | 31 | 31 |
-| RDY to the first CLK after wake-up, ns | 0.40 | 0.62 | 0.29 | 0.50 | 0.46 |
-| Peak VDD pin current in wake-up, mA | 8.8 | 5.1 | 13.2 | 6.0 | 6.5 |
-| Gated-rail drop during the reads, % of VDD | 1.8 | 1.6 | 2.0 | 1.9 | 1.6 |
-| Model access, ns | 1.452 | 2.258 | 1.086 | 1.761 | 1.836 |
-| Model split at SAE, mV | 249 | 336 | 220 | 185 | 256 |
-| Model wake-up from power-up, ns | 3.96 | 5.72 | 3.07 | 4.55 | 4.56 |
+Figures that the run prints and no row judges: the CLK pin's input capacitance is 4.6, 4.6, 4.1,
+4.7 and 4.2 fF at tt, ss_cold, ff_hot, sf_hot and fs_cold (the read bench, with 2 fF of pin wire).
 
 Records outside CI: the crossings of the supply, temperature and filter ranges, PD pulses, IADJ
 0000 and PD at its setup after a write (`make crossings` on commit fb5562b, in the crossings
-record); the replica drivers' sizing runs (`make dbd-sizing` on commit f52008c, in the driver
-sizing notes). Retention with every pin low (`make retention-low`) and the power split by block
-(`make power-blocks`) were last run before the core was drawn (0.201 uA on commit c8474b0, and the
-table below on commit f615ebc) and not repeated.
+record), the critical-point sweep (`make critical-point` on commit 0680760) and the trim bench at
+the four band crossings (commit d4001aa), both in the crossings record; the replica drivers'
+sizing runs (`make dbd-sizing` on commit f52008c, in the driver sizing notes). Retention with
+every pin low (`make retention-low`) and the power split by block (`make power-blocks`) were last
+run before the core was drawn (0.201 uA on commit c8474b0, and the table below on commit f615ebc)
+and not repeated.
 
-Power misses its limit by 129 uW. The split by block below is from `make power-blocks` on commit
+Power misses its limit by 165 uW. The split by block below is from `make power-blocks` on commit
 f615ebc, when the macro drew 301 uW, averaged over the four measured cycles. The plan's budget
 lines are set beside it.
 
@@ -150,13 +161,10 @@ lines are set beside it.
 | header, detector and sequencer | leakage, under 1 | 1 | 0.0 |
 | all | | 156 | 300.2 (power bench: 301.2) |
 
-ctrl drives SAE into 16 sense amplifiers, PRE_N into 17 precharge cells, WE into 16 write drivers and
-WLOFF into the row source and 17 pull-downs, each every cycle or every other one, and the array's
-sense-amplifier latch nodes follow the bitlines in writes. The drawn core's wire, the stronger
-driver, the wider lead and the bitline wire taken from the drawn column added 30 uW since. The
-failure note on power records the three attempts and the cuts still open. The power
-bench's figure went from 331 uW in the previous landing to 329 uW here, and the sequencer's
-netlist is the only circuit that changed between them.
+The power bench's figure went from 329 uW in the landing before to 365 uW here: the local clock
+buffer now charges the clock net from the macro's VDD, which the bench's driver paid before, and
+the lead of copies with its quarter-scale SAE stage switches every cycle. The failure note on
+power records the earlier attempts and the cuts still open.
 
 ## Use
 
@@ -167,7 +175,7 @@ netlist is the only circuit that changed between them.
 on each configuration in `signoff/` (`rcore.toml` and `vicrep.toml`), with `-j N`, N the smaller
 of the cores and one bench per 3 GB of available memory after 6 GB held back, because a macro run
 holds about 2.9 GB. One bench at one corner runs with `signoff sim signoff/vicrep.toml BENCH
---corner tt`. The records outside CI run with `make crossings`, `make power-blocks`,
+--corner tt`. The records outside CI run with `make crossings`, `make critical-point`, `make power-blocks`,
 `make retention-low` and `make dbd-sizing`. `make sequencer-bench` and `make sequencer-flow` run
 the sequencer's Icarus bench and its OpenROAD flow outside signoff, `make area` prints the area
 estimate by block, and `make plots` writes the datasheet's four plots (the waveform run at tt and
@@ -187,13 +195,13 @@ list. The kit is sky130A under $PDK_ROOT.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells, one block a file |
-| spice/ | hand-written SPICE levels: column, array, decoder, replica core, dummy column, split netlist, macro top |
+| spice/ | hand-written SPICE levels: column, array, decoder, replica core, dummy column, split netlist, path-B netlist and the drivers' wire, macro top |
 | layout/ | the Magic script of the replica core and its plot script |
 | rtl/ | the clockless sequencer and its Yosys script |
 | model/ | the real-number model and the top that prints its figures |
 | tb/ | the sequencer's Icarus bench and reset test |
 | flow/ | the stock OpenROAD flow script for the sequencer, its configuration and constraints |
-| vicrep/ | stimulus generator for the macro benches, the gate-netlist writer for the sequencer, the per-block supply copy of the macro top, the trim search, the margin module and bench, the model bench, the sequencer and flow benches, the plot script and the area estimate |
+| vicrep/ | stimulus generator for the macro benches, the gate-netlist writer for the sequencer, the per-block supply copy of the macro top, the trim search, the margin module and bench, the critical-point sweep, the model bench, the sequencer and flow benches, the plot script and the area estimate |
 | benches/ | ngspice decks, access schedules and the crossing configuration |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests, their cases, and the planted faults |
@@ -202,40 +210,38 @@ list. The kit is sky130A under $PDK_ROOT.
 ## CPU time
 
 Wall time of each run in the run named above (the time its folder was last written less the time
-its command line was written), summed by bench. Each ngspice run is one thread, but five ran at
-once, so the wall time of a run is more than its own CPU time.
+its deck was written), summed by bench. Each ngspice run is one thread, but five ran at once, so
+the wall time of a run is more than its own CPU time.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| read | 5 | 25.3 | 5.5 |
-| pathb | 50 | 13.6 | 0.4 |
-| checker | 1 | 13.0 | 13.0 |
-| model | 5 | 12.6 | 2.6 |
-| retention | 1 | 10.0 | 10.0 |
-| offset | 50 | 7.6 | 0.2 |
-| split | 50 | 6.4 | 0.2 |
-| margin | 1 | 6.2 | 6.2 |
-| power | 1 | 3.5 | 3.5 |
-| trim | 5 | 2.8 | 0.6 |
-| pd_short | 1 | 1.9 | 1.9 |
-| flow | 1 | 0.9 | 0.9 |
-| rnm | 5 | 0.1 | 0.0 |
+| split | 150 | 44.1 | 0.5 |
+| pathb | 50 | 28.4 | 1.0 |
+| read | 5 | 18.9 | 4.3 |
+| checker | 1 | 17.7 | 17.7 |
+| retention | 1 | 15.1 | 15.1 |
+| model | 5 | 14.5 | 3.1 |
+| margin | 1 | 14.2 | 14.2 |
+| trim | 5 | 8.0 | 1.6 |
+| offset | 50 | 7.7 | 0.2 |
+| power | 1 | 4.0 | 4.0 |
+| pd_short | 1 | 2.5 | 2.5 |
+| flow | 1 | 1.0 | 1.0 |
+| rnm | 5 | 0.0 | 0.0 |
 | sequencer | 1 | 0.0 | 0.0 |
-| all | 177 | 104.0 | |
+| all | 277 | 176.1 | |
 
-The whole of `.ci/run` took 28.6 minutes of wall time and 108 CPU-minutes (the shell's `time`), and
-the planted faults 3 minutes of it. That is inside the plan's 120 CPU-minutes and 30 minutes of
-wall time but over the aim of 90 CPU-minutes, and the wall time is close to its limit (the pending
-list). The checkerboard now runs at a 5 ns period and took 13.0 minutes here, against 22.9 in the
-previous landing; alone at tt it took 11.1 CPU-minutes (`signoff sim signoff/vicrep.toml checker
---corner tt` on commit f2cca84). All macro decks cap the time step at 100 ps and the split and
-path-B decks at 20 ps (see the bench notes).
+The whole of `.ci/run` took 46.5 minutes of wall time and 178 CPU-minutes (the shell's `time`),
+and the planted faults 6 minutes of it, far over the plan's 120 CPU-minutes and 30 minutes (the
+pending list). The two split rows of the project's own added 100 samples, the split and path-B
+decks now cap the step at 5 ps (halving it moved the split by 0.05 mV at ss_cold), and the margin
+bench runs its 50 samples in one command after the others. The checkerboard runs at a 4 ns cycle;
+alone at tt it took 18.3 CPU-minutes on the tree of commit 5c1301b, over the 12 aimed at, and the
+read bench's cycle went from 10 to 7 ns.
 
 ## Pending
 
-Everything in `signoff/pending` is open: power, which misses; the project's own open items (the
-wordline turn-off, the band codes at three crossings, the power budget from switched capacitance
-and the CI time budget); and the findings of the review of the drawn-core landing that wait for
-the replica-tracking work (tracking over process and temperature, the critical-point sweep and its
-split rows, the path-B comparison on equal terms, the split deck's step cap and the local clock
-buffer).
+Everything in `signoff/pending` is open: power, which misses, and the race margin of the
+project's own, which missed in the run above; the core's trip row; and the project's own open
+items (the wordline turn-off, the power budget from switched capacitance, the band codes at two
+crossings, the critical point at the cold fast corner, and the CI time budget).
