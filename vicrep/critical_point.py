@@ -2,12 +2,12 @@
 
 import argparse
 import dataclasses
-import math
 import os
 import re
 import sys
 
 from vicrep import margin
+from vicrep.trim import single_figures
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES = (1.62, 1.74, 1.86, 1.98)
@@ -123,17 +123,10 @@ def read_log(path, point):
     if not finished:
         raise SweepError("the run did not finish")
 
-    figures = {}
-    for name, values in printed.items():
-        if len(values) != 1:
-            raise SweepError(f"{len(values)} {name} lines, not one")
-        try:
-            figures[name] = float(values[0])
-        except ValueError:
-            raise SweepError(f"{name} = {values[0]}") from None
-        if not math.isfinite(figures[name]):
-            raise SweepError(f"{name} = {values[0]}")
-    return figures
+    try:
+        return single_figures(printed)
+    except ValueError as error:
+        raise SweepError(str(error)) from None
 
 
 def read_status(folder, point):

@@ -118,6 +118,21 @@ def deck(split_text, code, header, netlist, root):
     return local_deck(split_text, f"IADJ {code:04b}", [f".include {header}", f".include {netlist}"], root, iadj)
 
 
+def single_figures(printed):
+    """One finite number for each name, from the texts printed for it; ValueError otherwise."""
+    figures = {}
+    for name, texts in printed.items():
+        if len(texts) != 1:
+            raise ValueError(f"{len(texts)} {name} lines, not one")
+        try:
+            figures[name] = float(texts[0])
+        except ValueError:
+            raise ValueError(f"{name} = {texts[0]}") from None
+        if not math.isfinite(figures[name]):
+            raise ValueError(f"{name} = {texts[0]}")
+    return figures
+
+
 def read_figures(log, names):
     """The named figures from an ngspice log, refusing a log with an error other than a failed measure."""
     try:
@@ -137,16 +152,10 @@ def read_figures(log, names):
             values[found.group(1)].append(found.group(2))
         finished = finished or any(values.values()) and line.startswith("Total analysis time")
 
-    figures = {}
-    for name, printed in values.items():
-        if len(printed) != 1:
-            raise SimulationError(f"{log}: {len(printed)} {name} lines, not one")
-        try:
-            figures[name] = float(printed[0])
-        except ValueError:
-            raise SimulationError(f"{log}: {name} = {printed[0]}") from None
-        if not math.isfinite(figures[name]):
-            raise SimulationError(f"{log}: {name} = {printed[0]}")
+    try:
+        figures = single_figures(values)
+    except ValueError as error:
+        raise SimulationError(f"{log}: {error}") from None
     if not finished:
         raise SimulationError(f"{log}: the run did not finish")
     return figures
