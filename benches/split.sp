@@ -52,6 +52,8 @@ bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 .meas tran t_sae when v(sae)='vdd/2' rise=1
 .meas tran path_a_ps param='1e12*(t_split - t_clk)'
 .meas tran path_b_ps param='1e12*(t_sae - t_clk)'
+* the race: path B's lead over path A, whose mean less three sigma is the race margin
+.meas tran b_minus_a_ps param='path_b_ps - path_a_ps'
 
 * segments of both paths from the CLK pin
 .meas tran t_busy when v(xdut.xfront.busy)='vdd/2' rise=1

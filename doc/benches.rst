@@ -32,8 +32,10 @@ read       access_ns, correct_bits, wake_ns, rail_pct, wake_bits,
            peak, SAE_RAW to wordline turn-off, RDY to CLK and the gated
            rail during the reads
 checker    correct_bits, checkerboard and inverse on all 16 words
-split      split_mv, path_a_ps, path_b_ps, wlsum_to_trip_ps and
-           trip_to_sae_ps through the split netlist
+split      split_mv, path_a_ps, path_b_ps, b_minus_a_ps (whose mean
+           less three sigma over the 50 samples at ss_cold is the race
+           margin row) and the segments of both paths through the split
+           netlist
 offset     offset_mv, by bisection of the input split in one sample
 rnm        rnm_mv, largest square of the read butterfly
 retention  idd_ua, the VDD pin and every input pin with every pin but PD
@@ -50,7 +52,9 @@ trim       the split at each IADJ strength through the split netlist, the
 margin     margin_yield_ps, the mean of path B less path A minus three
            sigma of the difference, with the means, sigmas, rho,
            probability and criterion of 50 mismatch samples of the split
-           netlist (a command bench, ``python3 -m vicrep.margin_bench``)
+           netlist (a command bench, ``python3 -m vicrep.margin_bench``);
+           no row reads it, so ``signoff run`` leaves it out and ``make
+           plots`` runs it at ss_cold
 sequencer  failures and checks of the sequencer's Icarus bench and reset
            test, on the RTL and on the synthesised netlist (a command
            bench, ``python3 -m vicrep.sequencer_bench``)
@@ -298,6 +302,18 @@ On the circuit of commit 150f9d4 a 1 ns cap moved the power by 0.2% (372.8
 against 371.9 uW, in 204 and 78 s of analysis), but on the reworked timing
 loop it gave false reads in the checkerboard and retention runs, whose races
 are decided within tens of picoseconds.
+
+Every run uses ngspice's KLU solver (``klu`` in the ``[spice]`` options of
+``signoff/vicrep.toml``), with one thread as before. On the macro decks it
+takes half the time or less of the default Sparse solver: single runs on
+commit d68cc96's tree gave the checkerboard at tt in 11.3 CPU-minutes against
+18.3, the retention bench at ff_hot in 8.6 CPU-minutes (15.1 minutes of wall
+time in the CI run of commit 5c1301b, five runs at once), and a copy of the checkerboard cut to four cycles 44.6 s of analysis
+against 96.1 s. The figures held: access 2.578 ns and wake 5.776 ns in the
+read bench at ss_cold, 512 and 256 correct bits, retention 0.210 uA and power
+365.3 uW, as in the clean-clone CI run of commit 5c1301b. On the split deck
+it gains nothing (10.6 against 10.9 s of analysis) and moves the split at
+ss_cold by 0.7 mV (310.8 against 311.5 mV).
 
 Records outside CI
 ------------------

@@ -1,0 +1,74 @@
+Race margin lost when the local clock buffer took the common sigma out
+======================================================================
+
+Symptom. The project's race margin row (mean of path B less path A, less three
+sigma of the difference, 50 samples at ss_cold) went from 15.4 ps to -2.7 ps
+when CLK came to enter through one local clock buffer, while the split row
+itself held (148.8 mV). Samples of the split deck at ss_cold: mean B - A
+38.8 ps, sigma 13.8 ps, correlation of the two paths 0.53 (the clean-clone CI
+run of commit 5c1301b; the split deck's samples on commit d68cc96's tree give
+the same figures to 0.01 ps).
+
+Cause. Before the buffer, CLK to BUSY carried 40 ps of sigma common to both
+paths, which raised their correlation to 0.94 and left only the parts after the
+lead tap in the difference. Those parts are unchanged and independent of each
+other: the lead tap to WL 8.2 ps (the lead of copies and the wordline driver),
+WL to the 10% split 7.6 ps (the cell), WLSUM to SAE_RAW 8.2 ps (the drawn
+core's driver and trip) and the tap to WLSUM 3.2 ps, 14.2 ps together. Three
+sigma of that is 41.5 ps against a mean of 38.8 ps. The mean cannot be raised
+by the code: one step of the low band moves B - A at ss_cold by about 5 ps,
+and the same step moves sf_hot and fs_cold, which share the band and whose
+windows end at 300 mV.
+
+Attempts, each with the run that measured it:
+
+1. Low band code 0011 in place of 0111: about 5 ps more mean margin at
+   ss_cold, but sf_hot's weaker neighbouring code gives 308 mV, out of its
+   window (the trim bench at sf_hot, commit 012536e).
+2. The whole lead at twice its widths and wire loads (g1 copy to the quarter
+   SAE stage), to cut its mismatch: 50 samples of the split deck at ss_cold
+   give B - A sigma 12.5 ps and mean 36.8 ps, a margin of -0.8 ps; the trim
+   bench at ff_hot gives 149.3 mV at code 0111, under the high band's 198 mV
+   floor (room -55.2 mV). The lead's input and output stages, which were not
+   scaled, moved its delay against path B's by up to 18 ps at ff_hot.
+3. Only the lead's three smallest stages (the copies of the inversion, the
+   trip and the first buffer) at twice their widths and wire loads: the trim
+   bench gives 185.5 mV at ff_hot with code 0111 (room -18.7 mV) and
+   294.3 mV at ss_cold, one code step lower than before.
+4. The SAE driver's pull-up as a high-threshold pfet, to lengthen path B most
+   where the pfet is slow and cold: path B 27.1 ps longer at ss_cold, 23.9 ps
+   at sf_hot and 16.3 ps at fs_cold (the split deck, one run each), which
+   moves sf_hot and fs_cold out of their windows before ss_cold gains the
+   5 ps it needs.
+
+5. The whole lead at twice its widths and wire loads, with the tap's driver
+   doubled as well so that the lead's input edge keeps its slew: the trim
+   bench gives 320.7 mV at ss_cold with code 0111 (about 3 ps more mean
+   margin than before), 244.2 mV at sf_hot and 255.2 mV at fs_cold (more room
+   than before), but 163.7 mV at ff_hot (room -40.5 mV), and the high band
+   has no code left whose neighbours both lie in its window (298.3 mV at
+   0000, 206.6 mV at 0001, 172.7 mV at 0011).
+
+Attempts 2 to 5 were single runs with ctrl's netlist edited in a build folder
+of commit d68cc96's tree and were not kept. A sixth run tested where the
+driver's 8.2 ps comes from: the extracted core with the trip inverter at four
+times its widths (50 samples at ss_cold) gave WLSUM to SAE_RAW a sigma of
+7.0 ps against 8.2 ps, so the trip's threshold is the smaller part and the
+driver's pull-down current the larger.
+
+Open. The row stays pending. What is left: a finer branch step in the drawn
+core, so that the low band's code can move ss_cold by 2 to 3 ps; a larger
+driver pull-down and trip in the core, which carry 8.2 ps of the difference's
+sigma; or the lead scaled together with its input and output stages, so that
+its mean holds at ff while its 8.2 ps falls.
+
+A bench note from the same work: the split deck waits 1 ns before its CLK
+edge. With the edge at 0.3 ns the split moved by 11 mV at tt and 7 mV at
+sf_hot, and sf_hot's codes 0111 and 1111 gave 268.6 and 269.7 mV, out of
+order. With the edge at 1.1 or 2.0 ns the split agrees within 0.3 mV, and
+halving the step cap there moves it by 0.2 mV at tt and 0.6 mV at sf_hot. The
+cause was not found: in a run that saved every node, no node moved by more
+than 0.1 mV between 0.3 and 0.95 ns, so the early edge is kept out of the
+deck rather than explained. A step cap of 10 ps, which would save a fifth of
+the deck's time, moved the split by up to 2.5 mV (tt) against the 2 mV that
+the step is held to, so the cap stays at 5 ps.
