@@ -29,8 +29,7 @@ Attempts, each with the run that measured it:
    SAE stage), to cut its mismatch: 50 samples of the split deck at ss_cold
    give B - A sigma 12.5 ps and mean 36.8 ps, a margin of -0.8 ps; the trim
    bench at ff_hot gives 149.3 mV at code 0111, under the high band's 198 mV
-   floor (room -55.2 mV). The lead's input and output stages, which were not
-   scaled, moved its delay against path B's by up to 18 ps at ff_hot.
+   floor (room -55.2 mV).
 3. Only the lead's three smallest stages (the copies of the inversion, the
    trip and the first buffer) at twice their widths and wire loads: the trim
    bench gives 185.5 mV at ff_hot with code 0111 (room -18.7 mV) and
@@ -49,7 +48,18 @@ Attempts, each with the run that measured it:
    has no code left whose neighbours both lie in its window (298.3 mV at
    0000, 206.6 mV at 0001, 172.7 mV at 0011).
 
-Attempts 2 to 5 were single runs with ctrl's netlist edited in a build folder
+6. Attempt 5 again with the source and drain square counts of the doubled
+   devices halved, which attempts 2, 3 and 5 had left as they were (adding
+   series resistance to every doubled stage), and with dummy gates for the
+   lead's two outputs' other loads (the start NAND and the WLOFF driver):
+   the narrow devices of the lead come out more than twice as strong, so
+   at ss_cold the lead shortens by 54.7 ps against 20.0 ps for path B
+   (split 413.9 mV at code 0111), while at ff_hot the split rises only to
+   257.8 mV. Wire load that brought ss_cold back would take about 15 ps from
+   ff_hot, where B - A is 6.5 ps in a nominal run: the lead's copies track
+   path B only at the sizes of the gates they copy.
+
+Attempts 2 to 6 were single runs with ctrl's netlist edited in a build folder
 of commit d68cc96's tree and were not kept. A sixth run tested where the
 driver's 8.2 ps comes from: the extracted core with the trip inverter at four
 times its widths (50 samples at ss_cold) gave WLSUM to SAE_RAW a sigma of
@@ -57,10 +67,10 @@ times its widths (50 samples at ss_cold) gave WLSUM to SAE_RAW a sigma of
 driver's pull-down current the larger.
 
 Open. The row stays pending. What is left: a finer branch step in the drawn
-core, so that the low band's code can move ss_cold by 2 to 3 ps; a larger
-driver pull-down and trip in the core, which carry 8.2 ps of the difference's
-sigma; or the lead scaled together with its input and output stages, so that
-its mean holds at ff while its 8.2 ps falls.
+core, so that the low band's code can move ss_cold by 2 to 3 ps; or path B's
+gates in the core (g1, g2, the trip and its buffer) and their copies in the
+lead scaled together, so that the copies keep tracking while the lead's
+8.2 ps and the driver's 8.2 ps of sigma fall.
 
 A bench note from the same work: the split deck waits 1 ns before its CLK
 edge. With the edge at 0.3 ns the split moved by 11 mV at tt and 7 mV at
