@@ -367,6 +367,23 @@ high band's code leaves 174 mV at ff and -20 C, under 10% of VDD. The high
 band's spread from ss to ff at -20 C (103 mV at code 0111) is wider than its
 window (102 mV), so no one code holds it, and the pending list keeps the item.
 
+The same four runs on commit 7722c47's tree, after the split deck came to set
+the start state of every cell of its column and row (the failure note on the
+split deck's metastable cells), with the crossing configuration's solver:
+
+==========================  ====  ====  ====  =========  ====  ========
+Crossing                    0000  0001  0011  0111       1111  Room, mV
+==========================  ====  ====  ====  =========  ====  ========
+ss, 1.98 V, -20 C (high)    455   341   295   **277**    264   5.4
+ff, 1.62 V, 85 C (low)      362   272   238   **230**    222   60.4
+ff, 1.98 V, -20 C (high)    329   220   182   **174**    168   -29.8
+ss, 1.74 V, -20 C (mid)     469   357   309   **292**    278   -9.3
+==========================  ====  ====  ====  =========  ====  ========
+
+The mid band's code now leaves 292 mV at ss, 1.74 V and -20 C, inside the
+window, but its weaker neighbour 0011 gives 309 mV, over it; the high band is
+unchanged. The critical-point sweep was not repeated on this tree.
+
 Not run
 -------
 

@@ -90,15 +90,16 @@ high       1.86 to 1.98 V   0111       ff_hot
 
 The codes hold the window at the five sign-off corners and at two crossings
 of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -20 C), but not at ss
-with 1.74 V and -20 C (305 mV) or at ff with 1.98 V and -20 C (174 mV), which
-are listed as open (the crossings record).
+with 1.74 V and -20 C (292 mV, with the weaker neighbour at 309 mV) or at ff
+with 1.98 V and -20 C (174 mV), which are listed as open (the crossings
+record, runs on the tree of commit 7722c47).
 
 Figures
 -------
 
 The access, model-access and cycle rows, the CLK pin capacitance and the race
-margin come from ``bash .ci/run`` in a clean clone of commit 5c1301b (the run
-named in the README, which exited 2 on the race margin row). Every other
+margin come from ``bash .ci/run`` in a clean clone of commit 7722c47 (the run
+named in the README). Every other
 figure below comes from the clean-clone run of commit 5d42647, before the
 replica tracking and the local clock were rebuilt, and was not refreshed here,
 unless its row names another run.
@@ -120,7 +121,7 @@ state what the benches ran and the register characterisation measured.
 ====================================  ======  =======  ======  ======  =======  ================================
 Figure                                tt      ss_cold  ff_hot  sf_hot  fs_cold  Source and run
 ====================================  ======  =======  ======  ======  =======  ================================
-Read access, ns (limit 5)             1.78    2.58     1.36    2.20    2.12     extracted core, read bench
+Read access, ns (limit 5)             1.78    2.58     1.36    2.20    2.11     extracted core, read bench
 Model access, ns                      1.73    2.56     1.34    2.17    2.10     model, model bench
 Cycle run at every corner, ns         7       7        7       7       7        read bench, 64 of 64 bits
 Cycle run at tt, ns                   4                                         checker, 512 of 512 bits
@@ -149,8 +150,8 @@ from RDY through a kit delay cell, 0.29 to 0.62 ns after RDY, and reads the
 word correctly at every corner.
 
 The CLK pin drives only the input stage of the local clock buffer. The read
-bench measures the charge into the pin over a rising edge and prints 4.6, 4.6,
-4.1, 4.7 and 4.2 fF at tt, ss_cold, ff_hot, sf_hot and fs_cold, with 2 fF of
+bench measures the charge into the pin over a rising edge and prints 4.1, 4.6,
+4.6, 4.7 and 4.2 fF at tt, ss_cold, ff_hot, sf_hot and fs_cold, with 2 fF of
 pin wire in the schematic. The PD setup of 2.8 ns and the RDY to CLK figures
 were measured before the clock buffer and the new lead and were not repeated.
 
@@ -202,39 +203,45 @@ corner, each with a 5% derate.
 Read race margin
 ~~~~~~~~~~~~~~~~
 
-The margin bench runs the split netlist (CLK through the registers, the
-control block, a predecoder, the replica row and a fully loaded real row, the
-extracted core, one column and the SAE stage with 15 more sense-amplifier
-loads) 50 times at ss_cold with the kit's mismatch models and signoff's seeds.
-Path A is CLK to a 10% VDD split on the selected column and path B is CLK to
-SAE. The figures follow A Novel Dummy Bitline Driver for Read Margin
-Improvement in an eSRAM, Section 2, Section 4 and Appendix A.
+The race margin row reads B - A from the split row's 50 samples at ss_cold:
+the split netlist (CLK through the registers, the control block, a
+predecoder, the replica row and a fully loaded real row, the extracted core,
+one column and the SAE stage with 15 more sense-amplifier loads) with the
+kit's mismatch models and signoff's seeds. Path A is CLK to a 10% VDD split
+on the selected column and path B is CLK to SAE. The margin bench runs the
+same 50 samples and gives the other figures below, which follow A Novel Dummy
+Bitline Driver for Read Margin Improvement in an eSRAM, Section 2, Section 4
+and Appendix A (the bench on the tree of commit 7722c47, whose samples equal
+the CI run's).
 
 ==================================================  ===========
 Figure at ss_cold, 50 samples                       Value
 ==================================================  ===========
-Path A mean and sigma, ps                           2022.6, 15.1
-Path B mean and sigma, ps                           2061.4, 13.2
-Correlation of A and B                              0.53
-Mean margin mu_D, ps                                38.8
-Sigma of the difference sigma_D, ps                 13.8
-Margin for 3-sigma yield, 3 sigma_D, ps             41.5
-Mean margin less 3 sigma_D, ps (own row, min 0)     -2.7 (missed)
-Required mean margin by equation 3, ps              41.5
-Probability of meeting the race (equation 2)        0.99833
-Criterion mu_A mu_B / (mu_B - mu_A)^2               2774
-Split at SAE, mean and sigma, mV                    295.8, 49.0
-Split at SAE, mean minus 3 sigma, mV (limit 100)    148.8
+Path A mean and sigma, ps                           2024.4, 15.1
+Path B mean and sigma, ps                           2062.0, 13.2
+Correlation of A and B                              0.55
+Mean margin mu_D, ps                                37.6
+Sigma of the difference sigma_D, ps                 13.5
+Margin for 3-sigma yield, 3 sigma_D, ps             40.6
+Mean margin less 3 sigma_D, ps (own row, min 0)     -2.9 (missed)
+Required mean margin by equation 3, ps              40.6
+Probability of meeting the race (equation 2)        0.99819
+Criterion mu_A mu_B / (mu_B - mu_A)^2               2949
+Split at SAE, mean and sigma, mV                    291.9, 48.0
+Split at SAE, mean minus 3 sigma, mV (limit 100)    148.1
 ==================================================  ===========
 
 The local clock took most of the common sigma out of both paths (CLK to BUSY
-4.6 ps against 40.4 ps before), so the correlation fell from 0.94 to 0.53 and
-the margin row misses by 2.7 ps, while the split row holds. The criterion
-over supply and temperature at every process corner (``make
-critical-point``, the crossings record) is largest at ff with 1.74 V and
--20 C, not at ss_cold, and the race is lost in the mean at ff with 1.86 and
-1.98 V and -20 C. Split rows of the project's own stand at ff with 1.62 V
-and 85 C (mean minus 3 sigma 120.8 mV) and at sf_hot (136.6 mV).
+4.6 ps against 40.4 ps before), so the correlation fell from 0.94 to 0.55 and
+the margin row misses by 2.9 ps, while the split row holds (the failure note
+on the race margin). The same statistic, which no row judges, is -9.5 ps at
+ff with 1.62 V and 85 C and -5.2 ps at sf_hot, from the samples of their split
+rows. The criterion over supply and temperature at every process corner
+(``make critical-point`` on commit 0680760, the crossings record) is largest
+at ff with 1.74 V and -20 C, not at ss_cold, and the race is lost in the mean
+at ff with 1.86 and 1.98 V and -20 C. Split rows of the project's own stand at
+ff with 1.62 V and 85 C (mean minus 3 sigma 120.4 mV) and at sf_hot
+(137.0 mV).
 
 Real-number model
 ~~~~~~~~~~~~~~~~~

@@ -388,7 +388,7 @@ with segment measures was run with 50 samples, and a reviewer with no part in
 the design ran single nominal split and path-B decks at ss_cold, at ff with
 1.62 V and 85 C, and at tt. A row marked *waits* has no fix in the circuits
 yet and stands in the pending list. The runs named below are the clean-clone
-CI run of commit 5c1301b unless a row names another.
+CI run of commit 7722c47 unless a row names another.
 
 .. list-table::
    :header-rows: 1
@@ -411,9 +411,9 @@ CI run of commit 5c1301b unless a row names another.
        a lead built of copies of the fixed gates of path B.
      - split at ss_cold (spec row) and the own rows ``split_fast_low`` (ff,
        1.62 V, 85 C) and ``split_sf_hot``, 50 samples each, with code 0111:
-       148.8, 120.8 and 136.6 mV against 100 (split sigma 49.0, 35.2 and 40.5 mV). Trim at the five corners (own row ``trim_room``).
+       148.1, 120.4 and 137.0 mV against 100 (split sigma 48.0, 35.2 and 40.6 mV; CI run of commit 7722c47). Trim at the five corners (own row ``trim_room``), 26.6 to 39.0 mV of room.
        The trim bench at the four crossings (crossings record) holds two of
-       them, so ``crossing_codes`` stays pending. The trip row of the core
+       them (again on commit 7722c47's tree), so ``crossing_codes`` stays pending. The trip row of the core
        alone is over its limit at ss_cold and pending. Failure note
        replica-launch-on-run-latch.
    * - C2
@@ -425,8 +425,10 @@ CI run of commit 5c1301b unless a row names another.
      - The margin module computes the criterion, and the design is to make
        ss_cold the critical point, with split rows of the project's own at
        the points of largest criterion.
-     - the margin bench at ss_cold prints the criterion from 50 samples
-       (``race_margin``); ``make critical-point`` on commit 0680760 (the
+     - the own row ``race_margin`` reads B - A from the split row's 50
+       samples at ss_cold (-2.9 ps, pending; failure note on the race
+       margin), and the margin bench on the same seeds prints the
+       criterion (2949, commit 7722c47's tree); ``make critical-point`` on commit 0680760 (the
        crossings record) names ff at 1.74 V and -20 C, not ss_cold, and
        the race is lost in the mean at ff with 1.86 and 1.98 V and -20 C.
        The own split rows stand at ff with 1.62 V and 85 C and at sf_hot.
@@ -443,7 +445,7 @@ CI run of commit 5c1301b unless a row names another.
      - pathb at ss_cold, 50 samples, one front, two replica rows and two
        cores on the drawn core's wire, the stacked reference at 1.6 cell
        widths matching the mean path B within 1 ps and the split within
-       2 mV (one nominal run on commit d4001aa). Path B sigma over mean 0.00604 (proposed) against 0.00663 (stacked), 8.9% below, short of 10%; WLSUM to SAE_RAW sigma 7.5 against 9.8 ps, with the common front at 6.9 ps (README). The race margin row missed by 2.7 ps in the same run and is pending.
+       2 mV (one nominal run on commit d4001aa). Path B sigma over mean 0.00602 (proposed) against 0.00659 (stacked), 8.7% below, short of 10%; WLSUM to SAE_RAW sigma 7.5 against 9.8 ps, with the common front at 7.0 ps (README, CI run of commit 7722c47).
    * - C4
      - Power is 331 uW at tt, spread over the sense-amplifier nodes, the
        dummy bitline, the write bitlines, the flop clocks, the wordlines and
@@ -463,19 +465,28 @@ CI run of commit 5c1301b unless a row names another.
        2 mV, in the split and path-B decks.
      - split at ss_cold on commit 0680760 with a 5 ps cap: 315.43 mV, the
        same with ten more saved nodes, and 315.38 mV with the cap halved.
-       The path-B deck moved under 0.3 ps with its cap halved.
+       The path-B deck moved under 0.3 ps with its cap halved. Both decks
+       now set every cell's start state, which the operating point had left
+       metastable in a solver-dependent way (failure note on the split
+       deck's metastable cells). Before that fix, halving the cap at tt and
+       sf_hot moved the split by 0.2 and 0.6 mV (tree of commit d68cc96).
    * - C6
      - CI took 34.2 minutes and 135 CPU-minutes, and the checkerboard 22.9
        minutes in one run against signoff's 30-minute bench time-out.
      - serious
      - The checkerboard runs at a 5 ns period after a 10 ns wake, the
        shortest cycle that leaves the read strobe at 4.5 ns against a
-       1.5 ns access at tt.
+       1.5 ns access at tt (4 ns since). Every run uses ngspice's KLU
+       solver, and the race margin row shares the split row's samples.
      - checker at tt alone, 512 bits in 11.1 CPU-minutes (``signoff sim
        signoff/vicrep.toml checker --corner tt`` on commit f2cca84). The
        cycle is now 4 ns; alone on commit 5c1301b's tree it took 18.3
-       CPU-minutes, over the 12 aimed at, and the CPU time of each bench
-       is in the README from the CI run (``ci_budget`` pending).
+       CPU-minutes, and with the KLU solver 11.3 CPU-minutes on commit
+       d68cc96's tree (bench notes, solver), within the 12 aimed at; 10.9
+       minutes in the clean-clone CI run of commit 7722c47. That run took
+       41.0 minutes and 156 CPU-minutes, over 30 and 120, with the race
+       margin row on the split row's samples; each bench's time is in the
+       README (``ci_budget`` pending).
    * - C7
      - CLK reaches the 22 flops' clock inverters at the pin, so a buf_2
        source gives a 0.7 ns edge at ss_cold, and the macro's timing and the
@@ -485,7 +496,7 @@ CI run of commit 5c1301b unless a row names another.
        datasheet.
      - split at ss_cold, 50 samples: CLK to BUSY sigma 4.6 ps
        (40.4 ps before). The read bench prints the CLK pin's capacitance
-       (4.6 fF at tt).
+       (4.1 to 4.7 fF over the five corners, CI run of commit 7722c47).
 
 Further cases on the plan
 -------------------------

@@ -60,11 +60,17 @@ Attempts, each with the run that measured it:
    path B only at the sizes of the gates they copy.
 
 Attempts 2 to 6 were single runs with ctrl's netlist edited in a build folder
-of commit d68cc96's tree and were not kept. A sixth run tested where the
+of commit d68cc96's tree and were not kept. A seventh run tested where the
 driver's 8.2 ps comes from: the extracted core with the trip inverter at four
 times its widths (50 samples at ss_cold) gave WLSUM to SAE_RAW a sigma of
 7.0 ps against 8.2 ps, so the trip's threshold is the smaller part and the
 driver's pull-down current the larger.
+
+The attempts ran before the split deck came to set the start state of every
+cell (the failure note on the split deck's metastable cells). With that fix
+and the KLU solver the clean-clone CI run of commit 7722c47 gives -2.9 ps:
+mean B - A 37.6 ps, sigma 13.5 ps, correlation 0.55, the same segment
+sigmas, and a nominal split at ss_cold 13 mV lower (298.1 mV at code 0111).
 
 Open. The row stays pending. What is left: a finer branch step in the drawn
 core, so that the low band's code can move ss_cold by 2 to 3 ps; or path B's

@@ -50,24 +50,25 @@ margin and area are in the datasheet (`doc/datasheet.rst`).
 
 ## Results
 
-The figures are from `bash .ci/run` in a clean clone of commit 5c1301b on 2026-12-23 (empty HOME,
-CI=true, 8 cores, `signoff run -j 5`). The run exited 2 after 46.5 minutes of wall time:
-`signoff run signoff/rcore.toml` ended in SIGNOFF OPEN (its trip row, on the pending list) and
-`signoff run signoff/vicrep.toml` in SIGNOFF FAIL, because the race margin row of the project's
-own missed and was not on the pending list. The list now holds it, and CI was not run again, so
-this landing is not green and nothing here is signed off. Only SIGNOFF PASS is signed off. Every
-macro and split-netlist run simulated the extracted replica core and every other block from its
-schematic with estimated wire loads; signoff's table marks these figures as schematic because the
-rest of the macro is. The read noise margin and the offset are schematic, the path-B stretch rows
-compare two schematic cores on the drawn core's estimated wire, and the model rows compare the
-model with the transistors. Rows with samples use signoff's fixed seeds.
+The figures are from `bash .ci/run` in a clean clone of commit 7722c47 on 2026-12-23 (empty HOME,
+CI=true, 8 cores, `signoff run -j 5`, nothing else running on the machine). The run exited 0
+after 41.0 minutes of wall time: `signoff run signoff/rcore.toml` and `signoff run
+signoff/vicrep.toml` both ended in SIGNOFF OPEN, so everything that failed is on the pending
+list and nothing here is signed off. Only SIGNOFF PASS is signed off. An earlier clean-clone run
+of the same commit, made while other simulations shared the machine, printed the same figures.
+Every macro and split-netlist run simulated the extracted replica core and every other block from
+its schematic with estimated wire loads; signoff's table marks these figures as schematic because
+the rest of the macro is. The read noise margin and the offset are schematic, the path-B stretch
+rows compare two schematic cores on the drawn core's estimated wire, and the model rows compare
+the model with the transistors. Rows with samples use signoff's fixed seeds, and every run uses
+ngspice's KLU solver (the bench notes).
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to slowest Q, extracted core | at most 5 ns | 1.78 | 2.58 | 1.36 | 2.20 | 2.12 | met |
+| Read access, CLK to slowest Q, extracted core | at most 5 ns | 1.78 | 2.58 | 1.36 | 2.20 | 2.11 | met |
 | Short pattern read back, 7 ns cycle | at least 64 bits | 64 | 64 | 64 | 64 | 64 | met |
 | Checkerboard and inverse, 4 ns cycle | at least 512 bits | 512 | | | | | met |
-| Split at SAE, mean minus 3 sigma, 50 samples, extracted core | at least 100 mV | | 148.8 | | | | met |
+| Split at SAE, mean minus 3 sigma, 50 samples, extracted core | at least 100 mV | | 148.1 | | | | met |
 | Sense-amplifier offset sigma, 50 samples | at most 12 mV | 6.30 | | | | | met |
 | Read noise margin | at least 130 mV | 344 | 366 | 279 | 240 | 397 | met |
 | Retention, VDD pin and every input pin, pins high | at most 2 uA | | | 0.210 | | | met |
@@ -76,21 +77,21 @@ model with the transistors. Rows with samples use signoff's fixed seeds.
 | Gated rail at RDY | at least 95 % | 99.97 | 99.98 | 99.94 | 99.96 | 99.98 | met |
 | First read after wake-up | at least 16 bits | 16 | 16 | 16 | 16 | 16 | met |
 | Power at 50 MHz | at most 200 uW | 365 | | | | | missed |
-| Model access error against the transistors | at most 10 % | 1.27 | 1.00 | 0.77 | 0.33 | 0.01 | met |
+| Model access error against the transistors | at most 10 % | 1.23 | 0.95 | 0.74 | 0.29 | 0.36 | met |
 | Sequencer bench and reset test, failures | at most 0 | 0 | | | | | met |
 | Sequencer bench checks | at least 10 | 5620 | | | | | met |
 | Sequencer flow, routing violations | at most 0 | 0 | | | | | met |
 | Sequencer flow, worst setup slack, slow and fast, 5% derate | at least 0 ns | 0.188 | | | | | met |
 | Sequencer flow, worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.232 | | | | | met |
-| Wordline to precharge gap (own row) | at least 0 ps | 85 | 152 | 56 | 111 | 111 | met |
+| Wordline to precharge gap (own row) | at least 0 ps | 85 | 158 | 56 | 111 | 113 | met |
 | Gated rail as PD falls (own row) | at most 50 mV | 1.8 | 1.8 | 1.4 | 2.7 | 1.9 | met |
-| Band code's room in the split window (own row) | at least 0 mV | 39.1 | 49.6 | 34.1 | 31.8 | 21.0 | met |
-| Race margin, mean less 3 sigma of B - A, 50 samples (own row) | at least 0 ps | | -2.7 | | | | missed |
-| Split at SAE at ff, 1.62 V, 85 C, mean minus 3 sigma, 50 samples (own row) | at least 100 mV | | | 120.8 | | | met |
-| Split at SAE at sf_hot, mean minus 3 sigma, 50 samples (own row) | at least 100 mV | | | | 136.6 | | met |
+| Band code's room in the split window (own row) | at least 0 mV | 39.0 | 36.7 | 33.3 | 26.6 | 30.2 | met |
+| Race margin, mean less 3 sigma of B - A, 50 samples (own row) | at least 0 ps | | -2.9 | | | | missed |
+| Split at SAE at ff, 1.62 V, 85 C, mean minus 3 sigma, 50 samples (own row) | at least 100 mV | | | 120.4 | | | met |
+| Split at SAE at sf_hot, mean minus 3 sigma, 50 samples (own row) | at least 100 mV | | | | 137.0 | | met |
 | Read after a 1 ns PD pulse (own row) | at least 32 bits | | 32 | | | | met |
-| Path B sigma over mean, proposed driver (stretch) | 10% below stacked | | 0.00604 | | | | 8.9% below |
-| Path B sigma over mean, stacked driver (stretch) | | | 0.00663 | | | | printed |
+| Path B sigma over mean, proposed driver (stretch) | 10% below stacked | | 0.00602 | | | | 8.7% below |
+| Path B sigma over mean, stacked driver (stretch) | | | 0.00659 | | | | printed |
 | Replica core bounding box (stretch) | | | 1977 um2 | | | | printed |
 
 The replica core's configuration passed DRC, LVS, extraction and its planted layout fault. Its
@@ -99,48 +100,58 @@ ff_hot, over its 550 ps at ss_cold (the pending list). The three planted faults 
 `signoff/vicrep.toml` were each caught.
 
 The three split rows come from 150 samples of the split deck, whose segments give the sigma of
-each part of both paths at ss_cold: CLK to BUSY 4.6 ps (40.4 ps in the landing before, without
-the local clock buffer), BUSY to the lead tap 5.2 ps, the lead tap to WLSUM 3.2 ps and to WL
-8.2 ps, WL to the 10% split 7.6 ps, and WLSUM to SAE_RAW 8.2 ps. The split's mean and sigma are
-295.8 and 49.0 mV at ss_cold, 226.4 and 35.2 mV at ff with 1.62 V and 85 C, and 258.1 and
-40.5 mV at sf_hot. The margin bench gives at ss_cold path A 2022.6 ps (sigma 15.1) and path B
-2061.4 ps (sigma 13.2) with a correlation of 0.53, a mean margin of 38.8 ps against 41.5 ps for
-three sigma of the difference, a probability of 0.99833 and a criterion of 2774. The sharper
-clock took most of the common sigma out of both paths, so the correlation fell and the race
-margin row missed by 2.7 ps while the split row holds.
+each part of both paths at ss_cold: CLK to BUSY 4.6 ps, BUSY to the lead tap 5.2 ps, the lead tap
+to WLSUM 3.2 ps and to WL 8.2 ps, WL to the 10% split 7.5 ps, WLSUM to SAE_RAW 8.2 ps and SAE_RAW
+to SAE 0.8 ps. The split's mean and sigma are 291.9 and 48.0 mV at ss_cold, 226.1 and 35.2 mV at
+ff with 1.62 V and 85 C, and 258.7 and 40.6 mV at sf_hot. The race margin row takes B - A from
+the 50 samples at ss_cold: path A 2024.4 ps (sigma 15.1) and path B 2062.0 ps (sigma 13.2), a
+correlation of 0.55, a mean margin of 37.6 ps against 40.6 ps for three sigma of the difference,
+so -2.9 ps. The margin bench on the same seeds (`signoff sim signoff/vicrep.toml margin --corner
+ss_cold` on the tree of commit 7722c47, which `make plots` runs; signoff no longer runs it) gives
+the same figures, a probability of 0.99819 and a criterion of 2949. The same statistic, which no
+row judges, is -9.5 ps at ff with 1.62 V and 85 C (B - A 15.0 ps, sigma 8.2) and -5.2 ps at
+sf_hot (22.8 ps, sigma 9.3), from the samples of the two own split rows. The failure note on the
+race margin records what was tried.
+
+The split and path-B decks now set the start state of every cell of the column and of the
+selected row. Before, the operating point left some of them at the metastable point, and which
+ones depended on the solver, so that moving to the KLU solver alone had moved the race margin
+from -2.7 to +0.7 ps (the margin bench on the tree of commit eedc7bb; a clean-clone CI run of that
+commit found the row met and failed on its pending entry, and was not landed). The failure note
+on the split deck's metastable cells has the runs.
 
 The path-B pair (one front, two replica rows, two cores on the drawn core's wire, the stacked
 reference sized to the same mean path B) gives, from its 50 samples at ss_cold, path B
-2069.0 ps (sigma 12.5) for the proposed driver and 2067.1 ps (sigma 13.7) for the stacked one.
-The common segments are CLK to BUSY 4.6 ps and BUSY to the tap 5.2 ps, the tap to WLSUM 3.6 ps,
-and the drivers' own WLSUM to SAE_RAW 7.5 ps (proposed) against 9.8 ps (stacked), with SAE_RAW to
-SAE under 1 ps in both. The proposed driver's sigma over mean is 8.9% below the stacked one's,
-short of the 10% asked, because the common front (6.9 ps together) still takes a third of the
-proposed path's variance.
+2069.6 ps (sigma 12.5) for the proposed driver and 2067.6 ps (sigma 13.6) for the stacked one.
+The common segments are CLK to BUSY 4.6 ps and BUSY to the tap 5.3 ps, the tap to WLSUM 3.6 and
+3.5 ps, and the drivers' own WLSUM to SAE_RAW 7.5 ps (proposed) against 9.8 ps (stacked), with
+SAE_RAW to SAE under 1 ps in both. The proposed driver's sigma over mean is 8.7% below the
+stacked one's, short of the 10% asked, because the common front (7.0 ps together) still takes
+about a third of the proposed path's variance.
 
 The trim bench's split in mV at each IADJ strength, from the same run (the band's code 0111 in
-bold, the window at ss_cold raised to 247 to 385 mV):
+bold, the window at ss_cold raised to 247 to 385 mV by the split row's sigma of 49.0 mV from the
+run before, which the trim bench keeps):
 
 | Corner | 0000 | 0001 | 0011 | 0111 | 1111 |
 |---|---|---|---|---|---|
 | tt (mid band) | 405 | 302 | 261 | **248** | 238 |
-| ss_cold (low band) | 491 | 377 | 329 | **312** | 297 |
-| ff_hot (high band) | 378 | 283 | 247 | **238** | 232 |
-| sf_hot (low band) | 416 | 309 | 268 | **262** | 252 |
-| fs_cold (low band) | 416 | 321 | 279 | **263** | 250 |
+| ss_cold (low band) | 478 | 364 | 315 | **298** | 284 |
+| ff_hot (high band) | 378 | 282 | 247 | **238** | 231 |
+| sf_hot (low band) | 420 | 313 | 273 | **265** | 257 |
+| fs_cold (low band) | 407 | 311 | 270 | **253** | 240 |
 
-These five rows are the single runs on commit 012536e named in `benches/iadj.inc`, which the CI
-run's room figures repeat. At two of the four crossings that share the band codes the window is
-not held, and the race's critical point lies at ff at -20 C, not at ss_cold (the crossings record,
-and the pending list).
+At two of the four crossings that share the band codes the window is not held, and the race's
+critical point lies at ff at -20 C, not at ss_cold (the crossings record, and the pending list).
 
-Figures that the run prints and no row judges: the CLK pin's input capacitance is 4.6, 4.6, 4.1,
+Figures that the run prints and no row judges: the CLK pin's input capacitance is 4.1, 4.6, 4.6,
 4.7 and 4.2 fF at tt, ss_cold, ff_hot, sf_hot and fs_cold (the read bench, with 2 fF of pin wire).
 
 Records outside CI: the crossings of the supply, temperature and filter ranges, PD pulses, IADJ
 0000 and PD at its setup after a write (`make crossings` on commit fb5562b, in the crossings
 record), the critical-point sweep (`make critical-point` on commit 0680760) and the trim bench at
-the four band crossings (commit d4001aa), both in the crossings record; the replica drivers'
+the four band crossings (commit d4001aa, and again on the tree of commit 7722c47), both in the
+crossings record; the replica drivers'
 sizing runs (`make dbd-sizing` on commit f52008c, in the driver sizing notes). Retention with
 every pin low (`make retention-low`) and the power split by block (`make power-blocks`) were last
 run before the core was drawn (0.201 uA on commit c8474b0, and the table below on commit f615ebc)
@@ -179,7 +190,7 @@ holds about 2.9 GB. One bench at one corner runs with `signoff sim signoff/vicre
 `make retention-low` and `make dbd-sizing`. `make sequencer-bench` and `make sequencer-flow` run
 the sequencer's Icarus bench and its OpenROAD flow outside signoff, `make area` prints the area
 estimate by block, and `make plots` writes the datasheet's four plots (the waveform run at tt and
-the margin bench at ss_cold, about 7 CPU-minutes, and the layout).
+the margin bench at ss_cold, about 14 CPU-minutes, and the layout).
 
 ## Tools
 
@@ -215,29 +226,31 @@ the wall time of a run is more than its own CPU time.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| split | 150 | 44.1 | 0.5 |
+| split | 150 | 53.1 | 0.6 |
 | pathb | 50 | 28.4 | 1.0 |
-| read | 5 | 18.9 | 4.3 |
-| checker | 1 | 17.7 | 17.7 |
-| retention | 1 | 15.1 | 15.1 |
-| model | 5 | 14.5 | 3.1 |
-| margin | 1 | 14.2 | 14.2 |
-| trim | 5 | 8.0 | 1.6 |
-| offset | 50 | 7.7 | 0.2 |
-| power | 1 | 4.0 | 4.0 |
-| pd_short | 1 | 2.5 | 2.5 |
-| flow | 1 | 1.0 | 1.0 |
-| rnm | 5 | 0.0 | 0.0 |
+| read | 5 | 13.9 | 3.0 |
+| model | 5 | 11.3 | 2.5 |
+| checker | 1 | 10.9 | 10.9 |
+| retention | 1 | 10.0 | 10.0 |
+| trim | 5 | 9.7 | 2.1 |
+| offset | 50 | 9.1 | 0.3 |
+| power | 1 | 2.3 | 2.3 |
+| pd_short | 1 | 1.7 | 1.7 |
+| flow | 1 | 1.2 | 1.2 |
+| rnm | 5 | 0.1 | 0.0 |
 | sequencer | 1 | 0.0 | 0.0 |
-| all | 277 | 176.1 | |
+| all | 276 | 151.7 | |
 
-The whole of `.ci/run` took 46.5 minutes of wall time and 178 CPU-minutes (the shell's `time`),
-and the planted faults 6 minutes of it, far over the plan's 120 CPU-minutes and 30 minutes (the
-pending list). The two split rows of the project's own added 100 samples, the split and path-B
-decks now cap the step at 5 ps (halving it moved the split by 0.05 mV at ss_cold), and the margin
-bench runs its 50 samples in one command after the others. The checkerboard runs at a 4 ns cycle;
-alone at tt it took 18.3 CPU-minutes on the tree of commit 5c1301b, over the 12 aimed at, and the
-read bench's cycle went from 10 to 7 ns.
+The whole of `.ci/run` took 41.0 minutes of wall time and 156 CPU-minutes (the shell's `time`),
+and the planted faults 9 minutes of it, over the plan's 120 CPU-minutes and 30 minutes (the
+pending list), against 46.5 minutes and 178 CPU-minutes in the landing before. Every run now uses
+ngspice's KLU solver, which took the checkerboard from 17.7 to 10.9 minutes (11.3 CPU-minutes
+alone at tt, within the 12 aimed at) and the retention run from 15.1 to 10.0, and the race margin
+row reads the split row's samples, so the margin bench no longer repeats them. The 150 samples of
+the three split rows and the 50 of the path-B pair are most of what is left; the split deck was
+kept at its 5 ps step cap and its 1 ns idle start (the failure note on the race margin says why).
+A run of commit eedc7bb, before the split and path-B decks set every cell's start state, took 132
+CPU-minutes and 37.8 minutes of wall time; the cost of the start states was not looked into.
 
 ## Pending
 
