@@ -145,7 +145,9 @@ At two of the four crossings that share the band codes the window is not held, a
 critical point lies at ff at -20 C, not at ss_cold (the crossings record, and the pending list).
 
 Figures that the run prints and no row judges: the CLK pin's input capacitance is 4.1, 4.6, 4.6,
-4.7 and 4.2 fF at tt, ss_cold, ff_hot, sf_hot and fs_cold (the read bench, with 2 fF of pin wire).
+4.7 and 4.2 fF at tt, ss_cold, ff_hot, sf_hot and fs_cold (the read bench, with 2 fF of pin wire),
+and SAE_RAW to the selected wordline's 10% fall takes 267, 362, 210, 317 and 313 ps at the same
+corners, more than the three gate delays planned (the pending list).
 
 Records outside CI: the crossings of the supply, temperature and filter ranges, PD pulses, IADJ
 0000 and PD at its setup after a write (`make crossings` on commit fb5562b, in the crossings
