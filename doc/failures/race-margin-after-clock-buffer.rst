@@ -85,6 +85,8 @@ order. With the edge at 1.1 or 2.0 ns the split agrees within 0.3 mV, and
 halving the step cap there moves it by 0.2 mV at tt and 0.6 mV at sf_hot. The
 cause was not found: in a run that saved every node, no node moved by more
 than 0.1 mV between 0.3 and 0.95 ns, so the early edge is kept out of the
-deck rather than explained. A step cap of 10 ps, which would save a fifth of
+deck rather than explained. These runs were made before the deck set every
+cell's start state, and the cells left at the metastable point may be the
+cause; the early edge was not tried again after that fix. A step cap of 10 ps, which would save a fifth of
 the deck's time, moved the split by up to 2.5 mV (tt) against the 2 mV that
 the step is held to, so the cap stays at 5 ps.
