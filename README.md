@@ -252,7 +252,10 @@ row reads the split row's samples, so the margin bench no longer repeats them. T
 the three split rows and the 50 of the path-B pair are most of what is left; the split deck was
 kept at its 5 ps step cap and its 1 ns idle start (the failure note on the race margin says why).
 A run of commit eedc7bb, before the split and path-B decks set every cell's start state, took 132
-CPU-minutes and 37.8 minutes of wall time; the cost of the start states was not looked into.
+CPU-minutes and 37.8 minutes of wall time; the cost of the start states was not looked into. A
+clean-clone run of commit 6e783e9, which changed only documents and the pending texts, printed the
+same figures in 37.0 minutes and 150 CPU-minutes, so the times vary by a few percent from run to
+run.
 
 ## Pending
 
