@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dummy bitline driver, unstacked branches on a shared pull-down} -260 -400 0 0 0.3 0.3 {}
+T {dummy bitline driver, unstacked branches on a shared node z} -260 -400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -240 -340 0 0 {name=p1 lab=DBL}
 C {devices/ipin.sym} -240 -320 0 0 {name=p2 lab=WLSUM}
 C {devices/ipin.sym} -240 -300 0 0 {name=p3 lab=IADJ1}
@@ -169,97 +169,172 @@ C {devices/lab_pin.sym} 1680 840 0 0 {name=l118 lab=g1_4}
 C {devices/lab_pin.sym} 1720 870 0 0 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 1720 840 0 0 {name=l120 lab=VSS}
 T {pass-gate branches into the shared node z} -220 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1040 0 0 {name=M31 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1040 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1010 0 0 {name=l121 lab=DBL}
 C {devices/lab_pin.sym} -120 1040 0 0 {name=l122 lab=g2_0}
 C {devices/lab_pin.sym} -80 1070 0 0 {name=l123 lab=z}
 C {devices/lab_pin.sym} -80 1040 0 0 {name=l124 lab=VSS}
-T {PG type: the base branch four cell pass gates, each IADJ branch one, so a code step is a small share} -60 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1010 0 0 {name=l125 lab=DBL}
-C {devices/lab_pin.sym} 240 1040 0 0 {name=l126 lab=g2_1}
+C {devices/lab_pin.sym} 240 1040 0 0 {name=l126 lab=g2_0}
 C {devices/lab_pin.sym} 280 1070 0 0 {name=l127 lab=z}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l128 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1040 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1010 0 0 {name=l129 lab=DBL}
-C {devices/lab_pin.sym} 600 1040 0 0 {name=l130 lab=g2_2}
+C {devices/lab_pin.sym} 600 1040 0 0 {name=l130 lab=g2_0}
 C {devices/lab_pin.sym} 640 1070 0 0 {name=l131 lab=z}
 C {devices/lab_pin.sym} 640 1040 0 0 {name=l132 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1040 0 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1010 0 0 {name=l133 lab=DBL}
-C {devices/lab_pin.sym} 960 1040 0 0 {name=l134 lab=g2_3}
+C {devices/lab_pin.sym} 960 1040 0 0 {name=l134 lab=g2_0}
 C {devices/lab_pin.sym} 1000 1070 0 0 {name=l135 lab=z}
 C {devices/lab_pin.sym} 1000 1040 0 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 1040 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1010 0 0 {name=l137 lab=DBL}
-C {devices/lab_pin.sym} 1320 1040 0 0 {name=l138 lab=g2_4}
+C {devices/lab_pin.sym} 1320 1040 0 0 {name=l138 lab=g2_1}
 C {devices/lab_pin.sym} 1360 1070 0 0 {name=l139 lab=z}
 C {devices/lab_pin.sym} 1360 1040 0 0 {name=l140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1240 0 0 {name=M37 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1210 0 0 {name=l145 lab=VDD}
-C {devices/lab_pin.sym} -120 1240 0 0 {name=l146 lab=PRE_N}
-C {devices/lab_pin.sym} -80 1270 0 0 {name=l147 lab=pre}
-C {devices/lab_pin.sym} -80 1240 0 0 {name=l148 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1240 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1210 0 0 {name=l149 lab=pre}
-C {devices/lab_pin.sym} 240 1240 0 0 {name=l150 lab=PRE_N}
-C {devices/lab_pin.sym} 280 1270 0 0 {name=l151 lab=VSS}
-C {devices/lab_pin.sym} 280 1240 0 0 {name=l152 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1240 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1210 0 0 {name=l153 lab=z}
-C {devices/lab_pin.sym} 600 1240 0 0 {name=l154 lab=pre}
-C {devices/lab_pin.sym} 640 1270 0 0 {name=l155 lab=VSS}
-C {devices/lab_pin.sym} 640 1240 0 0 {name=l156 lab=VSS}
-T {N1 resets z during precharge} 660 1290 0 0 0.15 0.15 {}
-T {dummy bitline precharge and reset} -220 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1440 0 0 {name=M40 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1410 0 0 {name=l157 lab=VDD}
-C {devices/lab_pin.sym} -120 1440 0 0 {name=l158 lab=PRE_N}
-C {devices/lab_pin.sym} -80 1470 0 0 {name=l159 lab=DBL}
-C {devices/lab_pin.sym} -80 1440 0 0 {name=l160 lab=VDD}
-T {Pr} -60 1490 0 0 0.15 0.15 {}
-T {shared PD type, two in series, cut off by the trip buffer} 1740 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=M36 L=0.15 W=1.35 nf=1 mult=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 nrd=0.2148 nrs=0.2148 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1010 0 0 {name=l161 lab=z}
-C {devices/lab_pin.sym} 1680 1040 0 0 {name=l162 lab=tripb}
-C {devices/lab_pin.sym} 1720 1070 0 0 {name=l163 lab=zs}
-C {devices/lab_pin.sym} 1720 1040 0 0 {name=l164 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1240 0 0 {name=M43 L=0.15 W=1.35 nf=1 mult=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 nrd=0.2148 nrs=0.2148 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1210 0 0 {name=l165 lab=zs}
-C {devices/lab_pin.sym} 1680 1240 0 0 {name=l166 lab=tripb}
-C {devices/lab_pin.sym} 1720 1270 0 0 {name=l167 lab=VSS}
-C {devices/lab_pin.sym} 1720 1240 0 0 {name=l168 lab=VSS}
-T {a stack of two keeps the cell length and cuts the mismatch of one cell pull-down} 1740 1290 0 0 0.15 0.15 {}
-T {trip inverter, balanced near half VDD, with the buffer as its only load} -220 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1640 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1610 0 0 {name=l169 lab=VDD}
-C {devices/lab_pin.sym} -120 1640 0 0 {name=l170 lab=DBL}
-C {devices/lab_pin.sym} -80 1670 0 0 {name=l171 lab=trip}
-C {devices/lab_pin.sym} -80 1640 0 0 {name=l172 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1640 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1610 0 0 {name=l173 lab=trip}
-C {devices/lab_pin.sym} 240 1640 0 0 {name=l174 lab=DBL}
-C {devices/lab_pin.sym} 280 1670 0 0 {name=l175 lab=VSS}
-C {devices/lab_pin.sym} 280 1640 0 0 {name=l176 lab=VSS}
-T {trip buffer; tripb also gates the pull-down} 580 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=M44 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1610 0 0 {name=l177 lab=VDD}
-C {devices/lab_pin.sym} 600 1640 0 0 {name=l178 lab=trip}
-C {devices/lab_pin.sym} 640 1670 0 0 {name=l179 lab=tripb}
-C {devices/lab_pin.sym} 640 1640 0 0 {name=l180 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 980 1640 0 0 {name=M45 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1610 0 0 {name=l181 lab=tripb}
-C {devices/lab_pin.sym} 960 1640 0 0 {name=l182 lab=trip}
-C {devices/lab_pin.sym} 1000 1670 0 0 {name=l183 lab=VSS}
-C {devices/lab_pin.sym} 1000 1640 0 0 {name=l184 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 1640 0 0 {name=M46 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 1610 0 0 {name=l185 lab=VDD}
-C {devices/lab_pin.sym} 1320 1640 0 0 {name=l186 lab=tripb}
-C {devices/lab_pin.sym} 1360 1670 0 0 {name=l187 lab=SAE_RAW}
-C {devices/lab_pin.sym} 1360 1640 0 0 {name=l188 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1640 0 0 {name=M47 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1610 0 0 {name=l189 lab=SAE_RAW}
-C {devices/lab_pin.sym} 1680 1640 0 0 {name=l190 lab=tripb}
-C {devices/lab_pin.sym} 1720 1670 0 0 {name=l191 lab=VSS}
-C {devices/lab_pin.sym} 1720 1640 0 0 {name=l192 lab=VSS}
-T {drives SAE_RAW into ctrl} 1380 1690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1010 0 0 {name=l141 lab=DBL}
+C {devices/lab_pin.sym} 1680 1040 0 0 {name=l142 lab=g2_2}
+C {devices/lab_pin.sym} 1720 1070 0 0 {name=l143 lab=z}
+C {devices/lab_pin.sym} 1720 1040 0 0 {name=l144 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 1040 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1010 0 0 {name=l145 lab=DBL}
+C {devices/lab_pin.sym} 2040 1040 0 0 {name=l146 lab=g2_3}
+C {devices/lab_pin.sym} 2080 1070 0 0 {name=l147 lab=z}
+C {devices/lab_pin.sym} 2080 1040 0 0 {name=l148 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 1040 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 1010 0 0 {name=l149 lab=DBL}
+C {devices/lab_pin.sym} 2400 1040 0 0 {name=l150 lab=g2_3}
+C {devices/lab_pin.sym} 2440 1070 0 0 {name=l151 lab=z}
+C {devices/lab_pin.sym} 2440 1040 0 0 {name=l152 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 1040 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1010 0 0 {name=l153 lab=DBL}
+C {devices/lab_pin.sym} 2760 1040 0 0 {name=l154 lab=g2_4}
+C {devices/lab_pin.sym} 2800 1070 0 0 {name=l155 lab=z}
+C {devices/lab_pin.sym} 2800 1040 0 0 {name=l156 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 1040 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 1010 0 0 {name=l157 lab=DBL}
+C {devices/lab_pin.sym} 3120 1040 0 0 {name=l158 lab=g2_4}
+C {devices/lab_pin.sym} 3160 1070 0 0 {name=l159 lab=z}
+C {devices/lab_pin.sym} 3160 1040 0 0 {name=l160 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1040 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 1010 0 0 {name=l161 lab=DBL}
+C {devices/lab_pin.sym} 3480 1040 0 0 {name=l162 lab=g2_4}
+C {devices/lab_pin.sym} 3520 1070 0 0 {name=l163 lab=z}
+C {devices/lab_pin.sym} 3520 1040 0 0 {name=l164 lab=VSS}
+T {PG type, cell-sized: four on the base branch, one, one, two and three on IADJ1 to IADJ4} -60 1090 0 0 0.15 0.15 {}
+T {pull-downs from z to VSS, cut off by the trip buffer} -220 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1240 0 0 {name=M42 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1210 0 0 {name=l165 lab=z}
+C {devices/lab_pin.sym} -120 1240 0 0 {name=l166 lab=tripb}
+C {devices/lab_pin.sym} -80 1270 0 0 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} -80 1240 0 0 {name=l168 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1240 0 0 {name=M43 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1210 0 0 {name=l169 lab=z}
+C {devices/lab_pin.sym} 240 1240 0 0 {name=l170 lab=tripb}
+C {devices/lab_pin.sym} 280 1270 0 0 {name=l171 lab=VSS}
+C {devices/lab_pin.sym} 280 1240 0 0 {name=l172 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1240 0 0 {name=M44 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1210 0 0 {name=l173 lab=z}
+C {devices/lab_pin.sym} 600 1240 0 0 {name=l174 lab=tripb}
+C {devices/lab_pin.sym} 640 1270 0 0 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} 640 1240 0 0 {name=l176 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1240 0 0 {name=M45 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1210 0 0 {name=l177 lab=z}
+C {devices/lab_pin.sym} 960 1240 0 0 {name=l178 lab=tripb}
+C {devices/lab_pin.sym} 1000 1270 0 0 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 1000 1240 0 0 {name=l180 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1240 0 0 {name=M46 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1210 0 0 {name=l181 lab=z}
+C {devices/lab_pin.sym} 1320 1240 0 0 {name=l182 lab=tripb}
+C {devices/lab_pin.sym} 1360 1270 0 0 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 1360 1240 0 0 {name=l184 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1240 0 0 {name=M47 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1210 0 0 {name=l185 lab=z}
+C {devices/lab_pin.sym} 1680 1240 0 0 {name=l186 lab=tripb}
+C {devices/lab_pin.sym} 1720 1270 0 0 {name=l187 lab=VSS}
+C {devices/lab_pin.sym} 1720 1240 0 0 {name=l188 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 1240 0 0 {name=M48 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1210 0 0 {name=l189 lab=z}
+C {devices/lab_pin.sym} 2040 1240 0 0 {name=l190 lab=tripb}
+C {devices/lab_pin.sym} 2080 1270 0 0 {name=l191 lab=VSS}
+C {devices/lab_pin.sym} 2080 1240 0 0 {name=l192 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 1240 0 0 {name=M49 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 1210 0 0 {name=l193 lab=z}
+C {devices/lab_pin.sym} 2400 1240 0 0 {name=l194 lab=tripb}
+C {devices/lab_pin.sym} 2440 1270 0 0 {name=l195 lab=VSS}
+C {devices/lab_pin.sym} 2440 1240 0 0 {name=l196 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 1240 0 0 {name=M50 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1210 0 0 {name=l197 lab=z}
+C {devices/lab_pin.sym} 2760 1240 0 0 {name=l198 lab=tripb}
+C {devices/lab_pin.sym} 2800 1270 0 0 {name=l199 lab=VSS}
+C {devices/lab_pin.sym} 2800 1240 0 0 {name=l200 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 1240 0 0 {name=M51 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 1210 0 0 {name=l201 lab=z}
+C {devices/lab_pin.sym} 3120 1240 0 0 {name=l202 lab=tripb}
+C {devices/lab_pin.sym} 3160 1270 0 0 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} 3160 1240 0 0 {name=l204 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1240 0 0 {name=M52 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 1210 0 0 {name=l205 lab=z}
+C {devices/lab_pin.sym} 3480 1240 0 0 {name=l206 lab=tripb}
+C {devices/lab_pin.sym} 3520 1270 0 0 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 3520 1240 0 0 {name=l208 lab=VSS}
+T {PD type, cell-sized, one for each pass gate and unstacked, so the pull-down never limits the driver} -60 1290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1440 0 0 {name=M53 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1410 0 0 {name=l209 lab=pre}
+C {devices/lab_pin.sym} -120 1440 0 0 {name=l210 lab=PRE_N}
+C {devices/lab_pin.sym} -80 1470 0 0 {name=l211 lab=VDD}
+C {devices/lab_pin.sym} -80 1440 0 0 {name=l212 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1440 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1410 0 0 {name=l213 lab=pre}
+C {devices/lab_pin.sym} 240 1440 0 0 {name=l214 lab=PRE_N}
+C {devices/lab_pin.sym} 280 1470 0 0 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 280 1440 0 0 {name=l216 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1440 0 0 {name=M55 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1410 0 0 {name=l217 lab=z}
+C {devices/lab_pin.sym} 600 1440 0 0 {name=l218 lab=pre}
+C {devices/lab_pin.sym} 640 1470 0 0 {name=l219 lab=VSS}
+C {devices/lab_pin.sym} 640 1440 0 0 {name=l220 lab=VSS}
+T {N1 resets z during precharge} 660 1490 0 0 0.15 0.15 {}
+T {dummy bitline precharge and reset} -220 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1640 0 0 {name=M56 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1610 0 0 {name=l221 lab=DBL}
+C {devices/lab_pin.sym} -120 1640 0 0 {name=l222 lab=PRE_N}
+C {devices/lab_pin.sym} -80 1670 0 0 {name=l223 lab=VDD}
+C {devices/lab_pin.sym} -80 1640 0 0 {name=l224 lab=VDD}
+T {Pr} -60 1690 0 0 0.15 0.15 {}
+T {trip inverter, balanced near half VDD, with the buffer as its only load} -220 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1840 0 0 {name=M57 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1810 0 0 {name=l225 lab=trip}
+C {devices/lab_pin.sym} -120 1840 0 0 {name=l226 lab=DBL}
+C {devices/lab_pin.sym} -80 1870 0 0 {name=l227 lab=VDD}
+C {devices/lab_pin.sym} -80 1840 0 0 {name=l228 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1840 0 0 {name=M58 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1810 0 0 {name=l229 lab=trip}
+C {devices/lab_pin.sym} 240 1840 0 0 {name=l230 lab=DBL}
+C {devices/lab_pin.sym} 280 1870 0 0 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 280 1840 0 0 {name=l232 lab=VSS}
+T {trip buffer; tripb also gates the pull-downs} 580 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1840 0 0 {name=M59 L=0.15 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1810 0 0 {name=l233 lab=tripb}
+C {devices/lab_pin.sym} 600 1840 0 0 {name=l234 lab=trip}
+C {devices/lab_pin.sym} 640 1870 0 0 {name=l235 lab=VDD}
+C {devices/lab_pin.sym} 640 1840 0 0 {name=l236 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1840 0 0 {name=M60 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1810 0 0 {name=l237 lab=tripb}
+C {devices/lab_pin.sym} 960 1840 0 0 {name=l238 lab=trip}
+C {devices/lab_pin.sym} 1000 1870 0 0 {name=l239 lab=VSS}
+C {devices/lab_pin.sym} 1000 1840 0 0 {name=l240 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 1840 0 0 {name=M61 L=0.15 W=6.0 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1810 0 0 {name=l241 lab=SAE_RAW}
+C {devices/lab_pin.sym} 1320 1840 0 0 {name=l242 lab=tripb}
+C {devices/lab_pin.sym} 1360 1870 0 0 {name=l243 lab=VDD}
+C {devices/lab_pin.sym} 1360 1840 0 0 {name=l244 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1840 0 0 {name=M62 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1810 0 0 {name=l245 lab=SAE_RAW}
+C {devices/lab_pin.sym} 1680 1840 0 0 {name=l246 lab=tripb}
+C {devices/lab_pin.sym} 1720 1870 0 0 {name=l247 lab=VSS}
+C {devices/lab_pin.sym} 1720 1840 0 0 {name=l248 lab=VSS}
+T {drives SAE_RAW into ctrl} 1380 1890 0 0 0.15 0.15 {}

@@ -176,6 +176,7 @@ proc dev {kind x y w ls hooks {extra {}} {dir x}} {
         }
         stub $at $cy $channel $net
     }
+    return $centres
 }
 
 proc tap {kind x y w dx channel net} {
@@ -252,26 +253,36 @@ set pr1 19.3
 set col_x [expr {3 * $pitch}]
 set col_y 23.8
 
+# trip stage widths. The SAE_RAW driver is drawn as two gates of half its width
+set trip_wp 2.0
+set trip_wn 0.84
+set buf_wp 4.0
+set buf_wn 2.0
+set sae_wp 6.0
+set sae_wn 3.0
+
+# pass and pull-down row, above ch0
+set unit_y 3.4
+
 # nets share a level where their spans do not overlap. where a stub from the
 # row below meets one from the row above, the lower row's net takes the lower level
 level ch0 0.4 VSS
-level ch0 0.9 z
-level ch0 1.4 g2_0
-level ch0 1.9 g2_1 g2_3
-level ch0 2.4 g2_2 g2_4
-# dbl runs only over the short pass strips, so its level sits below the tops
-# of the branch strips to keep the stubs and its capacitance small
-level ch1 4.0 dbl tripb
-level ch1 5.3 g1_0 g1_1 g1_2 g1_3 g1_4 pre
+level ch0 0.9 g2_0
+level ch0 1.4 g2_1
+level ch0 1.9 g2_2
+level ch0 2.4 g2_3
+level ch0 2.9 g2_4
+level unit [expr {$unit_y + 0.16}] dbl
+level ch1 5.3 g1_0 g1_1 g1_2 g1_3 g1_4
 level ch1 5.8 WLSUM
-level ch1 6.3 en_0 en_1 en_2 en_3 en_4
-level ch1 6.8 g2_0 g2_1 g2_2 g2_3 g2_4
+level ch1 6.3 en_0 en_1 en_2 en_3 en_4 tripb
+level ch1 6.8 g2_0 g2_1 g2_2 g2_3 g2_4 pre
 level ch1 7.3 VVDD
 level ch2 10.3 VVDD
 level ch2 10.8 VSS
 level ch2 11.3 TAIL
 level ch2 11.8 XO
-level ch3 14.6 XO SLN SLBN trip
+level ch3 14.6 XO SLN SLBN
 level ch3 15.1 OUT OUTB SAE_RAW
 level ch3 15.6 SL tripb
 level ch3 16.1 SLB
@@ -302,31 +313,68 @@ proc branch {i slot en} {
     drop g2_$i [expr {$x + 3.5}] {ch0 ch1}
 }
 
-# the pass gates sit under the column, so branches 0 to 2 are on its left and
-# 3 and 4 on its right
-set slots {0 1 2 6 7}
-branch 0 0 VVDD
+# the units sit in the middle slots, under the column, so branches 0 to 2 are
+# on their left and 3 and 4 on their right. The base branch, whose g2 drives
+# four units, takes the slot next to them
+set slots {2 1 0 6 7}
+branch 0 [lindex $slots 0] VVDD
 foreach i {1 2 3 4} { branch $i [lindex $slots $i] en_$i }
 rect nwell 0 [expr {$pr0 - 0.2}] [expr {3 * $pitch}] [expr {$pr0 + 2.4}]
 rect nwell [expr {6 * $pitch}] [expr {$pr0 - 0.2}] $width [expr {$pr0 + 2.4}]
 
-# unit pass gates, the base branch's four split between both ends, and dummy
-# poly at both ends, then the reset of z and the shared pull-down, two gates
-# in series between z and VSS. The gate pads stand upright so that the units
-# fit at a pitch of 1.2
-set pass_x 17.3
-set x $pass_x
-foreach i {0 0 1 2 3 4 0 0} {
-    dev n $x $nr0 0.42 {0.15} [list c0 0.21 ch0 z g0 0.715 ch0 g2_$i c1 0.21 ch1 dbl] {} y
+# pass and pull-down unit, the bitcell's access and pull-down strip with dbl
+# at the bottom and VSS at the top. The pass gate's metal 1 contact sits below
+# the gate, clear of the z wire
+proc unit {x i} {
+    global unit_y
+    set c [fet n $x $unit_y {0.42 0.64} {0.15 0.15} {0 0.27 0}]
+    lassign $c c0 g0 c1 g1 c2
+    cut mcon [expr {$x + 0.21}] $c0
+    stub [expr {$x + 0.21}] $c0 unit dbl
+    set px [expr {$x + 0.715}]
+    rect poly [expr {$x + 0.42}] [expr {$g0 - 0.075}] $px [expr {$g0 + 0.075}]
+    cut pc $px $g0 y
+    rect li [expr {$px - 0.085}] [expr {$g0 - 0.185}] [expr {$px + 0.085}] $g0
+    cut mcon $px [expr {$g0 - 0.1}]
+    stub $px [expr {$g0 - 0.1}] ch0 g2_$i
+    cut mcon [expr {$x + 0.21}] $c1
+    cut mcon [expr {$x + 0.32}] $c2
+    return $c
+}
+
+# eleven units at a pitch of 1.2: the base branch, IADJ3 and IADJ4 centred on
+# the middle unit, IADJ1 and IADJ2 one pitch either side of it
+set unit_x 16.7
+set unit_order {0 3 4 0 1 4 2 0 4 3 0}
+set x $unit_x
+foreach i $unit_order {
+    lassign [unit $x $i] c0 g0 c1 g1 c2
     set x [expr {$x + 1.2}]
 }
-rect poly [expr {$pass_x - 0.85}] [expr {$nr0 + 0.32}] [expr {$pass_x - 0.35}] [expr {$nr0 + 0.47}]
-rect poly [expr {$x - 0.13}] [expr {$nr0 + 0.32}] [expr {$x + 0.37}] [expr {$nr0 + 0.47}]
-dev n 28.1 $nr0 {0.42 1.35 1.35} {0.15 0.15 0.15} {c0 0.21 ch0 z c1 0.7 ch0 VSS c3 0.21 ch0 z \
-    g0 -0.4 ch1 pre g1 1.75 ch1 tripb g2 1.75 ch1 tripb}
-# both tripb gate pads in one
-rect poly 29.685 [expr {$nr0 + 0.75}] 30.015 [expr {$nr0 + 1.49}]
-drop tripb 31.0 {ch1 ch3}
+set unit_end [expr {$x - 1.2}]
+
+# dummy poly in line with the pass gates
+rect poly [expr {$unit_x - 0.85}] [expr {$g0 - 0.075}] [expr {$unit_x - 0.35}] [expr {$g0 + 0.075}]
+rect poly [expr {$x - 0.13}] [expr {$g0 - 0.075}] [expr {$x + 0.37}] [expr {$g0 + 0.075}]
+
+# reset of z, its z contact in line with the units'
+set rst_x [expr {$x + 0.8}]
+dev n $rst_x [expr {$c1 - 0.63}] 0.42 {0.15} {c0 0.21 ch0 VSS g0 0.715 ch1 pre} {} y
+cut mcon [expr {$rst_x + 0.21}] $c1
+
+# z and VSS wires
+set vl [expr {$unit_x - 0.5}]
+wire m1 [expr {$unit_x + 0.21}] $c1 [expr {$rst_x + 0.21}] $c1 0.23
+wire m1 $vl $c2 [expr {$unit_end + 0.32}] $c2 0.23
+stub $vl $c2 ch0 VSS
+
+# pull-down gates, one poly line on tripb. It is contacted at the right end
+# only, so that no tripb track runs back along the row beside WLSUM
+set tr [expr {$rst_x + 1.3}]
+rect poly $vl [expr {$g1 - 0.075}] $tr [expr {$g1 + 0.075}]
+cut {pc mcon} $tr $g1
+stub $tr $g1 ch1 tripb
+drop tripb [expr {$tr + 0.5}] {ch1 ch3}
 
 # sense amplifier halves, drawn twice about the column centre
 proc sense_half {bl sl slb sln out} {
@@ -365,20 +413,39 @@ dev p 27.3 $pr1 {1 0.5 1} {0.15 0.15 0.15} {c0 0.8 ch4 VVDD c3 0.8 ch4 VVDD c1 0
 dev p 29.7 $pr1 1 {0.25} {c0 0.8 ch3 dbl g0 -0.4 ch3 PRE_N c1 0.5 ch4 VVDD}
 dev p 4.0 $pr1 0.42 {0.25} {c0 0.21 ch3 pre g0 0.82 ch3 PRE_N c1 0.21 ch4 VVDD}
 dev n 4.0 $nr1 0.42 {0.15} {c0 0.21 ch2 VSS g0 0.82 ch3 PRE_N c1 0.21 ch3 pre}
-drop pre 27.1 {ch1 ch3}
+drop pre [expr {$rst_x + 0.2}] {ch1 ch3}
 
 # trip inverter and first buffer stage, stacked so that dbl, trip and tripb
-# run straight across the channel, trip apart from dbl and tripb
-dev p 34.9 $pr1 {1 2} {0.15 0.15} {c0 0.21 ch3 trip g0 -1.3 ch3 dbl c1 0.7 ch4 VVDD g1 -0.4 ch3 trip c2 1.5 ch3 tripb}
-dev n 34.9 $nr1 {0.42 1} {0.15 0.15} {c0 0.21 ch3 trip g0 -1.3 ch3 dbl c1 0.7 ch2 VSS g1 -0.4 ch3 trip c2 1.5 ch3 tripb}
+# each cross the channel as one straight metal 1 line, trip apart from dbl and
+# tripb. trip joins the buffer's gate pad to the inverter's drain in each strip
+# and needs no track
+set trip_x 34.9
+proc trip_stage {kind x y wt wb supply} {
+    lassign [dev $kind $x $y [list $wt $wb] {0.15 0.15} [list g0 -1.3 ch3 dbl \
+        c1 0.7 {*}$supply c2 [expr {max($wb - 0.25, 1.5)}] ch3 tripb]] c0 g0 c1 g1 c2
+    rect poly [expr {$x - 0.4}] [expr {$g1 - 0.075}] $x [expr {$g1 + 0.075}]
+    cut {pc mcon} [expr {$x - 0.4}] $g1
+    cut mcon [expr {$x + 0.21}] $c0
+    wire m1 [expr {$x - 0.4}] $c0 [expr {$x + 0.21}] $c0 0.26
+    return [list $c0 $g1]
+}
+lassign [trip_stage p $trip_x $pr1 $trip_wp $buf_wp {ch4 VVDD}] - trip_top
+lassign [trip_stage n $trip_x $nr1 $trip_wn $buf_wn {ch2 VSS}] trip_bottom
+wire m1 [expr {$trip_x - 0.4}] $trip_bottom [expr {$trip_x - 0.4}] $trip_top 0.26
 
-# output stage to SAE_RAW
-dev p 37.7 $pr1 6 {0.15} {c0 3.0 ch3 SAE_RAW g0 -0.4 ch3 tripb c1 3.0 ch4 VVDD}
-dev n 37.7 $nr1 3 {0.15} {c0 1.5 ch2 VSS g0 -0.4 ch3 tripb c1 1.5 ch3 SAE_RAW}
+# output stage to SAE_RAW, two gates about a shared SAE_RAW contact
+set sae_x [expr {$trip_x + max($trip_wp, $trip_wn, $buf_wp, $buf_wn) + 1.4}]
+proc sae_stage {kind x y w supply} {
+    dev $kind $x $y $w {0.15 0.15} [list c0 0.25 {*}$supply g0 -0.4 ch3 tripb \
+        c1 [expr {max($w / 2, 0.75)}] ch3 SAE_RAW g1 -0.88 ch3 tripb c2 [expr {max($w - 0.25, 1.25)}] {*}$supply]
+}
+sae_stage p $sae_x $pr1 [expr {$sae_wp / 2}] {ch4 VVDD}
+sae_stage n $sae_x $nr1 [expr {$sae_wn / 2}] {ch2 VSS}
+set sae_end [expr {$sae_x + max($sae_wp, $sae_wn) / 2}]
 
 # taps of the upper rows
-foreach x {1.5 10.6 41.3} { tap p $x [expr {$nr1 + 0.2}] 0.41 0.2 ch2 VSS }
-foreach x {2.0 12.5 31.6} { tap n $x [expr {$pr1 + 0.2}] 0.41 0.2 ch4 VVDD }
+foreach x [list 1.5 10.6 [expr {$sae_end + 0.5}]] { tap p $x [expr {$nr1 + 0.2}] 0.41 0.2 ch2 VSS }
+foreach x [list 2.0 12.5 31.6 [expr {$sae_end + 0.5}]] { tap n $x [expr {$pr1 + 0.2}] 0.41 0.2 ch4 VVDD }
 rect nwell 0 [expr {$pr1 - 0.2}] $width [expr {$pr1 + 2.0}]
 
 # dummy column, rows mirrored in turn, wordlines tied to ground in the cells
@@ -397,7 +464,7 @@ foreach x [list 0.18 [expr {$cell_w - 0.18}]] {
     stub $x [expr {$col_y - 1.0}] ch4 VSS
 }
 foreach x [list 0.71 [expr {$cell_w - 0.71}]] { rect m2 [expr {$x - 0.13}] [expr {$col_y - 0.9}] [expr {$x + 0.13}] $col_y }
-drop dbl 0.71 {col ch3 ch1}
+drop dbl 0.71 {col ch3 unit}
 drop dblb [expr {$cell_w - 0.71}] {col ch4 ch3}
 
 # supply links between channels
@@ -405,7 +472,7 @@ at 0 0
 foreach x [list 0.3 [expr {$width - 0.3}]] { drop VSS $x {ch0 ch2 ch3 ch4} }
 foreach x [list 1.1 [expr {$width - 1.1}]] { drop VVDD $x {ch1 ch2 ch4} }
 
-pin WLSUM ch1 WLSUM 1.0
+pin WLSUM ch1 WLSUM [expr {$col_x + $cell_w / 2}]
 foreach i {1 2 3 4} { pin IADJ$i ch1 en_$i [expr {[lindex $slots $i] * $pitch + 0.6}] }
 pin PRE_N ch3 PRE_N 26.2
 pin SAE_RAW ch3 SAE_RAW 40.0
