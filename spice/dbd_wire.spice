@@ -1,10 +1,14 @@
-* wire of the drawn replica core on the driver's own nets, from its extraction
-cg1_0 g1_0 VSS 2f
-cg1_1 g1_1 VSS 2f
-cg1_2 g1_2 VSS 2f
-cg1_3 g1_3 VSS 2f
-cg1_4 g1_4 VSS 2f
-cg2_0 g2_0 VSS 8.7f
-cz z VSS 7.9f
-ctrip trip VSS 2f
-ctripb tripb VSS 4.7f
+* wire of the drawn replica core on the driver's own nets, summed from its extraction
+cg1_0 g1_0 VSS 3.1f
+cg1_1 g1_1 VSS 3.1f
+cg1_2 g1_2 VSS 3.0f
+cg1_3 g1_3 VSS 3.1f
+cg1_4 g1_4 VSS 3.1f
+cg2_0 g2_0 VSS 7.9f
+cg2_1 g2_1 VSS 5.7f
+cg2_2 g2_2 VSS 6.1f
+cg2_3 g2_3 VSS 5.9f
+cg2_4 g2_4 VSS 6.6f
+cz z VSS 3.4f
+ctrip trip VSS 1.9f
+ctripb tripb VSS 7.0f
