@@ -28,27 +28,39 @@ holds the well taps on VDD and the substrate taps on VSS.
 Below the column, four device rows alternate with five routing channels over
 eight column pitches (44.8 um). From the top: the pfets of the sense amplifier,
 the precharge, the trip inverter and its two buffer stages on VVDD; the sense
-amplifier's nfets, the write-driver drains and the nfets of the trip stages; the pfets of the driver's gates g1 and g2; and the
-driver's nfets with the pass-gate row. Each device terminal reaches one metal 2
-track of its channel by a straight metal 1 stub, and metal 3 joins the tracks of
-one net between channels. The array's pfets sit in an nwell on VDD and every
-other pfet in wells on VVDD.
+amplifier's nfets, the write-driver drains and the nfets of the trip stages; the
+pfets of the driver's gates g1 and g2; and the nfets of g1 and g2 with the row
+of the driver's pass and pull-down units. The units and the reset of ``z`` take
+the middle three pitches, below the column and to its right. The base branch's
+gates stand in the pitch left of them, IADJ1 and IADJ2 further left, and IADJ3
+and IADJ4 in the two pitches on the right. The SAE_RAW driver is drawn as two
+gates of half its width each about a shared SAE_RAW contact. Each device
+terminal reaches one metal 2 track of its channel by a straight metal 1 stub,
+and metal 3 joins the tracks of one net between channels; the metal 3 line of
+``dbl`` runs from the column's bitline down to a metal 2 line of its own along
+the units. The array's pfets sit in an nwell on VDD and every other pfet in
+wells on VVDD. The core's bounding box is 44.8 by 44.1 um.
 
 Matching
 --------
 
-The driver's pass gates are eight identical 0.42/0.15 strips in one row under
-the column, in the order 0 0 1 2 3 4 0 0 of the branch they belong to, so that
-the base branch's four units sit at both ends and the four IADJ units in the
-middle. They share one straight ``z`` wire and one straight ``dbl`` track, and
-dummy poly stands at both ends of the row. The reset of ``z`` and the shared
-pull-down, two 1.35/0.15 gates in series on ``tripb``, are one strip beside the
-row, with ``z`` at both ends of the strip. The trip inverter sits directly
-under its first buffer stage, so that ``dbl``, ``trip`` and ``tripb`` each cross
-the channel as one straight metal 1 line and ``trip`` carries only the
-buffer's gates. The two halves of the sense
-amplifier are mirror images about its centre with one orientation for each
-pair, and dummy poly stands outside them.
+The driver's pass and pull-down devices are eleven identical units in one row,
+at a pitch of 1.2 um. Each unit is the bitcell's access and pull-down strip: a
+0.42/0.15 pass gate and a 0.64/0.15 pull-down in one diffusion, with ``dbl`` at
+the bottom, ``z`` between the gates and VSS at the top. The units stand in the
+order 0 3 4 0 1 4 2 0 4 3 0 of the branch that gates their pass gate, so that
+the units of the base branch, IADJ3 and IADJ4 have the middle unit as their
+centroid and those of IADJ1 and IADJ2 stand one pitch either side of it.
+``z`` is one straight metal 1 wire over the units' middle contacts and the
+reset's drain, VSS a second one over their top contacts, and ``dbl`` one
+straight metal 2 line over their bottom contacts. The pull-down gates are one
+poly line on ``tripb``, contacted at the right end of the row, and dummy poly
+continues the pass-gate row at both ends. The trip inverter sits directly under
+its first buffer stage, so that ``dbl``, ``trip`` and ``tripb`` each cross the
+channel as one straight metal 1 line; ``trip`` joins the buffer's gate to the
+inverter's drain inside each strip and has no track. The two halves of the
+sense amplifier are mirror images about its centre with one orientation for
+each pair, and dummy poly stands outside them.
 
 Sign-off
 --------
