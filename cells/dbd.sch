@@ -306,12 +306,12 @@ C {devices/lab_pin.sym} -80 1670 0 0 {name=l223 lab=VDD}
 C {devices/lab_pin.sym} -80 1640 0 0 {name=l224 lab=VDD}
 T {Pr} -60 1690 0 0 0.15 0.15 {}
 T {trip inverter, balanced near half VDD, with the buffer as its only load} -220 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1840 0 0 {name=M57 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1840 0 0 {name=M57 L=0.15 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1810 0 0 {name=l225 lab=trip}
 C {devices/lab_pin.sym} -120 1840 0 0 {name=l226 lab=DBL}
 C {devices/lab_pin.sym} -80 1870 0 0 {name=l227 lab=VDD}
 C {devices/lab_pin.sym} -80 1840 0 0 {name=l228 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1840 0 0 {name=M58 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1840 0 0 {name=M58 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1810 0 0 {name=l229 lab=trip}
 C {devices/lab_pin.sym} 240 1840 0 0 {name=l230 lab=DBL}
 C {devices/lab_pin.sym} 280 1870 0 0 {name=l231 lab=VSS}

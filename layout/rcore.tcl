@@ -254,8 +254,8 @@ set col_x [expr {3 * $pitch}]
 set col_y 23.8
 
 # trip stage widths. The SAE_RAW driver is drawn as two gates of half its width
-set trip_wp 2.0
-set trip_wn 0.84
+set trip_wp 4.0
+set trip_wn 1.68
 set buf_wp 4.0
 set buf_wn 2.0
 set sae_wp 6.0
