@@ -191,150 +191,253 @@ C {devices/lab_pin.sym} 1000 1070 0 0 {name=l135 lab=z}
 C {devices/lab_pin.sym} 1000 1040 0 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 1040 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1010 0 0 {name=l137 lab=DBL}
-C {devices/lab_pin.sym} 1320 1040 0 0 {name=l138 lab=g2_1}
+C {devices/lab_pin.sym} 1320 1040 0 0 {name=l138 lab=g2_0}
 C {devices/lab_pin.sym} 1360 1070 0 0 {name=l139 lab=z}
 C {devices/lab_pin.sym} 1360 1040 0 0 {name=l140 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1010 0 0 {name=l141 lab=DBL}
-C {devices/lab_pin.sym} 1680 1040 0 0 {name=l142 lab=g2_2}
+C {devices/lab_pin.sym} 1680 1040 0 0 {name=l142 lab=g2_0}
 C {devices/lab_pin.sym} 1720 1070 0 0 {name=l143 lab=z}
 C {devices/lab_pin.sym} 1720 1040 0 0 {name=l144 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2060 1040 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 1010 0 0 {name=l145 lab=DBL}
-C {devices/lab_pin.sym} 2040 1040 0 0 {name=l146 lab=g2_3}
+C {devices/lab_pin.sym} 2040 1040 0 0 {name=l146 lab=g2_0}
 C {devices/lab_pin.sym} 2080 1070 0 0 {name=l147 lab=z}
 C {devices/lab_pin.sym} 2080 1040 0 0 {name=l148 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 1040 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2440 1010 0 0 {name=l149 lab=DBL}
-C {devices/lab_pin.sym} 2400 1040 0 0 {name=l150 lab=g2_3}
+C {devices/lab_pin.sym} 2400 1040 0 0 {name=l150 lab=g2_0}
 C {devices/lab_pin.sym} 2440 1070 0 0 {name=l151 lab=z}
 C {devices/lab_pin.sym} 2440 1040 0 0 {name=l152 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 1040 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 1010 0 0 {name=l153 lab=DBL}
-C {devices/lab_pin.sym} 2760 1040 0 0 {name=l154 lab=g2_4}
+C {devices/lab_pin.sym} 2760 1040 0 0 {name=l154 lab=g2_1}
 C {devices/lab_pin.sym} 2800 1070 0 0 {name=l155 lab=z}
 C {devices/lab_pin.sym} 2800 1040 0 0 {name=l156 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3140 1040 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3160 1010 0 0 {name=l157 lab=DBL}
-C {devices/lab_pin.sym} 3120 1040 0 0 {name=l158 lab=g2_4}
+C {devices/lab_pin.sym} 3120 1040 0 0 {name=l158 lab=g2_1}
 C {devices/lab_pin.sym} 3160 1070 0 0 {name=l159 lab=z}
 C {devices/lab_pin.sym} 3160 1040 0 0 {name=l160 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 1040 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3520 1010 0 0 {name=l161 lab=DBL}
-C {devices/lab_pin.sym} 3480 1040 0 0 {name=l162 lab=g2_4}
-C {devices/lab_pin.sym} 3520 1070 0 0 {name=l163 lab=z}
-C {devices/lab_pin.sym} 3520 1040 0 0 {name=l164 lab=VSS}
-T {PG type, cell-sized: four on the base branch, one, one, two and three on IADJ1 to IADJ4} -60 1090 0 0 0.15 0.15 {}
-T {pull-downs from z to VSS, cut off by the trip buffer} -220 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1240 0 0 {name=M42 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1210 0 0 {name=l165 lab=z}
-C {devices/lab_pin.sym} -120 1240 0 0 {name=l166 lab=tripb}
-C {devices/lab_pin.sym} -80 1270 0 0 {name=l167 lab=VSS}
-C {devices/lab_pin.sym} -80 1240 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1240 0 0 {name=M43 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1210 0 0 {name=l169 lab=z}
-C {devices/lab_pin.sym} 240 1240 0 0 {name=l170 lab=tripb}
-C {devices/lab_pin.sym} 280 1270 0 0 {name=l171 lab=VSS}
-C {devices/lab_pin.sym} 280 1240 0 0 {name=l172 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1240 0 0 {name=M44 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1210 0 0 {name=l173 lab=z}
-C {devices/lab_pin.sym} 600 1240 0 0 {name=l174 lab=tripb}
-C {devices/lab_pin.sym} 640 1270 0 0 {name=l175 lab=VSS}
-C {devices/lab_pin.sym} 640 1240 0 0 {name=l176 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 1240 0 0 {name=M45 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1210 0 0 {name=l177 lab=z}
-C {devices/lab_pin.sym} 960 1240 0 0 {name=l178 lab=tripb}
-C {devices/lab_pin.sym} 1000 1270 0 0 {name=l179 lab=VSS}
-C {devices/lab_pin.sym} 1000 1240 0 0 {name=l180 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 1240 0 0 {name=M46 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 1210 0 0 {name=l181 lab=z}
-C {devices/lab_pin.sym} 1320 1240 0 0 {name=l182 lab=tripb}
-C {devices/lab_pin.sym} 1360 1270 0 0 {name=l183 lab=VSS}
-C {devices/lab_pin.sym} 1360 1240 0 0 {name=l184 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1240 0 0 {name=M47 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1210 0 0 {name=l185 lab=z}
-C {devices/lab_pin.sym} 1680 1240 0 0 {name=l186 lab=tripb}
-C {devices/lab_pin.sym} 1720 1270 0 0 {name=l187 lab=VSS}
-C {devices/lab_pin.sym} 1720 1240 0 0 {name=l188 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 1240 0 0 {name=M48 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 1210 0 0 {name=l189 lab=z}
-C {devices/lab_pin.sym} 2040 1240 0 0 {name=l190 lab=tripb}
-C {devices/lab_pin.sym} 2080 1270 0 0 {name=l191 lab=VSS}
-C {devices/lab_pin.sym} 2080 1240 0 0 {name=l192 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2420 1240 0 0 {name=M49 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2440 1210 0 0 {name=l193 lab=z}
-C {devices/lab_pin.sym} 2400 1240 0 0 {name=l194 lab=tripb}
-C {devices/lab_pin.sym} 2440 1270 0 0 {name=l195 lab=VSS}
-C {devices/lab_pin.sym} 2440 1240 0 0 {name=l196 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2780 1240 0 0 {name=M50 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 1210 0 0 {name=l197 lab=z}
-C {devices/lab_pin.sym} 2760 1240 0 0 {name=l198 lab=tripb}
-C {devices/lab_pin.sym} 2800 1270 0 0 {name=l199 lab=VSS}
-C {devices/lab_pin.sym} 2800 1240 0 0 {name=l200 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 1240 0 0 {name=M51 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 1210 0 0 {name=l201 lab=z}
-C {devices/lab_pin.sym} 3120 1240 0 0 {name=l202 lab=tripb}
-C {devices/lab_pin.sym} 3160 1270 0 0 {name=l203 lab=VSS}
-C {devices/lab_pin.sym} 3160 1240 0 0 {name=l204 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 1240 0 0 {name=M52 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3520 1210 0 0 {name=l205 lab=z}
-C {devices/lab_pin.sym} 3480 1240 0 0 {name=l206 lab=tripb}
-C {devices/lab_pin.sym} 3520 1270 0 0 {name=l207 lab=VSS}
-C {devices/lab_pin.sym} 3520 1240 0 0 {name=l208 lab=VSS}
-T {PD type, cell-sized, one for each pass gate and unstacked, so the pull-down never limits the driver} -60 1290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1440 0 0 {name=M53 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1410 0 0 {name=l209 lab=pre}
-C {devices/lab_pin.sym} -120 1440 0 0 {name=l210 lab=PRE_N}
-C {devices/lab_pin.sym} -80 1470 0 0 {name=l211 lab=VDD}
-C {devices/lab_pin.sym} -80 1440 0 0 {name=l212 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1440 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1410 0 0 {name=l213 lab=pre}
-C {devices/lab_pin.sym} 240 1440 0 0 {name=l214 lab=PRE_N}
-C {devices/lab_pin.sym} 280 1470 0 0 {name=l215 lab=VSS}
-C {devices/lab_pin.sym} 280 1440 0 0 {name=l216 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1440 0 0 {name=M55 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1410 0 0 {name=l217 lab=z}
-C {devices/lab_pin.sym} 600 1440 0 0 {name=l218 lab=pre}
-C {devices/lab_pin.sym} 640 1470 0 0 {name=l219 lab=VSS}
-C {devices/lab_pin.sym} 640 1440 0 0 {name=l220 lab=VSS}
-T {N1 resets z during precharge} 660 1490 0 0 0.15 0.15 {}
-T {dummy bitline precharge and reset} -220 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1640 0 0 {name=M56 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1610 0 0 {name=l221 lab=DBL}
-C {devices/lab_pin.sym} -120 1640 0 0 {name=l222 lab=PRE_N}
-C {devices/lab_pin.sym} -80 1670 0 0 {name=l223 lab=VDD}
-C {devices/lab_pin.sym} -80 1640 0 0 {name=l224 lab=VDD}
-T {Pr} -60 1690 0 0 0.15 0.15 {}
-T {trip inverter, balanced near half VDD, with the buffer as its only load} -220 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1840 0 0 {name=M57 L=0.15 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 1810 0 0 {name=l225 lab=trip}
-C {devices/lab_pin.sym} -120 1840 0 0 {name=l226 lab=DBL}
-C {devices/lab_pin.sym} -80 1870 0 0 {name=l227 lab=VDD}
-C {devices/lab_pin.sym} -80 1840 0 0 {name=l228 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1840 0 0 {name=M58 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1810 0 0 {name=l229 lab=trip}
-C {devices/lab_pin.sym} 240 1840 0 0 {name=l230 lab=DBL}
-C {devices/lab_pin.sym} 280 1870 0 0 {name=l231 lab=VSS}
-C {devices/lab_pin.sym} 280 1840 0 0 {name=l232 lab=VSS}
-T {trip buffer; tripb also gates the pull-downs} 580 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1840 0 0 {name=M59 L=0.15 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1810 0 0 {name=l233 lab=tripb}
-C {devices/lab_pin.sym} 600 1840 0 0 {name=l234 lab=trip}
-C {devices/lab_pin.sym} 640 1870 0 0 {name=l235 lab=VDD}
-C {devices/lab_pin.sym} 640 1840 0 0 {name=l236 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 980 1840 0 0 {name=M60 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1810 0 0 {name=l237 lab=tripb}
-C {devices/lab_pin.sym} 960 1840 0 0 {name=l238 lab=trip}
-C {devices/lab_pin.sym} 1000 1870 0 0 {name=l239 lab=VSS}
-C {devices/lab_pin.sym} 1000 1840 0 0 {name=l240 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 1840 0 0 {name=M61 L=0.15 W=6.0 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 1810 0 0 {name=l241 lab=SAE_RAW}
-C {devices/lab_pin.sym} 1320 1840 0 0 {name=l242 lab=tripb}
-C {devices/lab_pin.sym} 1360 1870 0 0 {name=l243 lab=VDD}
-C {devices/lab_pin.sym} 1360 1840 0 0 {name=l244 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1840 0 0 {name=M62 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1810 0 0 {name=l245 lab=SAE_RAW}
-C {devices/lab_pin.sym} 1680 1840 0 0 {name=l246 lab=tripb}
-C {devices/lab_pin.sym} 1720 1870 0 0 {name=l247 lab=VSS}
-C {devices/lab_pin.sym} 1720 1840 0 0 {name=l248 lab=VSS}
-T {drives SAE_RAW into ctrl} 1380 1890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1240 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1210 0 0 {name=l161 lab=DBL}
+C {devices/lab_pin.sym} -120 1240 0 0 {name=l162 lab=g2_2}
+C {devices/lab_pin.sym} -80 1270 0 0 {name=l163 lab=z}
+C {devices/lab_pin.sym} -80 1240 0 0 {name=l164 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1240 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1210 0 0 {name=l165 lab=DBL}
+C {devices/lab_pin.sym} 240 1240 0 0 {name=l166 lab=g2_2}
+C {devices/lab_pin.sym} 280 1270 0 0 {name=l167 lab=z}
+C {devices/lab_pin.sym} 280 1240 0 0 {name=l168 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1240 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1210 0 0 {name=l169 lab=DBL}
+C {devices/lab_pin.sym} 600 1240 0 0 {name=l170 lab=g2_3}
+C {devices/lab_pin.sym} 640 1270 0 0 {name=l171 lab=z}
+C {devices/lab_pin.sym} 640 1240 0 0 {name=l172 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1240 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1210 0 0 {name=l173 lab=DBL}
+C {devices/lab_pin.sym} 960 1240 0 0 {name=l174 lab=g2_3}
+C {devices/lab_pin.sym} 1000 1270 0 0 {name=l175 lab=z}
+C {devices/lab_pin.sym} 1000 1240 0 0 {name=l176 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1240 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1210 0 0 {name=l177 lab=DBL}
+C {devices/lab_pin.sym} 1320 1240 0 0 {name=l178 lab=g2_3}
+C {devices/lab_pin.sym} 1360 1270 0 0 {name=l179 lab=z}
+C {devices/lab_pin.sym} 1360 1240 0 0 {name=l180 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1240 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1210 0 0 {name=l181 lab=DBL}
+C {devices/lab_pin.sym} 1680 1240 0 0 {name=l182 lab=g2_4}
+C {devices/lab_pin.sym} 1720 1270 0 0 {name=l183 lab=z}
+C {devices/lab_pin.sym} 1720 1240 0 0 {name=l184 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 1240 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1210 0 0 {name=l185 lab=DBL}
+C {devices/lab_pin.sym} 2040 1240 0 0 {name=l186 lab=g2_4}
+C {devices/lab_pin.sym} 2080 1270 0 0 {name=l187 lab=z}
+C {devices/lab_pin.sym} 2080 1240 0 0 {name=l188 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 1240 0 0 {name=M48 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 1210 0 0 {name=l189 lab=DBL}
+C {devices/lab_pin.sym} 2400 1240 0 0 {name=l190 lab=g2_4}
+C {devices/lab_pin.sym} 2440 1270 0 0 {name=l191 lab=z}
+C {devices/lab_pin.sym} 2440 1240 0 0 {name=l192 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 1240 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1210 0 0 {name=l193 lab=DBL}
+C {devices/lab_pin.sym} 2760 1240 0 0 {name=l194 lab=g2_4}
+C {devices/lab_pin.sym} 2800 1270 0 0 {name=l195 lab=z}
+C {devices/lab_pin.sym} 2800 1240 0 0 {name=l196 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 1240 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 1210 0 0 {name=l197 lab=DBL}
+C {devices/lab_pin.sym} 3120 1240 0 0 {name=l198 lab=g2_4}
+C {devices/lab_pin.sym} 3160 1270 0 0 {name=l199 lab=z}
+C {devices/lab_pin.sym} 3160 1240 0 0 {name=l200 lab=VSS}
+T {PG type, cell-sized: eight on the base branch, two, two, three and five on IADJ1 to IADJ4} -60 1290 0 0 0.15 0.15 {}
+T {pull-downs from z to VSS on cut} -220 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1440 0 0 {name=M51 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1410 0 0 {name=l201 lab=z}
+C {devices/lab_pin.sym} -120 1440 0 0 {name=l202 lab=cut}
+C {devices/lab_pin.sym} -80 1470 0 0 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} -80 1440 0 0 {name=l204 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1440 0 0 {name=M52 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1410 0 0 {name=l205 lab=z}
+C {devices/lab_pin.sym} 240 1440 0 0 {name=l206 lab=cut}
+C {devices/lab_pin.sym} 280 1470 0 0 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 280 1440 0 0 {name=l208 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1440 0 0 {name=M53 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1410 0 0 {name=l209 lab=z}
+C {devices/lab_pin.sym} 600 1440 0 0 {name=l210 lab=cut}
+C {devices/lab_pin.sym} 640 1470 0 0 {name=l211 lab=VSS}
+C {devices/lab_pin.sym} 640 1440 0 0 {name=l212 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1440 0 0 {name=M54 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1410 0 0 {name=l213 lab=z}
+C {devices/lab_pin.sym} 960 1440 0 0 {name=l214 lab=cut}
+C {devices/lab_pin.sym} 1000 1470 0 0 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 1000 1440 0 0 {name=l216 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1440 0 0 {name=M55 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1410 0 0 {name=l217 lab=z}
+C {devices/lab_pin.sym} 1320 1440 0 0 {name=l218 lab=cut}
+C {devices/lab_pin.sym} 1360 1470 0 0 {name=l219 lab=VSS}
+C {devices/lab_pin.sym} 1360 1440 0 0 {name=l220 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1440 0 0 {name=M56 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1410 0 0 {name=l221 lab=z}
+C {devices/lab_pin.sym} 1680 1440 0 0 {name=l222 lab=cut}
+C {devices/lab_pin.sym} 1720 1470 0 0 {name=l223 lab=VSS}
+C {devices/lab_pin.sym} 1720 1440 0 0 {name=l224 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 1440 0 0 {name=M57 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1410 0 0 {name=l225 lab=z}
+C {devices/lab_pin.sym} 2040 1440 0 0 {name=l226 lab=cut}
+C {devices/lab_pin.sym} 2080 1470 0 0 {name=l227 lab=VSS}
+C {devices/lab_pin.sym} 2080 1440 0 0 {name=l228 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 1440 0 0 {name=M58 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 1410 0 0 {name=l229 lab=z}
+C {devices/lab_pin.sym} 2400 1440 0 0 {name=l230 lab=cut}
+C {devices/lab_pin.sym} 2440 1470 0 0 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 2440 1440 0 0 {name=l232 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 1440 0 0 {name=M59 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1410 0 0 {name=l233 lab=z}
+C {devices/lab_pin.sym} 2760 1440 0 0 {name=l234 lab=cut}
+C {devices/lab_pin.sym} 2800 1470 0 0 {name=l235 lab=VSS}
+C {devices/lab_pin.sym} 2800 1440 0 0 {name=l236 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 1440 0 0 {name=M60 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 1410 0 0 {name=l237 lab=z}
+C {devices/lab_pin.sym} 3120 1440 0 0 {name=l238 lab=cut}
+C {devices/lab_pin.sym} 3160 1470 0 0 {name=l239 lab=VSS}
+C {devices/lab_pin.sym} 3160 1440 0 0 {name=l240 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1640 0 0 {name=M61 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1610 0 0 {name=l241 lab=z}
+C {devices/lab_pin.sym} -120 1640 0 0 {name=l242 lab=cut}
+C {devices/lab_pin.sym} -80 1670 0 0 {name=l243 lab=VSS}
+C {devices/lab_pin.sym} -80 1640 0 0 {name=l244 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1640 0 0 {name=M62 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1610 0 0 {name=l245 lab=z}
+C {devices/lab_pin.sym} 240 1640 0 0 {name=l246 lab=cut}
+C {devices/lab_pin.sym} 280 1670 0 0 {name=l247 lab=VSS}
+C {devices/lab_pin.sym} 280 1640 0 0 {name=l248 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1640 0 0 {name=M63 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1610 0 0 {name=l249 lab=z}
+C {devices/lab_pin.sym} 600 1640 0 0 {name=l250 lab=cut}
+C {devices/lab_pin.sym} 640 1670 0 0 {name=l251 lab=VSS}
+C {devices/lab_pin.sym} 640 1640 0 0 {name=l252 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1640 0 0 {name=M64 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1610 0 0 {name=l253 lab=z}
+C {devices/lab_pin.sym} 960 1640 0 0 {name=l254 lab=cut}
+C {devices/lab_pin.sym} 1000 1670 0 0 {name=l255 lab=VSS}
+C {devices/lab_pin.sym} 1000 1640 0 0 {name=l256 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1640 0 0 {name=M65 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1610 0 0 {name=l257 lab=z}
+C {devices/lab_pin.sym} 1320 1640 0 0 {name=l258 lab=cut}
+C {devices/lab_pin.sym} 1360 1670 0 0 {name=l259 lab=VSS}
+C {devices/lab_pin.sym} 1360 1640 0 0 {name=l260 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1640 0 0 {name=M66 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1610 0 0 {name=l261 lab=z}
+C {devices/lab_pin.sym} 1680 1640 0 0 {name=l262 lab=cut}
+C {devices/lab_pin.sym} 1720 1670 0 0 {name=l263 lab=VSS}
+C {devices/lab_pin.sym} 1720 1640 0 0 {name=l264 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 1640 0 0 {name=M67 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1610 0 0 {name=l265 lab=z}
+C {devices/lab_pin.sym} 2040 1640 0 0 {name=l266 lab=cut}
+C {devices/lab_pin.sym} 2080 1670 0 0 {name=l267 lab=VSS}
+C {devices/lab_pin.sym} 2080 1640 0 0 {name=l268 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 1640 0 0 {name=M68 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 1610 0 0 {name=l269 lab=z}
+C {devices/lab_pin.sym} 2400 1640 0 0 {name=l270 lab=cut}
+C {devices/lab_pin.sym} 2440 1670 0 0 {name=l271 lab=VSS}
+C {devices/lab_pin.sym} 2440 1640 0 0 {name=l272 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 1640 0 0 {name=M69 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1610 0 0 {name=l273 lab=z}
+C {devices/lab_pin.sym} 2760 1640 0 0 {name=l274 lab=cut}
+C {devices/lab_pin.sym} 2800 1670 0 0 {name=l275 lab=VSS}
+C {devices/lab_pin.sym} 2800 1640 0 0 {name=l276 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 1640 0 0 {name=M70 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 1610 0 0 {name=l277 lab=z}
+C {devices/lab_pin.sym} 3120 1640 0 0 {name=l278 lab=cut}
+C {devices/lab_pin.sym} 3160 1670 0 0 {name=l279 lab=VSS}
+C {devices/lab_pin.sym} 3160 1640 0 0 {name=l280 lab=VSS}
+T {PD type, cell-sized, one for each pass gate and unstacked, so the pull-down never limits the driver} -60 1690 0 0 0.15 0.15 {}
+T {on cut rather than tripb, so the trip buffer drives the SAE_RAW stage alone} -60 1710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1840 0 0 {name=M71 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1810 0 0 {name=l281 lab=VDD}
+C {devices/lab_pin.sym} -120 1840 0 0 {name=l282 lab=PRE_N}
+C {devices/lab_pin.sym} -80 1870 0 0 {name=l283 lab=pre}
+C {devices/lab_pin.sym} -80 1840 0 0 {name=l284 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1840 0 0 {name=M72 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1810 0 0 {name=l285 lab=pre}
+C {devices/lab_pin.sym} 240 1840 0 0 {name=l286 lab=PRE_N}
+C {devices/lab_pin.sym} 280 1870 0 0 {name=l287 lab=VSS}
+C {devices/lab_pin.sym} 280 1840 0 0 {name=l288 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1840 0 0 {name=M73 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1810 0 0 {name=l289 lab=z}
+C {devices/lab_pin.sym} 600 1840 0 0 {name=l290 lab=pre}
+C {devices/lab_pin.sym} 640 1870 0 0 {name=l291 lab=VSS}
+C {devices/lab_pin.sym} 640 1840 0 0 {name=l292 lab=VSS}
+T {N1 resets z during precharge} 660 1890 0 0 0.15 0.15 {}
+T {dummy bitline precharge and reset} -220 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 2040 0 0 {name=M74 L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 2010 0 0 {name=l293 lab=VDD}
+C {devices/lab_pin.sym} -120 2040 0 0 {name=l294 lab=PRE_N}
+C {devices/lab_pin.sym} -80 2070 0 0 {name=l295 lab=DBL}
+C {devices/lab_pin.sym} -80 2040 0 0 {name=l296 lab=VDD}
+T {Pr} -60 2090 0 0 0.15 0.15 {}
+T {trip inverter, balanced near half VDD, with the buffer as its only load} -220 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 2240 0 0 {name=M75 L=0.15 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 2210 0 0 {name=l297 lab=VDD}
+C {devices/lab_pin.sym} -120 2240 0 0 {name=l298 lab=DBL}
+C {devices/lab_pin.sym} -80 2270 0 0 {name=l299 lab=trip}
+C {devices/lab_pin.sym} -80 2240 0 0 {name=l300 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2240 0 0 {name=M76 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2210 0 0 {name=l301 lab=trip}
+C {devices/lab_pin.sym} 240 2240 0 0 {name=l302 lab=DBL}
+C {devices/lab_pin.sym} 280 2270 0 0 {name=l303 lab=VSS}
+C {devices/lab_pin.sym} 280 2240 0 0 {name=l304 lab=VSS}
+T {trip buffer} 580 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2240 0 0 {name=M77 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2210 0 0 {name=l305 lab=VDD}
+C {devices/lab_pin.sym} 600 2240 0 0 {name=l306 lab=trip}
+C {devices/lab_pin.sym} 640 2270 0 0 {name=l307 lab=tripb}
+C {devices/lab_pin.sym} 640 2240 0 0 {name=l308 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 980 2240 0 0 {name=M78 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 2210 0 0 {name=l309 lab=tripb}
+C {devices/lab_pin.sym} 960 2240 0 0 {name=l310 lab=trip}
+C {devices/lab_pin.sym} 1000 2270 0 0 {name=l311 lab=VSS}
+C {devices/lab_pin.sym} 1000 2240 0 0 {name=l312 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 2240 0 0 {name=M79 L=0.15 W=6.0 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 2210 0 0 {name=l313 lab=VDD}
+C {devices/lab_pin.sym} 1320 2240 0 0 {name=l314 lab=tripb}
+C {devices/lab_pin.sym} 1360 2270 0 0 {name=l315 lab=SAE_RAW}
+C {devices/lab_pin.sym} 1360 2240 0 0 {name=l316 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2240 0 0 {name=M80 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2210 0 0 {name=l317 lab=SAE_RAW}
+C {devices/lab_pin.sym} 1680 2240 0 0 {name=l318 lab=tripb}
+C {devices/lab_pin.sym} 1720 2270 0 0 {name=l319 lab=VSS}
+C {devices/lab_pin.sym} 1720 2240 0 0 {name=l320 lab=VSS}
+T {drives SAE_RAW into ctrl} 1380 2290 0 0 0.15 0.15 {}
+T {cut-off inverter} -220 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 2440 0 0 {name=M81 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 2410 0 0 {name=l321 lab=VDD}
+C {devices/lab_pin.sym} -120 2440 0 0 {name=l322 lab=SAE_RAW}
+C {devices/lab_pin.sym} -80 2470 0 0 {name=l323 lab=cut}
+C {devices/lab_pin.sym} -80 2440 0 0 {name=l324 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2440 0 0 {name=M82 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2410 0 0 {name=l325 lab=cut}
+C {devices/lab_pin.sym} 240 2440 0 0 {name=l326 lab=SAE_RAW}
+C {devices/lab_pin.sym} 280 2470 0 0 {name=l327 lab=VSS}
+C {devices/lab_pin.sym} 280 2440 0 0 {name=l328 lab=VSS}
+T {turns the pull-downs off once SAE_RAW rises} -60 2490 0 0 0.15 0.15 {}

@@ -26,41 +26,47 @@ straight down the column in metal 2, and a strap at each end of the column
 holds the well taps on VDD and the substrate taps on VSS.
 
 Below the column, four device rows alternate with five routing channels over
-eight column pitches (44.8 um). From the top: the pfets of the sense amplifier,
-the precharge, the trip inverter and its two buffer stages on VVDD; the sense
-amplifier's nfets, the write-driver drains and the nfets of the trip stages; the
-pfets of the driver's gates g1 and g2; and the nfets of g1 and g2 with the row
-of the driver's pass and pull-down units. The units and the reset of ``z`` take
-the middle three pitches, below the column and to its right. The base branch's
-gates stand in the pitch left of them, IADJ1 and IADJ2 further left, and IADJ3
-and IADJ4 in the two pitches on the right. The SAE_RAW driver is drawn as two
-gates of half its width each about a shared SAE_RAW contact. Each device
-terminal reaches one metal 2 track of its channel by a straight metal 1 stub,
-and metal 3 joins the tracks of one net between channels; the metal 3 line of
-``dbl`` runs from the column's bitline down to a metal 2 line of its own along
-the units. The array's pfets sit in an nwell on VDD and every other pfet in
-wells on VVDD. The core's bounding box is 44.8 by 44.1 um.
+ten column pitches (56.0 um). From the top: the pfets of the sense amplifier,
+the precharge, the trip inverter, its buffer, the SAE_RAW driver and the
+cut-off inverter on VVDD; the sense amplifier's nfets, the write-driver drains
+and the nfets of those stages; the pfets of the driver's gates g1 and g2; and
+the nfets of g1 and g2 with the row of the driver's pass and pull-down units.
+The units and the reset of ``z`` take the five middle pitches, from below the
+column rightwards. The base branch's gates stand in the pitch left of them,
+IADJ1 and IADJ2 further left, and IADJ3 and IADJ4 in the two pitches on the
+right. The SAE_RAW driver is drawn as two gates of half its width each about a
+shared SAE_RAW contact, and the cut-off inverter stands to its right beyond a
+pair of taps. Each device terminal reaches one metal 2 track of its channel by a
+straight metal 1 stub, and metal 3 joins the tracks of one net between
+channels; the metal 3 line of ``dbl`` runs from the column's bitline down to a
+metal 2 line of its own along the units, and that of ``cut`` from the cut-off
+inverter's channel down to the channel over the right end of the unit row. The array's pfets sit
+in an nwell on VDD and every other pfet in wells on VVDD. The core's bounding
+box is 56.0 by 44.1 um: the row of twenty units made it two pitches wider than
+the eleven-unit driver's 44.8 um, at the same height.
 
 Matching
 --------
 
-The driver's pass and pull-down devices are eleven identical units in one row,
+The driver's pass and pull-down devices are twenty identical units in one row,
 at a pitch of 1.2 um. Each unit is the bitcell's access and pull-down strip: a
 0.42/0.15 pass gate and a 0.64/0.15 pull-down in one diffusion, with ``dbl`` at
 the bottom, ``z`` between the gates and VSS at the top. The units stand in the
-order 0 3 4 0 1 4 2 0 4 3 0 of the branch that gates their pass gate, so that
-the units of the base branch, IADJ3 and IADJ4 have the middle unit as their
-centroid and those of IADJ1 and IADJ2 stand one pitch either side of it.
-``z`` is one straight metal 1 wire over the units' middle contacts and the
-reset's drain, VSS a second one over their top contacts, and ``dbl`` one
-straight metal 2 line over their bottom contacts. The pull-down gates are one
-poly line on ``tripb``, contacted at the right end of the row, and dummy poly
-continues the pass-gate row at both ends. The trip inverter sits directly under
-its first buffer stage, so that ``dbl``, ``trip`` and ``tripb`` each cross the
-channel as one straight metal 1 line; ``trip`` joins the buffer's gate to the
-inverter's drain inside each strip and has no track. The two halves of the
-sense amplifier are mirror images about its centre with one orientation for
-each pair, and dummy poly stands outside them.
+order 0 4 3 0 1 4 0 2 0 3 4 0 2 0 4 1 0 3 4 0 of the branch that gates their
+pass gate, mirrored about the centre of the row. The base branch, IADJ1 and
+IADJ2 come in mirrored pairs and have the centre as their centroid; IADJ3 and
+IADJ4 have three and five units and share the middle pair, so their centroids
+lie 0.2 um left and 0.12 um right of it. ``z`` is one straight metal 1 wire
+over the units' middle contacts and the reset's drain, VSS a second one over
+their top contacts, and ``dbl`` one straight metal 2 line over their bottom
+contacts. The pull-down gates are one poly line on ``cut``, contacted at the
+right end of the row, and dummy poly continues the pass-gate row at both ends.
+The trip inverter sits directly under its buffer in one strip of each row, so
+that ``dbl``, ``trip`` and ``tripb`` each cross the channel as one straight
+metal 1 line; ``trip`` joins the buffer's gate to the inverter's drain inside
+each strip and has no track. The two halves of the sense amplifier are mirror
+images about its centre with one orientation for each pair, and dummy poly
+stands outside them.
 
 Sign-off
 --------

@@ -245,7 +245,7 @@ load rcore -silent
 # nfets of the sense amplifier and the bitline drains, ch3, pfets of the sense
 # amplifier and the precharge, ch4, then the column
 set pitch 5.6
-set width [expr {8 * $pitch}]
+set width [expr {10 * $pitch}]
 set nr0 2.9
 set pr0 7.75
 set nr1 12.9
@@ -253,13 +253,16 @@ set pr1 19.3
 set col_x [expr {3 * $pitch}]
 set col_y 23.8
 
-# trip stage widths. The SAE_RAW driver is drawn as two gates of half its width
+# trip stage and cut-off widths. The SAE_RAW driver is drawn as two gates of
+# half its width
 set trip_wp 4.0
 set trip_wn 1.68
-set buf_wp 4.0
-set buf_wn 2.0
+set buf_wp 3.0
+set buf_wn 1.5
 set sae_wp 6.0
 set sae_wn 3.0
+set cut_wp 2.0
+set cut_wn 1.0
 
 # pass and pull-down row, above ch0
 set unit_y 3.4
@@ -275,14 +278,14 @@ level ch0 2.9 g2_4
 level unit [expr {$unit_y + 0.16}] dbl
 level ch1 5.3 g1_0 g1_1 g1_2 g1_3 g1_4
 level ch1 5.8 WLSUM
-level ch1 6.3 en_0 en_1 en_2 en_3 en_4 tripb
+level ch1 6.3 en_0 en_1 en_2 en_3 en_4 cut
 level ch1 6.8 g2_0 g2_1 g2_2 g2_3 g2_4 pre
 level ch1 7.3 VVDD
 level ch2 10.3 VVDD
 level ch2 10.8 VSS
 level ch2 11.3 TAIL
 level ch2 11.8 XO
-level ch3 14.6 XO SLN SLBN
+level ch3 14.6 XO SLN SLBN cut
 level ch3 15.1 OUT OUTB SAE_RAW
 level ch3 15.6 SL tripb
 level ch3 16.1 SLB
@@ -313,14 +316,14 @@ proc branch {i slot en} {
     drop g2_$i [expr {$x + 3.5}] {ch0 ch1}
 }
 
-# the units sit in the middle slots, under the column, so branches 0 to 2 are
-# on their left and 3 and 4 on their right. The base branch, whose g2 drives
-# four units, takes the slot next to them
-set slots {2 1 0 6 7}
+# the units take the five middle slots, from under the column rightwards, so
+# branches 0 to 2 are on their left and 3 and 4 on their right. The base
+# branch, whose g2 drives eight units, takes the slot next to them
+set slots {2 1 0 8 9}
 branch 0 [lindex $slots 0] VVDD
 foreach i {1 2 3 4} { branch $i [lindex $slots $i] en_$i }
 rect nwell 0 [expr {$pr0 - 0.2}] [expr {3 * $pitch}] [expr {$pr0 + 2.4}]
-rect nwell [expr {6 * $pitch}] [expr {$pr0 - 0.2}] $width [expr {$pr0 + 2.4}]
+rect nwell [expr {8 * $pitch}] [expr {$pr0 - 0.2}] $width [expr {$pr0 + 2.4}]
 
 # pass and pull-down unit, the bitcell's access and pull-down strip with dbl
 # at the bottom and VSS at the top. The pass gate's metal 1 contact sits below
@@ -342,10 +345,12 @@ proc unit {x i} {
     return $c
 }
 
-# eleven units at a pitch of 1.2: the base branch, IADJ3 and IADJ4 centred on
-# the middle unit, IADJ1 and IADJ2 one pitch either side of it
+# twenty units at a pitch of 1.2, mirrored about the row's centre. The base
+# branch, IADJ1 and IADJ2 come in mirrored pairs and centre on it exactly;
+# IADJ3 and IADJ4 each have one unit of the middle pair, so their centroids
+# sit 0.2 and 0.12 um off it
 set unit_x 16.7
-set unit_order {0 3 4 0 1 4 2 0 4 3 0}
+set unit_order {0 4 3 0 1 4 0 2 0 3 4 0 2 0 4 1 0 3 4 0}
 set x $unit_x
 foreach i $unit_order {
     lassign [unit $x $i] c0 g0 c1 g1 c2
@@ -368,13 +373,13 @@ wire m1 [expr {$unit_x + 0.21}] $c1 [expr {$rst_x + 0.21}] $c1 0.23
 wire m1 $vl $c2 [expr {$unit_end + 0.32}] $c2 0.23
 stub $vl $c2 ch0 VSS
 
-# pull-down gates, one poly line on tripb. It is contacted at the right end
-# only, so that no tripb track runs back along the row beside WLSUM
+# pull-down gates, one poly line on cut. It is contacted at the right end
+# only, so that no cut track runs back along the row beside WLSUM
 set tr [expr {$rst_x + 1.3}]
 rect poly $vl [expr {$g1 - 0.075}] $tr [expr {$g1 + 0.075}]
 cut {pc mcon} $tr $g1
-stub $tr $g1 ch1 tripb
-drop tripb [expr {$tr + 0.5}] {ch1 ch3}
+stub $tr $g1 ch1 cut
+drop cut [expr {$tr + 0.5}] {ch1 ch3}
 
 # sense amplifier halves, drawn twice about the column centre
 proc sense_half {bl sl slb sln out} {
@@ -415,14 +420,14 @@ dev p 4.0 $pr1 0.42 {0.25} {c0 0.21 ch3 pre g0 0.82 ch3 PRE_N c1 0.21 ch4 VVDD}
 dev n 4.0 $nr1 0.42 {0.15} {c0 0.21 ch2 VSS g0 0.82 ch3 PRE_N c1 0.21 ch3 pre}
 drop pre [expr {$rst_x + 0.2}] {ch1 ch3}
 
-# trip inverter and first buffer stage, stacked so that dbl, trip and tripb
-# each cross the channel as one straight metal 1 line, trip apart from dbl and
-# tripb. trip joins the buffer's gate pad to the inverter's drain in each strip
-# and needs no track
+# trip inverter and buffer, stacked so that dbl, trip and tripb each cross the
+# channel as one straight metal 1 line, trip apart from dbl and tripb. trip
+# joins the buffer's gate pad to the inverter's drain in each strip and needs
+# no track
 set trip_x 34.9
 proc trip_stage {kind x y wt wb supply} {
     lassign [dev $kind $x $y [list $wt $wb] {0.15 0.15} [list g0 -1.3 ch3 dbl \
-        c1 0.7 {*}$supply c2 [expr {max($wb - 0.25, 1.5)}] ch3 tripb]] c0 g0 c1 g1 c2
+        c1 0.7 {*}$supply c2 [expr {min($::buf_wp, $::buf_wn) - 0.25}] ch3 tripb]] c0 g0 c1 g1 c2
     rect poly [expr {$x - 0.4}] [expr {$g1 - 0.075}] $x [expr {$g1 + 0.075}]
     cut {pc mcon} [expr {$x - 0.4}] $g1
     cut mcon [expr {$x + 0.21}] $c0
@@ -443,9 +448,15 @@ sae_stage p $sae_x $pr1 [expr {$sae_wp / 2}] {ch4 VVDD}
 sae_stage n $sae_x $nr1 [expr {$sae_wn / 2}] {ch2 VSS}
 set sae_end [expr {$sae_x + max($sae_wp, $sae_wn) / 2}]
 
+# cut-off inverter, right of the SAE_RAW driver and its taps
+set cut_x [expr {$sae_end + 1.7}]
+dev p $cut_x $pr1 $cut_wp {0.15} [list c0 0.6 ch3 cut g0 -0.4 ch3 SAE_RAW c1 0.2 ch4 VVDD]
+dev n $cut_x $nr1 $cut_wn {0.15} [list c0 0.2 ch2 VSS g0 -0.4 ch3 SAE_RAW c1 0.6 ch3 cut]
+set cut_end [expr {$cut_x + max($cut_wp, $cut_wn)}]
+
 # taps of the upper rows
-foreach x [list 1.5 10.6 [expr {$sae_end + 0.5}]] { tap p $x [expr {$nr1 + 0.2}] 0.41 0.2 ch2 VSS }
-foreach x [list 2.0 12.5 31.6 [expr {$sae_end + 0.5}]] { tap n $x [expr {$pr1 + 0.2}] 0.41 0.2 ch4 VVDD }
+foreach x [list 1.5 10.6 [expr {$sae_end + 0.5}] [expr {$cut_end + 0.5}]] { tap p $x [expr {$nr1 + 0.2}] 0.41 0.2 ch2 VSS }
+foreach x [list 2.0 12.5 31.6 [expr {$sae_end + 0.5}] [expr {$cut_end + 0.5}]] { tap n $x [expr {$pr1 + 0.2}] 0.41 0.2 ch4 VVDD }
 rect nwell 0 [expr {$pr1 - 0.2}] $width [expr {$pr1 + 2.0}]
 
 # dummy column, rows mirrored in turn, wordlines tied to ground in the cells

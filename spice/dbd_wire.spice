@@ -4,11 +4,12 @@ cg1_1 g1_1 VSS 3.1f
 cg1_2 g1_2 VSS 3.0f
 cg1_3 g1_3 VSS 3.1f
 cg1_4 g1_4 VSS 3.1f
-cg2_0 g2_0 VSS 7.9f
-cg2_1 g2_1 VSS 5.7f
-cg2_2 g2_2 VSS 6.1f
-cg2_3 g2_3 VSS 5.9f
-cg2_4 g2_4 VSS 6.6f
-cz z VSS 3.4f
-ctrip trip VSS 1.9f
-ctripb tripb VSS 7.0f
+cg2_0 g2_0 VSS 13.1f
+cg2_1 g2_1 VSS 9.0f
+cg2_2 g2_2 VSS 8.3f
+cg2_3 g2_3 VSS 8.6f
+cg2_4 g2_4 VSS 10.0f
+cz z VSS 5.9f
+ctrip trip VSS 2.3f
+ctripb tripb VSS 3.6f
+ccut cut VSS 5.5f
