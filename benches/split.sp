@@ -46,6 +46,10 @@ xdut clk cen wen a0 vdd 0 data iadj1 iadj2 iadj3 iadj4 sae we wl out outb vdd 0 
 bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 
 .save v(clk) v(sae) v(split) v(wl) v(xdut.wlsum) v(xdut.sae_raw) v(xdut.xfront.busy) v(xdut.xfront.xctrl.wlen_lead)
+.save v(xdut.xcore.xdbd_g1_0) v(xdut.xcore.xdbd_g2_0) v(xdut.xcore.dbl) v(xdut.xcore.xdbd_trip) v(xdut.xcore.xdbd_tripb)
+.save v(xdut.xfront.xctrl.saeb) v(xdut.xfront.wloff) v(xdut.xfront.wloff_replica)
+.save v(xdut.xfront.xctrl.lead1) v(xdut.xfront.xctrl.lead2) v(xdut.xfront.xctrl.lead5) v(xdut.xfront.xctrl.lead6)
+.save v(xdut.xfront.xctrl.dly7) v(xdut.xfront.xctrl.wlen)
 .tran 20p 4n 0 {tmax}
 
 .meas tran split_v find v(split) when v(sae)='vdd/2' rise=1
@@ -71,4 +75,40 @@ bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 .meas tran wl_to_split_ps param='1e12*(t_split - t_wl)'
 .meas tran wlsum_to_trip_ps param='1e12*(t_trip - t_wlsum)'
 .meas tran trip_to_sae_ps param='1e12*(t_sae - t_trip)'
+
+* each stage of path B after the tap beside its copy in the lead of path A; the
+* dummy bitline to its trip pairs with the cell, the replica row with the real row
+.meas tran t_g1 when v(xdut.xcore.xdbd_g1_0)='vdd/2' fall=1
+.meas tran t_g2 when v(xdut.xcore.xdbd_g2_0)='vdd/2' rise=1
+.meas tran t_dbl when v(xdut.xcore.dbl)='vdd/2' fall=1
+.meas tran t_trip_inv when v(xdut.xcore.xdbd_trip)='vdd/2' rise=1
+.meas tran t_tripb when v(xdut.xcore.xdbd_tripb)='vdd/2' fall=1
+.meas tran t_saeb when v(xdut.xfront.xctrl.saeb)='vdd/2' fall=1
+.meas tran t_g1_copy when v(xdut.xfront.xctrl.lead1)='vdd/2' fall=1
+.meas tran t_g2_copy when v(xdut.xfront.xctrl.lead2)='vdd/2' rise=1
+.meas tran t_tripb_copy when v(xdut.xfront.xctrl.lead5)='vdd/2' fall=1
+.meas tran t_sae_raw_copy when v(xdut.xfront.xctrl.lead6)='vdd/2' rise=1
+.meas tran t_saeb_copy when v(xdut.xfront.xctrl.dly7)='vdd/2' fall=1
+.meas tran t_sae_copy when v(xdut.xfront.xctrl.wlen)='vdd/2' rise=1
+.meas tran t_wloff when v(xdut.xfront.wloff)='vdd/2' fall=1
+.meas tran t_wloff_replica when v(xdut.xfront.wloff_replica)='vdd/2' fall=1
+.meas tran g1_ps param='1e12*(t_g1 - t_wlsum)'
+.meas tran g1_copy_ps param='1e12*(t_g1_copy - t_tap)'
+.meas tran g2_ps param='1e12*(t_g2 - t_g1)'
+.meas tran g2_copy_ps param='1e12*(t_g2_copy - t_g1_copy)'
+.meas tran dbl_ps param='1e12*(t_dbl - t_g2)'
+.meas tran trip_inv_ps param='1e12*(t_trip_inv - t_dbl)'
+.meas tran tripb_ps param='1e12*(t_tripb - t_trip_inv)'
+.meas tran tripb_copy_ps param='1e12*(t_tripb_copy - t_g2_copy)'
+.meas tran sae_raw_ps param='1e12*(t_trip - t_tripb)'
+.meas tran sae_raw_copy_ps param='1e12*(t_sae_raw_copy - t_tripb_copy)'
+.meas tran saeb_ps param='1e12*(t_saeb - t_trip)'
+.meas tran saeb_copy_ps param='1e12*(t_saeb_copy - t_sae_raw_copy)'
+.meas tran sae_ps param='1e12*(t_sae - t_saeb)'
+.meas tran sae_copy_ps param='1e12*(t_sae_copy - t_saeb_copy)'
+.meas tran wloff_ps param='1e12*(t_wloff - t_sae_copy)'
+.meas tran wloff_replica_ps param='1e12*(t_wloff_replica - t_tap)'
+.meas tran row_ps param='1e12*(t_wl - t_wloff)'
+.meas tran row_replica_ps param='1e12*(t_wlsum - t_wloff_replica)'
+.meas tran tap_to_sae_ps param='1e12*(t_sae - t_tap)'
 .end

@@ -211,47 +211,47 @@ C {devices/lab_pin.sym} 2440 1070 0 0 {name=l151 lab=z}
 C {devices/lab_pin.sym} 2440 1040 0 0 {name=l152 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 1040 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 1010 0 0 {name=l153 lab=DBL}
-C {devices/lab_pin.sym} 2760 1040 0 0 {name=l154 lab=g2_1}
+C {devices/lab_pin.sym} 2760 1040 0 0 {name=l154 lab=g2_0}
 C {devices/lab_pin.sym} 2800 1070 0 0 {name=l155 lab=z}
 C {devices/lab_pin.sym} 2800 1040 0 0 {name=l156 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3140 1040 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3160 1010 0 0 {name=l157 lab=DBL}
-C {devices/lab_pin.sym} 3120 1040 0 0 {name=l158 lab=g2_1}
+C {devices/lab_pin.sym} 3120 1040 0 0 {name=l158 lab=g2_0}
 C {devices/lab_pin.sym} 3160 1070 0 0 {name=l159 lab=z}
 C {devices/lab_pin.sym} 3160 1040 0 0 {name=l160 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -100 1240 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1210 0 0 {name=l161 lab=DBL}
-C {devices/lab_pin.sym} -120 1240 0 0 {name=l162 lab=g2_2}
+C {devices/lab_pin.sym} -120 1240 0 0 {name=l162 lab=g2_0}
 C {devices/lab_pin.sym} -80 1270 0 0 {name=l163 lab=z}
 C {devices/lab_pin.sym} -80 1240 0 0 {name=l164 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1240 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1210 0 0 {name=l165 lab=DBL}
-C {devices/lab_pin.sym} 240 1240 0 0 {name=l166 lab=g2_2}
+C {devices/lab_pin.sym} 240 1240 0 0 {name=l166 lab=g2_0}
 C {devices/lab_pin.sym} 280 1270 0 0 {name=l167 lab=z}
 C {devices/lab_pin.sym} 280 1240 0 0 {name=l168 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1240 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1210 0 0 {name=l169 lab=DBL}
-C {devices/lab_pin.sym} 600 1240 0 0 {name=l170 lab=g2_3}
+C {devices/lab_pin.sym} 600 1240 0 0 {name=l170 lab=g2_1}
 C {devices/lab_pin.sym} 640 1270 0 0 {name=l171 lab=z}
 C {devices/lab_pin.sym} 640 1240 0 0 {name=l172 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1240 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1210 0 0 {name=l173 lab=DBL}
-C {devices/lab_pin.sym} 960 1240 0 0 {name=l174 lab=g2_3}
+C {devices/lab_pin.sym} 960 1240 0 0 {name=l174 lab=g2_2}
 C {devices/lab_pin.sym} 1000 1270 0 0 {name=l175 lab=z}
 C {devices/lab_pin.sym} 1000 1240 0 0 {name=l176 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 1240 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1210 0 0 {name=l177 lab=DBL}
-C {devices/lab_pin.sym} 1320 1240 0 0 {name=l178 lab=g2_3}
+C {devices/lab_pin.sym} 1320 1240 0 0 {name=l178 lab=g2_2}
 C {devices/lab_pin.sym} 1360 1270 0 0 {name=l179 lab=z}
 C {devices/lab_pin.sym} 1360 1240 0 0 {name=l180 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1240 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1210 0 0 {name=l181 lab=DBL}
-C {devices/lab_pin.sym} 1680 1240 0 0 {name=l182 lab=g2_4}
+C {devices/lab_pin.sym} 1680 1240 0 0 {name=l182 lab=g2_3}
 C {devices/lab_pin.sym} 1720 1270 0 0 {name=l183 lab=z}
 C {devices/lab_pin.sym} 1720 1240 0 0 {name=l184 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2060 1240 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 1210 0 0 {name=l185 lab=DBL}
-C {devices/lab_pin.sym} 2040 1240 0 0 {name=l186 lab=g2_4}
+C {devices/lab_pin.sym} 2040 1240 0 0 {name=l186 lab=g2_3}
 C {devices/lab_pin.sym} 2080 1270 0 0 {name=l187 lab=z}
 C {devices/lab_pin.sym} 2080 1240 0 0 {name=l188 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 1240 0 0 {name=M48 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 3160 1210 0 0 {name=l197 lab=DBL}
 C {devices/lab_pin.sym} 3120 1240 0 0 {name=l198 lab=g2_4}
 C {devices/lab_pin.sym} 3160 1270 0 0 {name=l199 lab=z}
 C {devices/lab_pin.sym} 3160 1240 0 0 {name=l200 lab=VSS}
-T {PG type, cell-sized: eight on the base branch, two, two, three and five on IADJ1 to IADJ4} -60 1290 0 0 0.15 0.15 {}
+T {PG type, cell-sized: twelve on the base branch, one, two, two and three on IADJ1 to IADJ4, so that the code steps move the split alike} -60 1290 0 0 0.15 0.15 {}
 T {pull-downs from z to VSS on cut} -220 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 1440 0 0 {name=M51 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1410 0 0 {name=l201 lab=z}

@@ -318,7 +318,7 @@ proc branch {i slot en} {
 
 # the units take the five middle slots, from under the column rightwards, so
 # branches 0 to 2 are on their left and 3 and 4 on their right. The base
-# branch, whose g2 drives eight units, takes the slot next to them
+# branch, whose g2 drives twelve units, takes the slot next to them
 set slots {2 1 0 8 9}
 branch 0 [lindex $slots 0] VVDD
 foreach i {1 2 3 4} { branch $i [lindex $slots $i] en_$i }
@@ -346,11 +346,11 @@ proc unit {x i} {
 }
 
 # twenty units at a pitch of 1.2, mirrored about the row's centre. The base
-# branch, IADJ1 and IADJ2 come in mirrored pairs and centre on it exactly;
-# IADJ3 and IADJ4 each have one unit of the middle pair, so their centroids
-# sit 0.2 and 0.12 um off it
+# branch, IADJ2 and IADJ3 come in mirrored pairs and centre on it exactly;
+# IADJ1 and IADJ4 each have one unit of the middle pair, so their centroids
+# sit 0.6 um left and 0.2 um right of it
 set unit_x 16.7
-set unit_order {0 4 3 0 1 4 0 2 0 3 4 0 2 0 4 1 0 3 4 0}
+set unit_order {0 4 0 3 0 0 2 0 0 1 4 0 0 2 0 0 3 0 4 0}
 set x $unit_x
 foreach i $unit_order {
     lassign [unit $x $i] c0 g0 c1 g1 c2

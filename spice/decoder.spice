@@ -56,7 +56,7 @@ csrc SRC VSS 2f
 .subckt replica_row WLOFF ISO WLSUM VVDD VSS
 xsrc WLOFF src VVDD VSS replica_source
 xrow VSS VSS src WLOFF ISO WLSUM VVDD VSS wlrow
-xload WLSUM VVDD VSS wordline_load
+xload WLSUM VVDD VSS replica_load
 .ends replica_row
 
 * a real row selected every cycle on the real source, whose fall releases precharge
@@ -103,3 +103,24 @@ xpg31 VVDD WL VVDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * row wire, 0.35 fF a cell as in the bitcell
 cwire WL VSS 5.6f
 .ends wordline_load
+
+.subckt replica_load WL VVDD VSS
+* the core's five g1 inputs and its WLSUM wire weigh about as much as 16 pass gates
+* and the row wire, so the replica wordline carries the other 16 and rises with a real one
+xpg0 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg1 VVDD WL VVDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg2 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg3 VVDD WL VVDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg4 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg5 VVDD WL VVDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg6 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg7 VVDD WL VVDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg8 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg9 VVDD WL VVDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg10 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg11 VVDD WL VVDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg12 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg13 VVDD WL VVDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg14 VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg15 VVDD WL VVDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends replica_load
