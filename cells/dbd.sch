@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} -80 2210 0 0 {name=l297 lab=VDD}
 C {devices/lab_pin.sym} -120 2240 0 0 {name=l298 lab=DBL}
 C {devices/lab_pin.sym} -80 2270 0 0 {name=l299 lab=trip}
 C {devices/lab_pin.sym} -80 2240 0 0 {name=l300 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2240 0 0 {name=M76 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2240 0 0 {name=M76 L=0.15 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.2231 nrs=0.2231 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 2210 0 0 {name=l301 lab=trip}
 C {devices/lab_pin.sym} 240 2240 0 0 {name=l302 lab=DBL}
 C {devices/lab_pin.sym} 280 2270 0 0 {name=l303 lab=VSS}

@@ -256,7 +256,7 @@ set col_y 23.8
 # trip stage and cut-off widths. The SAE_RAW driver is drawn as two gates of
 # half its width
 set trip_wp 4.0
-set trip_wn 1.68
+set trip_wn 1.3
 set buf_wp 3.0
 set buf_wn 1.5
 set sae_wp 6.0
