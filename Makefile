@@ -11,9 +11,12 @@ STIMULI := $(SCHEDULES:%=build/stimulus/%.spice)
 SEQUENCER := build/sequencer/sequencer.spice
 MODEL := build/model/vicrep_model.vvp
 
-# a macro run holds about 2.9 GB, so one bench per 3 GB of what the machine has
-# free, after 6 GB kept for signoff, the sample runs and the page cache
-JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1048576 - 6) / 3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+# benches at once: a macro run peaks at 3.07 GB resident, a split sample at 0.98 GB
+# and a path-B sample at 1.40 GB (/usr/bin/time -v, one run each). signoff may start
+# the macro runs together, so each run counts as a macro run, at 3.3 GB, after 2 GB
+# kept for signoff and the system: 6 on a 24 GB machine, 18.4 GB if all 6 are
+# macro runs
+JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1e6 - 2) / 3.3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 .PHONY: all build layout plots area netlists stimuli sequencer sequencer-bench sequencer-flow model read check test signoff power-blocks retention-low dbd-sizing crossings critical-point clean
 all: read
@@ -119,6 +122,7 @@ test:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: build
+	@echo "signoff runs $(JOBS) benches at once"
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 check: test signoff
@@ -156,12 +160,13 @@ crossings: build
 	benches/crossings_summary.sh $(CROSSINGS) > build/crossings/summary.txt; status=$$?; cat build/crossings/summary.txt; exit $$status
 
 # record of the race's criterion at every process, supply and temperature point,
-# the split deck without samples, two ngspice runs at a time
+# the split deck without samples, SWEEP_JOBS ngspice runs at a time
+SWEEP_JOBS ?= 2
 critical-point: build
 	rm -rf build/critical_point
 	@mkdir -p build/critical_point
 	$(PYTHON) -m vicrep.critical_point corners build/critical_point/corners.toml
-	$(PYTHON) -m vicrep.critical_point names | xargs -P 2 -I RUN benches/critical_point.sh RUN
+	$(PYTHON) -m vicrep.critical_point names | xargs -P $(SWEEP_JOBS) -I RUN benches/critical_point.sh RUN
 	$(PYTHON) -m vicrep.critical_point table
 
 clean:

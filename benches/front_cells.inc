@@ -4,13 +4,12 @@
 * moved path A by up to 5 ps in a sample. the column's other cells hold 1, whose
 * leakage pulls BLB, the worst case for the split, and the selected row's other
 * cells hold 0 like cell 0
-.ic v(xdut.xfront.xcol.xcell1.q)={vdd} v(xdut.xfront.xcol.xcell1.qb)=0 v(xdut.xfront.xcol.xcell2.q)={vdd} v(xdut.xfront.xcol.xcell2.qb)=0 v(xdut.xfront.xcol.xcell3.q)={vdd} v(xdut.xfront.xcol.xcell3.qb)=0
-.ic v(xdut.xfront.xcol.xcell4.q)={vdd} v(xdut.xfront.xcol.xcell4.qb)=0 v(xdut.xfront.xcol.xcell5.q)={vdd} v(xdut.xfront.xcol.xcell5.qb)=0 v(xdut.xfront.xcol.xcell6.q)={vdd} v(xdut.xfront.xcol.xcell6.qb)=0
-.ic v(xdut.xfront.xcol.xcell7.q)={vdd} v(xdut.xfront.xcol.xcell7.qb)=0 v(xdut.xfront.xcol.xcell8.q)={vdd} v(xdut.xfront.xcol.xcell8.qb)=0 v(xdut.xfront.xcol.xcell9.q)={vdd} v(xdut.xfront.xcol.xcell9.qb)=0
-.ic v(xdut.xfront.xcol.xcell10.q)={vdd} v(xdut.xfront.xcol.xcell10.qb)=0 v(xdut.xfront.xcol.xcell11.q)={vdd} v(xdut.xfront.xcol.xcell11.qb)=0 v(xdut.xfront.xcol.xcell12.q)={vdd} v(xdut.xfront.xcol.xcell12.qb)=0
-.ic v(xdut.xfront.xcol.xcell13.q)={vdd} v(xdut.xfront.xcol.xcell13.qb)=0 v(xdut.xfront.xcol.xcell14.q)={vdd} v(xdut.xfront.xcol.xcell14.qb)=0 v(xdut.xfront.xcol.xcell15.q)={vdd} v(xdut.xfront.xcol.xcell15.qb)=0
-.ic v(xdut.xfront.xrowcell0.q)=0 v(xdut.xfront.xrowcell0.qb)={vdd} v(xdut.xfront.xrowcell1.q)=0 v(xdut.xfront.xrowcell1.qb)={vdd} v(xdut.xfront.xrowcell2.q)=0 v(xdut.xfront.xrowcell2.qb)={vdd}
-.ic v(xdut.xfront.xrowcell3.q)=0 v(xdut.xfront.xrowcell3.qb)={vdd} v(xdut.xfront.xrowcell4.q)=0 v(xdut.xfront.xrowcell4.qb)={vdd} v(xdut.xfront.xrowcell5.q)=0 v(xdut.xfront.xrowcell5.qb)={vdd}
-.ic v(xdut.xfront.xrowcell6.q)=0 v(xdut.xfront.xrowcell6.qb)={vdd} v(xdut.xfront.xrowcell7.q)=0 v(xdut.xfront.xrowcell7.qb)={vdd} v(xdut.xfront.xrowcell8.q)=0 v(xdut.xfront.xrowcell8.qb)={vdd}
-.ic v(xdut.xfront.xrowcell9.q)=0 v(xdut.xfront.xrowcell9.qb)={vdd} v(xdut.xfront.xrowcell10.q)=0 v(xdut.xfront.xrowcell10.qb)={vdd} v(xdut.xfront.xrowcell11.q)=0 v(xdut.xfront.xrowcell11.qb)={vdd}
-.ic v(xdut.xfront.xrowcell12.q)=0 v(xdut.xfront.xrowcell12.qb)={vdd} v(xdut.xfront.xrowcell13.q)=0 v(xdut.xfront.xrowcell13.qb)={vdd} v(xdut.xfront.xrowcell14.q)=0 v(xdut.xfront.xrowcell14.qb)={vdd}
+* one node a cell, the other follows through the cell: ngspice scans every node
+* for each .ic node at each operating-point iteration, which took 2.0 s of the
+* 4.6 s operating point at ss_cold with both nodes set (split deck, nominal)
+.ic v(xdut.xfront.xcol.xcell1.q)={vdd} v(xdut.xfront.xcol.xcell2.q)={vdd} v(xdut.xfront.xcol.xcell3.q)={vdd} v(xdut.xfront.xcol.xcell4.q)={vdd} v(xdut.xfront.xcol.xcell5.q)={vdd}
+.ic v(xdut.xfront.xcol.xcell6.q)={vdd} v(xdut.xfront.xcol.xcell7.q)={vdd} v(xdut.xfront.xcol.xcell8.q)={vdd} v(xdut.xfront.xcol.xcell9.q)={vdd} v(xdut.xfront.xcol.xcell10.q)={vdd}
+.ic v(xdut.xfront.xcol.xcell11.q)={vdd} v(xdut.xfront.xcol.xcell12.q)={vdd} v(xdut.xfront.xcol.xcell13.q)={vdd} v(xdut.xfront.xcol.xcell14.q)={vdd} v(xdut.xfront.xcol.xcell15.q)={vdd}
+.ic v(xdut.xfront.xrowcell0.q)=0 v(xdut.xfront.xrowcell1.q)=0 v(xdut.xfront.xrowcell2.q)=0 v(xdut.xfront.xrowcell3.q)=0 v(xdut.xfront.xrowcell4.q)=0
+.ic v(xdut.xfront.xrowcell5.q)=0 v(xdut.xfront.xrowcell6.q)=0 v(xdut.xfront.xrowcell7.q)=0 v(xdut.xfront.xrowcell8.q)=0 v(xdut.xfront.xrowcell9.q)=0
+.ic v(xdut.xfront.xrowcell10.q)=0 v(xdut.xfront.xrowcell11.q)=0 v(xdut.xfront.xrowcell12.q)=0 v(xdut.xfront.xrowcell13.q)=0 v(xdut.xfront.xrowcell14.q)=0

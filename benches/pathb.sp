@@ -18,7 +18,10 @@ viadj4 iadj4 0 {iadj4}
 
 * inputs through kit buffers on the bench supply
 vbench vbench 0 {vdd}
-vclk_src clk_src 0 pwl(0 0 1n 0 1.1n {vdd})
+* CLK rises at 0.3 ns: every cell here has a start state, so nothing settles in an
+* idle start; an edge at 1 ns gave the same figures to six digits (nominal runs at
+* tt, ss_cold, ff_hot and sf_hot, seeds 3 and 4 at ss_cold)
+vclk_src clk_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
 vcen_src cen_src 0 0
 vwen_src wen_src 0 {vdd}
 va0_src a0_src 0 0
@@ -34,29 +37,27 @@ xdut clk cen wen a0 vdd 0 data iadj1 iadj2 iadj3 iadj4 sae sae_ref we wl out out
 
 * start idle with the cycle flop clear, the wordlines off, and the cell holding 0
 .ic v(xdut.xfront.xctrl.x1.sc)={vdd} v(xdut.xfront.xctrl.stop)={vdd} v(xdut.xfront.xctrl.run)=0
-.ic v(xdut.xfront.xcol.xcell0.q)=0 v(xdut.xfront.xcol.xcell0.qb)={vdd}
+.ic v(xdut.xfront.xcol.xcell0.q)=0
 .ic v(xdut.xfront.xreg_wen.sc)=0
 .include benches/front_cells.inc
-* both cores' dummy cells hold 1, so that no leakage pulls the dummy bitline
-.ic v(xdut.xcore.xcol.xcell0.q)={vdd} v(xdut.xcore.xcol.xcell0.qb)=0 v(xdut.xcore.xcol.xcell1.q)={vdd} v(xdut.xcore.xcol.xcell1.qb)=0 v(xdut.xcore.xcol.xcell2.q)={vdd} v(xdut.xcore.xcol.xcell2.qb)=0
-.ic v(xdut.xcore.xcol.xcell3.q)={vdd} v(xdut.xcore.xcol.xcell3.qb)=0 v(xdut.xcore.xcol.xcell4.q)={vdd} v(xdut.xcore.xcol.xcell4.qb)=0 v(xdut.xcore.xcol.xcell5.q)={vdd} v(xdut.xcore.xcol.xcell5.qb)=0
-.ic v(xdut.xcore.xcol.xcell6.q)={vdd} v(xdut.xcore.xcol.xcell6.qb)=0 v(xdut.xcore.xcol.xcell7.q)={vdd} v(xdut.xcore.xcol.xcell7.qb)=0 v(xdut.xcore.xcol.xcell8.q)={vdd} v(xdut.xcore.xcol.xcell8.qb)=0
-.ic v(xdut.xcore.xcol.xcell9.q)={vdd} v(xdut.xcore.xcol.xcell9.qb)=0 v(xdut.xcore.xcol.xcell10.q)={vdd} v(xdut.xcore.xcol.xcell10.qb)=0 v(xdut.xcore.xcol.xcell11.q)={vdd} v(xdut.xcore.xcol.xcell11.qb)=0
-.ic v(xdut.xcore.xcol.xcell12.q)={vdd} v(xdut.xcore.xcol.xcell12.qb)=0 v(xdut.xcore.xcol.xcell13.q)={vdd} v(xdut.xcore.xcol.xcell13.qb)=0 v(xdut.xcore.xcol.xcell14.q)={vdd} v(xdut.xcore.xcol.xcell14.qb)=0
-.ic v(xdut.xcore.xcol.xcell15.q)={vdd} v(xdut.xcore.xcol.xcell15.qb)=0
-.ic v(xdut.xcore_ref.xcol.xcell0.q)={vdd} v(xdut.xcore_ref.xcol.xcell0.qb)=0 v(xdut.xcore_ref.xcol.xcell1.q)={vdd} v(xdut.xcore_ref.xcol.xcell1.qb)=0 v(xdut.xcore_ref.xcol.xcell2.q)={vdd} v(xdut.xcore_ref.xcol.xcell2.qb)=0
-.ic v(xdut.xcore_ref.xcol.xcell3.q)={vdd} v(xdut.xcore_ref.xcol.xcell3.qb)=0 v(xdut.xcore_ref.xcol.xcell4.q)={vdd} v(xdut.xcore_ref.xcol.xcell4.qb)=0 v(xdut.xcore_ref.xcol.xcell5.q)={vdd} v(xdut.xcore_ref.xcol.xcell5.qb)=0
-.ic v(xdut.xcore_ref.xcol.xcell6.q)={vdd} v(xdut.xcore_ref.xcol.xcell6.qb)=0 v(xdut.xcore_ref.xcol.xcell7.q)={vdd} v(xdut.xcore_ref.xcol.xcell7.qb)=0 v(xdut.xcore_ref.xcol.xcell8.q)={vdd} v(xdut.xcore_ref.xcol.xcell8.qb)=0
-.ic v(xdut.xcore_ref.xcol.xcell9.q)={vdd} v(xdut.xcore_ref.xcol.xcell9.qb)=0 v(xdut.xcore_ref.xcol.xcell10.q)={vdd} v(xdut.xcore_ref.xcol.xcell10.qb)=0 v(xdut.xcore_ref.xcol.xcell11.q)={vdd} v(xdut.xcore_ref.xcol.xcell11.qb)=0
-.ic v(xdut.xcore_ref.xcol.xcell12.q)={vdd} v(xdut.xcore_ref.xcol.xcell12.qb)=0 v(xdut.xcore_ref.xcol.xcell13.q)={vdd} v(xdut.xcore_ref.xcol.xcell13.qb)=0 v(xdut.xcore_ref.xcol.xcell14.q)={vdd} v(xdut.xcore_ref.xcol.xcell14.qb)=0
-.ic v(xdut.xcore_ref.xcol.xcell15.q)={vdd} v(xdut.xcore_ref.xcol.xcell15.qb)=0
+* both cores' dummy cells hold 1, so that no leakage pulls the dummy bitline; one
+* node a cell as in the front's include
+.ic v(xdut.xcore.xcol.xcell0.q)={vdd} v(xdut.xcore.xcol.xcell1.q)={vdd} v(xdut.xcore.xcol.xcell2.q)={vdd} v(xdut.xcore.xcol.xcell3.q)={vdd}
+.ic v(xdut.xcore.xcol.xcell4.q)={vdd} v(xdut.xcore.xcol.xcell5.q)={vdd} v(xdut.xcore.xcol.xcell6.q)={vdd} v(xdut.xcore.xcol.xcell7.q)={vdd}
+.ic v(xdut.xcore.xcol.xcell8.q)={vdd} v(xdut.xcore.xcol.xcell9.q)={vdd} v(xdut.xcore.xcol.xcell10.q)={vdd} v(xdut.xcore.xcol.xcell11.q)={vdd}
+.ic v(xdut.xcore.xcol.xcell12.q)={vdd} v(xdut.xcore.xcol.xcell13.q)={vdd} v(xdut.xcore.xcol.xcell14.q)={vdd} v(xdut.xcore.xcol.xcell15.q)={vdd}
+.ic v(xdut.xcore_ref.xcol.xcell0.q)={vdd} v(xdut.xcore_ref.xcol.xcell1.q)={vdd} v(xdut.xcore_ref.xcol.xcell2.q)={vdd} v(xdut.xcore_ref.xcol.xcell3.q)={vdd}
+.ic v(xdut.xcore_ref.xcol.xcell4.q)={vdd} v(xdut.xcore_ref.xcol.xcell5.q)={vdd} v(xdut.xcore_ref.xcol.xcell6.q)={vdd} v(xdut.xcore_ref.xcol.xcell7.q)={vdd}
+.ic v(xdut.xcore_ref.xcol.xcell8.q)={vdd} v(xdut.xcore_ref.xcol.xcell9.q)={vdd} v(xdut.xcore_ref.xcol.xcell10.q)={vdd} v(xdut.xcore_ref.xcol.xcell11.q)={vdd}
+.ic v(xdut.xcore_ref.xcol.xcell12.q)={vdd} v(xdut.xcore_ref.xcol.xcell13.q)={vdd} v(xdut.xcore_ref.xcol.xcell14.q)={vdd} v(xdut.xcore_ref.xcol.xcell15.q)={vdd}
 
 * split of the selected column, positive as BL falls
 bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 
 .save v(clk) v(sae) v(sae_ref) v(split) v(wl) v(xdut.wlsum) v(xdut.wlsum_ref)
 .save v(xdut.sae_raw) v(xdut.sae_raw_ref) v(xdut.xfront.busy) v(xdut.xfront.xctrl.wlen_lead)
-.tran 20p 4n 0 {tmax}
+* ends 150 ps after either SAE at ss_cold (2.55 ns, nominal run), 11 path-B sigmas
+.tran 20p 2.7n 0 {tmax}
 
 .meas tran t_clk when v(clk)='vdd/2' rise=1
 .meas tran t_sae when v(sae)='vdd/2' rise=1

@@ -19,6 +19,8 @@ viadj4 iadj4 0 {iadj4}
 
 * inputs through kit buffers on the bench supply
 vbench vbench 0 {vdd}
+* CLK waits 1 ns: the drawn core's dummy cells start at the metastable point and
+* resolve in the first nanoseconds at hot corners
 vclk_src clk_src 0 pwl(0 0 1n 0 1.1n {vdd})
 vcen_src cen_src 0 0
 vwen_src wen_src 0 {vdd}
@@ -35,7 +37,7 @@ xdut clk cen wen a0 vdd 0 data iadj1 iadj2 iadj3 iadj4 sae we wl out outb vdd 0 
 
 * start idle with the cycle flop clear, the wordlines off, and the cell holding 0
 .ic v(xdut.xfront.xctrl.x1.sc)={vdd} v(xdut.xfront.xctrl.stop)={vdd} v(xdut.xfront.xctrl.run)=0
-.ic v(xdut.xfront.xcol.xcell0.q)=0 v(xdut.xfront.xcol.xcell0.qb)={vdd}
+.ic v(xdut.xfront.xcol.xcell0.q)=0
 * the previous cycle was a read, WEN_Q high
 .ic v(xdut.xfront.xreg_wen.sc)=0
 .include benches/front_cells.inc
@@ -50,7 +52,8 @@ bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 .save v(xdut.xfront.xctrl.saeb) v(xdut.xfront.wloff) v(xdut.xfront.wloff_replica)
 .save v(xdut.xfront.xctrl.lead1) v(xdut.xfront.xctrl.lead2) v(xdut.xfront.xctrl.lead5) v(xdut.xfront.xctrl.lead6)
 .save v(xdut.xfront.xctrl.dly7) v(xdut.xfront.xctrl.wlen)
-.tran 20p 4n 0 {tmax}
+* ends 300 ps after SAE with the weakest code at ss_cold (3.00 ns, trim bench)
+.tran 20p 3.3n 0 {tmax}
 
 .meas tran split_v find v(split) when v(sae)='vdd/2' rise=1
 .meas tran split_mv param='1e3*abs(split_v)'
