@@ -135,25 +135,26 @@ xsa14 VVDD VVDD SAE sa14 sab14 VVDD VSS senseamp
 xsa15 VVDD VVDD SAE sa15 sab15 VVDD VSS senseamp
 .ends sae_copy
 
-* both cores in schematic with the drawn core's wire: the dummy bitline wire (15.5 fF on
-* DBL, 10.6 fF on DBLB, 1.6 fF between them, less the cells' own 0.45 fF each) and
-* 12.2 fF on WLSUM; the drivers' inner wire is in their wired copies
+* both cores in schematic with the drawn core's wire, total coupling from its extraction:
+* the dummy bitline wire (20.8 fF on DBL, 10.5 fF on DBLB, 1.7 fF between them, less the
+* cells' own 0.45 fF each) and 13.0 fF on WLSUM; the drivers' inner wire is in their
+* wired copies
 .subckt pathb_core WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VVDD VDD VSS
 xdbd dbl WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VVDD VSS dbd_wired
 xcol dbl dblb PRE_N VVDD VDD VSS dummy_column
-cwlsum WLSUM VSS 12.2f
-cbl dbl VSS 6.7f
-cblb dblb VSS 1.8f
-cblx dbl dblb 1.6f
+cwlsum WLSUM VSS 13.0f
+cbl dbl VSS 11.9f
+cblb dblb VSS 1.6f
+cblx dbl dblb 1.7f
 .ends pathb_core
 
 .subckt pathb_core_stacked WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VVDD VDD VSS
 xdbd dbl WLSUM IADJ1 IADJ2 IADJ3 IADJ4 PRE_N SAE_RAW VVDD VSS dbd_stacked_wired
 xcol dbl dblb PRE_N VVDD VDD VSS dummy_column
-cwlsum WLSUM VSS 12.2f
-cbl dbl VSS 6.7f
-cblb dblb VSS 1.8f
-cblx dbl dblb 1.6f
+cwlsum WLSUM VSS 13.0f
+cbl dbl VSS 11.9f
+cblb dblb VSS 1.6f
+cblx dbl dblb 1.7f
 .ends pathb_core_stacked
 
 * the proposed core times the read through ctrl; the stacked one fires its own SAE copy
