@@ -147,16 +147,17 @@ dbd-sizing: netlists
 	@echo $(DBD_SIZING_CASES) | tr ' :' '\n ' | xargs -P 2 -L 1 benches/dbd_sizing.sh
 	awk -f benches/dbd_sizing_summary.awk build/dbd_sizing/*/figures.txt | tee build/dbd_sizing/summary.txt
 
-# records at the crossings of the specification's ranges, two ngspice runs at a
-# time, the longest first
+# records at the crossings of the specification's ranges, CROSSING_JOBS ngspice
+# runs at a time, the longest first
 CROSSINGS := pd_pulse:ss_cold pd_pulse:ff_hot $(foreach c,ss_high_cold ff_low_hot ff_high_cold ss_mid_cold,read:$(c)) \
 	read:rc_fast_ss_cold read:rc_slow_ff_hot read_iadj0:ss_cold write_busy:fs_cold pd_setup:fs_cold \
 	$(foreach c,ss_high_cold ff_low_hot ff_high_cold ss_mid_cold,split:$(c) trim:$(c) rnm:$(c))
 
+CROSSING_JOBS ?= 2
 crossings: build
 	rm -rf build/crossings
 	@mkdir -p build/crossings
-	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 2 -I RUN benches/crossing.sh RUN
+	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P $(CROSSING_JOBS) -I RUN benches/crossing.sh RUN
 	benches/crossings_summary.sh $(CROSSINGS) > build/crossings/summary.txt; status=$$?; cat build/crossings/summary.txt; exit $$status
 
 # record of the race's criterion at every process, supply and temperature point,

@@ -14,7 +14,7 @@ WINDOW_HIGH_MV = 300.0
 # so there both edges rise until the floor is 100 mV plus 3 sigma. sigma is the
 # split row's own, 50 samples at ss_cold, from the run named in benches/iadj.inc
 SPLIT_ROW_MV = 100.0
-SPLIT_SIGMA_MV = 49.0
+SPLIT_SIGMA_MV = 39.4
 CRITICAL = ("ss", 1.62, -20.0)
 
 # thermometer codes IADJ4..IADJ1, one replica branch more at each step
