@@ -3,15 +3,15 @@
 .param iadj_band = {vdd < 1.74 ? 0 : vdd < 1.86 ? 1 : 2}
 
 * code IADJ4..IADJ1 per band, from the trim bench (signoff sim signoff/vicrep.toml
-* trim --corner CORNER) on commit 012536e with the extracted core; the code and both
+* trim --corner CORNER) on commit 5106a92 with the extracted core; the code and both
 * neighbouring codes hold the split window at each sign-off corner of the band. the
-* window at ss_cold is raised to 247..385 mV by the split row's sigma of 49.0 mV
-* (signoff sim signoff/vicrep.toml split --corner ss_cold --samples 50, same commit)
-* low band: 0111 at ss_cold (312 mV), sf_hot (262 mV) and fs_cold (263 mV)
+* window at ss_cold is raised to 218..356 mV by the split row's sigma of 39.4 mV
+* (signoff sim signoff/vicrep.toml split, 50 samples, commit 163ff2a)
+* low band: 0111 at ss_cold (290 mV), sf_hot (238 mV) and fs_cold (214 mV)
 .param iadj_code_low = 7
-* mid band: 0111 at tt (248 mV)
+* mid band: 0111 at tt (229 mV)
 .param iadj_code_mid = 7
-* high band: 0111 at ff_hot (238 mV)
+* high band: 0111 at ff_hot (235 mV)
 .param iadj_code_high = 7
 
 .param iadj_code = {iadj_band == 0 ? iadj_code_low : iadj_band == 1 ? iadj_code_mid : iadj_code_high}
