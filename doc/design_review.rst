@@ -532,3 +532,131 @@ Two more cases were found by reading the plan and the specification.
        different word to every address before reading any back.
      - read bench at every corner, and retention at ff_hot (its words differ
        at every address).
+
+Review of the tracking landings
+-------------------------------
+
+The landings that built the model, logic, margin module and datasheet, and the
+first part of the tracking repairs, were run whole in a clean clone, the 150
+split samples of that run were read per sample with their segments, the split
+deck and the model bench were run without mismatch at ss and ff at 1.98 V and
+-20 C, and ``make power-blocks`` was run at tt. Rows T6 to T11 belong to the
+power work and to the benches and model, and *wait* for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 6 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Between ss and ff at 1.98 V and -20 C the lead scaled by 0.776 and the
+       path-B gates it copies by 0.727, B - A fell from 14.3 to -3.2 ps, and
+       the race was lost in the mean at ff, -20 C, 1.86 and 1.98 V. The lead's
+       trip copy was driven by a stand-in for the dummy bitline's discharge.
+       The chains after the tap took about 1.1 ns at ss_cold.
+     - serious
+     - The stand-in and the trip copy went. Each lead stage is a copy of a
+       fixed gate of path B (g1, g2, the trip buffer, the SAE_RAW driver and
+       the SAE stage) on its original's load, and the tripb copy is fed from
+       the g2 copy. The tap to SAE is 935 ps at ss_cold, over the 600 ps
+       planned.
+     - ``make critical-point`` on commit 163ff2a: the race is won in the
+       mean at all 60 points. From ss to ff at 1.98 V and -20 C the pairs
+       scale alike within 2% only for the trip buffer (0.808 and 0.804);
+       g1 and its copy scale by 0.708 and 0.782, the SAE stage's inverter by
+       0.722 and 0.779, the row and the replica row by 0.718 and 0.748, and
+       B - A at 1.98 V and -20 C runs from 2.9 ps (fs) to 12.7 ps (sf), more
+       than the 5 ps asked. *waits* (``lead_tracking`` pending). Trim at the
+       four crossings: one of four holds its window (the crossings record).
+   * - T2
+     - The driver carried 3.0 and 2.8 cell currents on a shared pull-down of
+       two 1.35 um devices in series, so codes above 0111 did nothing and
+       every band took 0111.
+     - serious
+     - Twenty cell-sized pass gates into one node and twenty cell-sized
+       pull-downs in parallel from it, gated by a cut-off inverter on
+       SAE_RAW; the base branch twelve units, the IADJ branches one, two, two
+       and three.
+     - model bench at ss_cold on the tree of commit 5106a92: the driver carries 18.5
+       cell currents on 48.0 fF against the bitline's 25.0 fF. Trim bench on
+       commit 5106a92: the steps at ss_cold are 97, 92, 60 and 50 mV (within
+       a factor of two), at tt 91, 83, 51 and 39 mV and at ff_hot 84, 73, 44
+       and 33 mV (2.3 and 2.5 times). ``signoff run signoff/rcore.toml``
+       passes on the redrawn core (the sign-off run named in the README).
+   * - T3
+     - With path A at 10% of VDD the criterion peaked at high supply, and 52
+       of 58 points lay above ss_cold's, which would have meant 52 rows.
+     - moderate
+     - The reference paper's steps: the race won in the mean at every point
+       of the sweep, and one own split row, split_critical, at the point of
+       largest criterion, with the margin module's report from its samples.
+       The own rows at ff with 1.62 V and 85 C and at sf_hot stay.
+     - ``make critical-point`` on commit 163ff2a names fs, 1.98 V, 85 C
+       (criterion 2921763, B - A 0.6 ps, split 200.8 mV). split_critical
+       there: 139.5 mV, 50 samples (``signoff sim signoff/vicrep.toml split
+       --corner fs_cold --at vdd=1.98 --at temp=85`` on the tree of commit
+       5106a92); ``python3 -m vicrep.margin`` on its samples gives a
+       probability of 0.617 and a 3-sigma margin of 14.3 ps against a mean
+       of 1.4 ps. The row runs in CI.
+   * - T4
+     - The race margin row fell to -2.9 ps once the local clock removed the
+       common sigma: sigma of B - A 13.5 ps, from the tap to WL (8.2), the
+       cell (7.5) and the driver and trip (8.2).
+     - serious
+     - T2's driver and T1's lead, with the trip inverter at 4.0/1.3 um and
+       the SAE_RAW driver at 6/3 um.
+     - split, 50 samples at ss_cold on commit 163ff2a: race margin 8.4 ps
+       (mean 38.4, sigma 10.0); segment sigmas CLK to BUSY 4.6, BUSY to the
+       tap 3.3, the tap to WL 4.0, WL to the 10% split 8.3, the tap to WLSUM
+       3.2, WLSUM to SAE_RAW 4.6 and SAE_RAW to SAE 0.9 ps. In CI.
+   * - T5
+     - CI took 40.4 minutes and 160 CPU-minutes; the 200 split and path-B
+       samples were most of it.
+     - moderate
+     - Start states set on one node of each cell, the split deck ending
+       300 ps after the weakest code's SAE at ss_cold and the path-B deck
+       its clock at 0.3 ns, retention in 5 ns cycles, and signoff's ``-j``
+       from a macro run's measured peak of 3.07 GB, with the run's peak
+       memory logged by ``.ci/run``.
+     - the clean-clone CI run named in the README, with each bench's CPU
+       time and the peak memory there.
+   * - T6
+     - Power rose from 331 to 365 uW with the tracking repairs.
+     - serious
+     - The per-net budget of the power work counts the lead and its loads.
+     - *waits* for the power work (``power``, ``power_budget`` pending).
+   * - T7
+     - The datasheet's read waveform is from an old tree and shows the dummy
+       bitline at full swing.
+     - minor
+     - Plots from the landing's tree.
+     - *waits* for the benches and model work.
+   * - T8
+     - The model takes every segment from one transistor deck of the whole
+       read path, so its row compares the transistors with themselves.
+     - serious
+     - A model composed from block benches, with a planted fault in its
+       equations.
+     - *waits* for the benches and model work.
+   * - T9
+     - The macro decks run at a 100 ps step cap, which does not resolve the
+       race at ff_hot.
+     - serious
+     - Each read's CLK-to-Q window resolved, with a halving run recorded.
+     - *waits* for the benches and model work.
+   * - T10
+     - The first read after wake-up leaves 8 of its 16 bits unchanged and is
+       left out of access.
+     - moderate
+     - A read of the opposite data before the sleep.
+     - *waits* for the benches and model work.
+   * - T11
+     - The offset bench drives the sense amplifier from ideal current pulses
+       and a kit buffer.
+     - serious
+     - Input from a real cell on a wlrow wordline and SAE from ctrl's stage.
+     - *waits* for the benches and model work.

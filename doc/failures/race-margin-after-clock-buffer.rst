@@ -72,21 +72,13 @@ and the KLU solver the clean-clone CI run of commit 7722c47 gives -2.9 ps:
 mean B - A 37.6 ps, sigma 13.5 ps, correlation 0.55, the same segment
 sigmas, and a nominal split at ss_cold 13 mV lower (298.1 mV at code 0111).
 
-Open. The row stays pending. What is left: a finer branch step in the drawn
-core, so that the low band's code can move ss_cold by 2 to 3 ps; or path B's
-gates in the core (g1, g2, the trip and its buffer) and their copies in the
-lead scaled together, so that the copies keep tracking while the lead's
-8.2 ps and the driver's 8.2 ps of sigma fall.
-
-A bench note from the same work: the split deck waits 1 ns before its CLK
-edge. With the edge at 0.3 ns the split moved by 11 mV at tt and 7 mV at
-sf_hot, and sf_hot's codes 0111 and 1111 gave 268.6 and 269.7 mV, out of
-order. With the edge at 1.1 or 2.0 ns the split agrees within 0.3 mV, and
-halving the step cap there moves it by 0.2 mV at tt and 0.6 mV at sf_hot. The
-cause was not found: in a run that saved every node, no node moved by more
-than 0.1 mV between 0.3 and 0.95 ns, so the early edge is kept out of the
-deck rather than explained. These runs were made before the deck set every
-cell's start state, and the cells left at the metastable point may be the
-cause; the early edge was not tried again after that fix. A step cap of 10 ps, which would save a fifth of
-the deck's time, moved the split by up to 2.5 mV (tt) against the 2 mV that
-the step is held to, so the cap stays at 5 ps.
+Fix. The drawn core's driver became twenty cell-sized pass gates into one node
+and twenty cell-sized pull-downs in parallel from it, gated by a cut-off
+inverter on SAE_RAW (the base branch twelve units, the IADJ branches one, two,
+two and three), with the trip inverter at 4.0/1.3 um. The lead's stand-in for
+the dummy bitline's discharge and its trip copy went, so each lead stage is a
+copy of a fixed gate of path B on that gate's load. The 50 samples of the split
+deck at ss_cold (``signoff sim -j 5 signoff/vicrep.toml split`` on commit
+163ff2a) give a race margin of 8.4 ps: mean B - A 38.4 ps, sigma 10.0 ps. The
+driver and trip's share fell from 8.2 to 4.6 ps (WLSUM to SAE_RAW) and the lead
+tap to WL from 8.2 to 4.0 ps, and the cell's 8.3 ps is now the largest part.
