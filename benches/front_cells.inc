@@ -4,9 +4,8 @@
 * moved path A by up to 5 ps in a sample. the column's other cells hold 1, whose
 * leakage pulls BLB, the worst case for the split, and the selected row's other
 * cells hold 0 like cell 0
-* one node a cell, the other follows through the cell: ngspice scans every node
-* for each .ic node at each operating-point iteration, which took 2.0 s of the
-* 4.6 s operating point at ss_cold with both nodes set (split deck, nominal)
+* one node a cell, the other follows through the cell: with both nodes set the
+* operating point at ss_cold took 1.23 s against 0.74 s (split deck, nominal)
 .ic v(xdut.xfront.xcol.xcell1.q)={vdd} v(xdut.xfront.xcol.xcell2.q)={vdd} v(xdut.xfront.xcol.xcell3.q)={vdd} v(xdut.xfront.xcol.xcell4.q)={vdd} v(xdut.xfront.xcol.xcell5.q)={vdd}
 .ic v(xdut.xfront.xcol.xcell6.q)={vdd} v(xdut.xfront.xcol.xcell7.q)={vdd} v(xdut.xfront.xcol.xcell8.q)={vdd} v(xdut.xfront.xcol.xcell9.q)={vdd} v(xdut.xfront.xcol.xcell10.q)={vdd}
 .ic v(xdut.xfront.xcol.xcell11.q)={vdd} v(xdut.xfront.xcol.xcell12.q)={vdd} v(xdut.xfront.xcol.xcell13.q)={vdd} v(xdut.xfront.xcol.xcell14.q)={vdd} v(xdut.xfront.xcol.xcell15.q)={vdd}

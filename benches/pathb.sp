@@ -19,8 +19,8 @@ viadj4 iadj4 0 {iadj4}
 * inputs through kit buffers on the bench supply
 vbench vbench 0 {vdd}
 * CLK rises at 0.3 ns: every cell here has a start state, so nothing settles in an
-* idle start; an edge at 1 ns gave the same figures to six digits (nominal runs at
-* tt, ss_cold, ff_hot and sf_hot, seeds 3 and 4 at ss_cold)
+* idle start; an edge at 1 ns gave the same path B and split to five digits
+* (nominal run at ss_cold)
 vclk_src clk_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
 vcen_src cen_src 0 0
 vwen_src wen_src 0 {vdd}
@@ -56,8 +56,8 @@ bsplit split 0 v=v(xdut.xfront.xcol.blb)-v(xdut.xfront.xcol.bl)
 
 .save v(clk) v(sae) v(sae_ref) v(split) v(wl) v(xdut.wlsum) v(xdut.wlsum_ref)
 .save v(xdut.sae_raw) v(xdut.sae_raw_ref) v(xdut.xfront.busy) v(xdut.xfront.xctrl.wlen_lead)
-* ends 150 ps after either SAE at ss_cold (2.55 ns, nominal run), 11 path-B sigmas
-.tran 20p 2.7n 0 {tmax}
+* ends about 190 ps after either SAE at ss_cold (2.31 ns nominal, path-B sigma 10 ps)
+.tran 20p 2.5n 0 {tmax}
 
 .meas tran t_clk when v(clk)='vdd/2' rise=1
 .meas tran t_sae when v(sae)='vdd/2' rise=1

@@ -71,6 +71,17 @@ The drawn replica core has a bench of its own in ``signoff/rcore.toml``:
 buffer and prints ``trip_ps``, WLSUM rising to SAE_RAW rising with the band's
 IADJ code.
 
+The path-B deck runs one front with two replica rows and two cores in
+schematic, each core on the drawn core's extracted wire (``spice/pathb.spice``),
+the proposed driver with its inner wire from the extraction and the stacked
+reference (16 series branches of a cell pass gate over a cell pull-down, 8 on
+the base branch and 1, 2, 2 and 3 on the IADJ branches) with an estimate of its
+own. Both replica rows hang on the one WLOFF_REPLICA driver, so path B in the
+pair is longer than in the split deck: 1836.9 against 1738.0 ps at ss_cold
+(nominal, commit f550781), 65 ps of it before WLSUM and 33 ps in the schematic
+core. Both copies see the same front, so the comparison of the two drivers
+stands, but the pair's figures are not the macro's path B.
+
 The trim bench writes one deck per strength (0000, 0001, 0011, 0111 and 1111),
 each the split deck with its IADJ include replaced by the code, runs them in
 turn and reads ``split_mv`` from each log. The window is 10% of VDD to 300 mV.
@@ -292,10 +303,34 @@ Step cap  access, ns  wake, ns  wordline to PRE_N, ps  analysis time, s
 1 ns      1.682       3.16      -891                   173
 ========  ==========  ========  =====================  ================
 
-The split and path-B decks cap the step at 20 ps. On one ss_cold sample of the
-split deck (commit 8e43726 with caps changed in copies), the split at SAE was
-303.2, 307.5 and 349.5 mV with caps of 5, 20 and 50 ps, in 12.3, 4.2 and 2.9 s
-of analysis.
+The split and path-B decks cap the step at 5 ps. Nominal copies of the split
+deck's run at ss_cold and ff_hot on commit 163ff2a's tree, with the cap at 5
+and 10 ps:
+
+==========  ========  ==========  =========  ==========
+Corner      Step cap  Split, mV   B - A, ps  CPU time, s
+==========  ========  ==========  =========  ==========
+ss_cold     5 ps      290.08      37.28      12.7
+ss_cold     10 ps     290.54      37.59      7.6
+ff_hot      5 ps      235.35      6.14       8.9
+ff_hot      10 ps     237.61      6.63       7.4
+==========  ========  ==========  =========  ==========
+
+Halving the cap from 10 ps moves the split by 2.3 mV at ff_hot, more than the
+2 mV allowed, so the cap stays at 5 ps. At ss_cold the run takes 672 time
+points, the 3.3 ns of the deck at the cap, and 2.4 to 4.1 s of its 12 to 14 s
+go to expanding the subcircuits and parameters before the operating point
+(ngspice's ``rusage all`` in three runs of the same deck).
+
+The split and path-B decks set the start state of the front's cells on one
+storage node each (``benches/front_cells.inc``), where both nodes were set
+before. In one pair of nominal runs at ss_cold the operating point took 0.74 s
+against 1.23 s with both nodes set, and the split agreed to 0.01 mV. The split deck's CLK still waits 1 ns, because the drawn core's dummy
+cells start at the metastable point and resolve in the first nanoseconds at the
+hot corners; their extracted nodes carry no names that an ``.ic`` could
+reach. The path-B deck, whose cores are schematic with named dummy cells,
+starts CLK at 0.3 ns, and both decks end a few hundred picoseconds after the
+latest SAE that their benches reach.
 
 The checkerboard, power and retention decks cap the step at 100 ps as well.
 On the circuit of commit 150f9d4 a 1 ns cap moved the power by 0.2% (372.8

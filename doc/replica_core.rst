@@ -52,11 +52,12 @@ The driver's pass and pull-down devices are twenty identical units in one row,
 at a pitch of 1.2 um. Each unit is the bitcell's access and pull-down strip: a
 0.42/0.15 pass gate and a 0.64/0.15 pull-down in one diffusion, with ``dbl`` at
 the bottom, ``z`` between the gates and VSS at the top. The units stand in the
-order 0 4 3 0 1 4 0 2 0 3 4 0 2 0 4 1 0 3 4 0 of the branch that gates their
-pass gate, mirrored about the centre of the row. The base branch, IADJ1 and
-IADJ2 come in mirrored pairs and have the centre as their centroid; IADJ3 and
-IADJ4 have three and five units and share the middle pair, so their centroids
-lie 0.2 um left and 0.12 um right of it. ``z`` is one straight metal 1 wire
+order 0 4 0 3 0 0 2 0 0 1 4 0 0 2 0 0 3 0 4 0 of the branch that gates their
+pass gate: twelve on the base branch, one on IADJ1, two each on IADJ2 and
+IADJ3 and three on IADJ4. The row is mirrored about its centre but for the
+middle pair, so the base branch, IADJ2 and IADJ3 have the centre as their
+centroid, IADJ1's single unit lies 0.6 um left of it and IADJ4's centroid
+0.2 um right. ``z`` is one straight metal 1 wire
 over the units' middle contacts and the reset's drain, VSS a second one over
 their top contacts, and ``dbl`` one straight metal 2 line over their bottom
 contacts. The pull-down gates are one poly line on ``cut``, contacted at the
@@ -83,23 +84,19 @@ the extracted netlist in place of ``spice/rcore.spice`` (the layout key of
 ================================  ========  ========  ========
 Figure                            tt        ss_cold   ff_hot
 ================================  ========  ========  ========
-WLSUM to SAE_RAW, ps              480.9     745.7     353.6
+WLSUM to SAE_RAW, ps              319.1     517.5     229.9
 ================================  ========  ========  ========
 
-The row holds the trip between 150 and 550 ps. It was set for the earlier
-driver, whose trip inverter drove SAE_RAW directly from a strong pull-up. The
-present trip passes two buffer stages, and the driver is sized for the race
-with the lead built of copies of the fixed gates, so the trip at ss_cold lies
-above the row's limit. The row is kept as it stands and listed in
-``signoff/pending``. The core's bounding box is 44.8 by 44.1 um
-(``rcore.area_um2`` 1976.8). Its extraction holds 15.6 fF on the dummy
-bitline, 7.3 fF on ``z`` (2.4 fF of it to ``g2_0``), 8.7 fF on ``g2_0``,
-12.2 fF on ``WLSUM``, 2.0 fF on ``trip`` and 4.7 fF on ``tripb``, read from
-``signoff extract`` on the layout of commit f7258d4, before the pull-down was
-widened from 1.1 to 1.35 um. The lead in ``ctrl`` carries the ``trip`` and
-``tripb`` wire on its copies, and the path-B cores carry these values as
-estimates. The trip figures are from ``signoff run signoff/rcore.toml`` in the
-sign-off run named in the README, where DRC had no marker and LVS matched.
+The row holds the trip between 150 and 550 ps, and the twenty-unit driver
+meets it at all three corners. The core's bounding box is 56.0 by 44.1 um
+(``rcore.area_um2`` 2471), and its extraction holds 207 fF of wiring in all
+(``rcore.wiring_fF``). The driver's inner nets carry 3.0 to 3.1 fF on each g1
+net, 13.1 fF on ``g2_0``, 8.3 to 10.0 fF on ``g2_1`` to ``g2_4``, 5.9 fF on
+``z``, 5.5 fF on ``cut``, 2.3 fF on ``trip`` and 3.6 fF on ``tripb``
+(``spice/dbd_wire.spice``, summed from the extraction of commit e8b0dfe's layout, before the trip inverter and the unit order were last changed), and the dummy bitline
+20.8 fF and WLSUM 13.0 fF, which the path-B cores carry as wire. The figures
+are from ``signoff run signoff/rcore.toml`` on commit 352c9c6's tree, where
+DRC had no marker, LVS matched and the planted layout fault was caught.
 Antenna and density rules were not run.
 
 A planted fault (``tests/faults/rcore_bitline_via.patch``) leaves out the via

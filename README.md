@@ -2,8 +2,9 @@
 
 Vicrep is a 256-bit self-timed SRAM hard macro, 16 words of 16 bits, in SKY130 for the sensor hub of
 a wearable patch monitor. Sense-enable comes from a replica bitline: a 16-cell dummy column discharged
-by a dummy bitline driver whose pass-gate branches are unstacked and share one pull-down, with static
-IADJ pins that set the branch count for the supply band. The periphery runs on a gated rail behind a
+by a dummy bitline driver whose cell-sized pass-gate branches are unstacked into one shared node with
+cell-sized pull-downs in parallel from it, with static IADJ pins that set the branch count for the
+supply band. The periphery runs on a gated rail behind a
 two-stage PMOS header, a Schmitt-trigger detector reports the rail settled, and a clockless sequencer
 releases RDY.
 
@@ -35,10 +36,11 @@ draws no current from the collapsed rail.
 
 The replica core (driver, dummy column, precharge, sense amplifier and write-driver drains) is
 drawn in Magic by `layout/rcore.tcl`, and the macro's benches simulate its extracted netlist. Its
-driver has a base branch of four cell pass gates and four IADJ branches of one each on a shared
-pull-down of two 1.35 um devices in series. The pull-down's gate is the trip buffer's first
-output, so the driver is cut off once the balanced trip inverter fires. The layout and its sign-off are described in the replica
-core notes (`doc/replica_core.rst`).
+driver has twenty cell-sized pass gates from the dummy bitline into one node, twelve on the base
+branch and one, two, two and three on the IADJ branches, and twenty cell-sized pull-downs in
+parallel from that node. A cut-off inverter on SAE_RAW drives the pull-downs' gates, so the driver
+stops once the balanced trip inverter has fired. The layout and its sign-off are described in the
+replica core notes (`doc/replica_core.rst`).
 
 A real-number SystemVerilog model (`model/vicrep_model.sv`) covers access time, bitline split
 and wake-up, with its parameters taken from block simulations at each corner, and a Python
@@ -186,9 +188,10 @@ power records the earlier attempts and the cuts still open.
 
 `make check` is the test command. It runs `pytest` on the Python package and then `signoff run`
 on each configuration in `signoff/` (`rcore.toml` and `vicrep.toml`), with `-j N`, N the smaller
-of the cores and one bench per 3 GB of available memory after 6 GB held back, because a macro run
-holds about 2.9 GB. One bench at one corner runs with `signoff sim signoff/vicrep.toml BENCH
---corner tt`. The records outside CI run with `make crossings`, `make critical-point`, `make power-blocks`,
+of the cores and one bench per 3.3 GB of available memory after 2 GB held back, because a macro run
+peaks at 3.07 GB resident and signoff may start the macro runs together (6 on a 24 GB machine);
+`.ci/run` prints the run's peak used memory at the end of its log. One bench at one corner runs
+with `signoff sim signoff/vicrep.toml BENCH --corner tt`. The records outside CI run with `make crossings`, `make critical-point`, `make power-blocks`,
 `make retention-low` and `make dbd-sizing`. `make sequencer-bench` and `make sequencer-flow` run
 the sequencer's Icarus bench and its OpenROAD flow outside signoff, `make area` prints the area
 estimate by block, and `make plots` writes the datasheet's four plots (the waveform run at tt and
