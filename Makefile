@@ -150,7 +150,8 @@ dbd-sizing: netlists
 # records at the crossings of the specification's ranges, CROSSING_JOBS ngspice
 # runs at a time, the longest first
 CROSSINGS := pd_pulse:ss_cold pd_pulse:ff_hot $(foreach c,ss_high_cold ff_low_hot ff_high_cold ss_mid_cold,read:$(c)) \
-	read:rc_fast_ss_cold read:rc_slow_ff_hot read_iadj0:ss_cold write_busy:fs_cold pd_setup:fs_cold \
+	read:rc_fast_ss_cold read:rc_slow_ff_hot read_iadj0:ss_cold $(foreach c,ss_cold fs_cold tt sf_hot ff_hot,write_busy:$(c)) \
+	pd_setup:ss_cold pd_setup:fs_cold \
 	$(foreach c,ss_high_cold ff_low_hot ff_high_cold ss_mid_cold,split:$(c) trim:$(c) rnm:$(c))
 
 CROSSING_JOBS ?= 2

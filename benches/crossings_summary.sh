@@ -16,8 +16,8 @@ for run in "$@"; do
         rnm) keep='rnm_mv' ;;
         trim) keep='band_code|band_room_mv|trim_code|split_code[0-9]+_mv' ;;
         pd_pulse) keep='(pulse_ns|wake_ns|rail_pct|rdy_low_mv)_[0-9]|wake_ns|rail_pct|word_[0-9]|correct_bits' ;;
-        write_busy) keep='busy_[0-9]|write_busy_ns|correct_bits' ;;
-        pd_setup) keep='pd_setup_ns|write_busy_ns|busy_to_pd_ps|wake_ns|wake_bits|correct_bits' ;;
+        write_busy) keep='(busy|we)_[0-9]|write_busy_ns|write_end_ns|correct_bits' ;;
+        pd_setup) keep='pd_setup_ns|write_busy_ns|write_end_ns|busy_to_pd_ps|end_to_pd_ps|wake_ns|wake_bits|correct_bits' ;;
         *) keep='' ;;
     esac
     figures=$(grep -E "^($keep) *= *-?[0-9]" "$log" 2>/dev/null | awk '{ sub(/=/, " = "); printf "  %s %.4g\n", $1, $3 }')

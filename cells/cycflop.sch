@@ -154,6 +154,12 @@ C {devices/lab_pin.sym} 280 1210 0 0 {name=l101 lab=sc}
 C {devices/lab_pin.sym} 240 1240 0 0 {name=l102 lab=clki}
 C {devices/lab_pin.sym} 280 1270 0 0 {name=l103 lab=sf}
 C {devices/lab_pin.sym} 280 1240 0 0 {name=l104 lab=VVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1240 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1210 0 0 {name=l121 lab=VVDD}
+C {devices/lab_pin.sym} 600 1240 0 0 {name=l122 lab=RN}
+C {devices/lab_pin.sym} 640 1270 0 0 {name=l123 lab=sc}
+C {devices/lab_pin.sym} 640 1240 0 0 {name=l124 lab=VVDD}
+T {reset pull-up on the slave node: without it the reset reached sc through the master or the 0.42 um keeper, and BUSY fell 0.9 to 1.5 ns after RN at fs_cold, later the nearer CLK fell to the reset; it only fights the nfet stack until mb falls} 660 1290 0 0 0.15 0.15 {}
 T {outputs} -220 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 1440 0 0 {name=M27 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1410 0 0 {name=l105 lab=VVDD}
