@@ -141,10 +141,12 @@ setup at the pin is shorter and hold longer by that much. A and D must be
 stable from 0.3 ns before to 0.2 ns after the CLK edge at the pin, and the
 benches change them half a period before the edge.
 
-PD may rise only after the last cycle has ended. CLK to BUSY falling in a
-write that flips every cell took at most 2.295 ns at fs_cold (``make
-crossings`` on commit fb5562b, the crossings record), so the PD setup after
-CLK of a write is 2.8 ns. A read needs less. After RDY rises, the first CLK
+PD may rise only after the last cycle has ended. The slowest write, one that
+flips every cell of its word, ends 2.901 ns after CLK at ss_cold (BUSY falling,
+after WE, in the write-busy bench at the five corners; ``make crossings`` on
+the circuits of commit d512526, the crossings record), so the PD setup after
+CLK of a write is 3.5 ns. PD at that setup, after such a write, was run at
+ss_cold and fs_cold, and the word read back after the wake. A read needs less. After RDY rises, the first CLK
 may come 1 ns later. The read bench launches its first read after a wake-up
 from RDY through a kit delay cell, 0.29 to 0.62 ns after RDY, and reads the
 word correctly at every corner.
@@ -152,8 +154,7 @@ word correctly at every corner.
 The CLK pin drives only the input stage of the local clock buffer. The read
 bench measures the charge into the pin over a rising edge and prints 4.1, 4.6,
 4.6, 4.7 and 4.2 fF at tt, ss_cold, ff_hot, sf_hot and fs_cold, with 2 fF of
-pin wire in the schematic. The PD setup of 2.8 ns and the RDY to CLK figures
-were measured before the clock buffer and the new lead and were not repeated.
+pin wire in the schematic.
 
 Power, retention and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -116,8 +116,10 @@ A row marked *waits* has its fix in the circuits but no run of its own yet.
      - moderate
      - PD setup after CLK is the slowest write cycle plus margin; the DBD
        base branch is always enabled.
-     - *waits*: PD at the stated setup after a write at fs_cold, and a read
-       with IADJ = 0000.
+     - ``make crossings`` on the circuits of commit d512526 (the crossings
+       record): PD at the datasheet's 3.5 ns setup after a write at ss_cold
+       and fs_cold, the word read back after the wake, and a read with
+       IADJ = 0000 at ss_cold, all rows met.
    * - M4
      - Both drivers were written as series PG and PD, so the comparison
        could show no difference.
@@ -275,8 +277,13 @@ pulse, a write followed by a read, and IADJ = 0000 sound at the corners run.
      - minor
      - The PD setup is the largest over the corners of CLK to the later of
        BUSY low and WE low in a write.
-     - *waits* with M3: PD at that setup after a write at ss_cold and
-       fs_cold, and the datasheet.
+     - ``make crossings`` on the circuits of commit d512526: the write-busy
+       bench at the five corners times CLK to BUSY and to WE falling; BUSY
+       falls last at every corner, slowest 2.901 ns at ss_cold, so the
+       datasheet's setup is 3.5 ns, and PD at that setup is run at ss_cold
+       and fs_cold (the crossings record). The cycle flop's reset now pulls
+       its slave node up directly, so the write's end no longer moves with
+       CLK's falling edge (the failure note on the cycle flop's reset).
    * - R3
      - The cycle flop's reset is released only 3.8 ns after CLK at ss_cold,
        and an edge before then is dropped without a sign while the address

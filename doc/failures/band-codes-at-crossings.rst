@@ -7,7 +7,9 @@ trim bench on commit 5106a92), but not at three of the four crossings that
 share a band's code. Its weaker neighbour 0011 gives 320.0 mV at ss with 1.98 V
 and -20 C, 334.6 mV at ss with 1.74 V and -20 C and 303.5 mV at ff with 1.98 V
 and -20 C, over the window's 300 mV (``signoff sim benches/crossings.toml trim
---corner CROSSING`` on commit 163ff2a's tree).
+--corner CROSSING`` on commit 163ff2a's tree). ``make crossings`` on the
+circuits of commit d512526 gave 319.8, 334.8 and 303.4 mV (the crossings
+record).
 
 Cause. One IADJ step moves the split by 43 to 57 mV at the crossings, and the
 band's spread over process and temperature at one code takes most of the rest

@@ -31,5 +31,7 @@ CLK to BUSY rising, common to both race paths, grew from 564.0 to 567.7 ps at
 ss_cold, B - A stayed at 37.3 ps and the split at 290.1 mV (the critical-point
 sweep's point at ss, 1.62 V, -20 C on the tree of commit ac4fe1b before, and
 ``signoff sim signoff/vicrep.toml split --corner ss_cold --samples 0`` after).
-The setup is now 2.9 ns: 2.341 ns and 0.5 ns of margin, rounded up, run by
-the PD setup bench (the crossings record).
+The write-busy bench, now run at the five corners on the later of BUSY and WE
+falling, gives 2.901 ns at ss_cold as the slowest write end, so the setup is
+3.5 ns, run by the PD setup bench at ss_cold and fs_cold (the crossings
+record).
