@@ -77,8 +77,10 @@ IADJ code per supply band
 The IADJ pins are tied once for the band that the supply lies in. Each code
 was chosen by the trim bench, which runs the split netlist at every driver
 strength and picks the code whose split at SAE, and that of both neighbouring
-codes, lies between 10% of VDD and 300 mV (raised to 247 to 385 mV at ss,
-1.62 V, -20 C for the split row's three sigma of 49.0 mV).
+codes, lies between 10% of VDD and 300 mV (raised to 218 to 356 mV at ss,
+1.62 V, -20 C for the split row's three sigma, from its sigma of 39.4 mV in
+the 50 samples of the run on commit 163ff2a). The driver's base branch has
+twelve cell-sized units and IADJ1 to IADJ4 add one, two, two and three.
 
 =========  ===============  =========  ===============================
 Band       Supply           IADJ4..1   Corners that chose it
@@ -88,11 +90,13 @@ mid        1.74 to 1.86 V   0111       tt
 high       1.86 to 1.98 V   0111       ff_hot
 =========  ===============  =========  ===============================
 
-The codes hold the window at the five sign-off corners and at two crossings
-of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -20 C), but not at ss
-with 1.74 V and -20 C (292 mV, with the weaker neighbour at 309 mV) or at ff
-with 1.98 V and -20 C (174 mV), which are listed as open (the crossings
-record, runs on the tree of commit 7722c47).
+TRIM_TABLE
+
+The codes hold the window with room both ways at the five sign-off corners and
+at ff with 1.62 V and 85 C, but not at ss with 1.98 V and -20 C, ss with 1.74 V
+and -20 C or ff with 1.98 V and -20 C, where the weaker neighbour 0011 leaves
+319.8, 334.8 and 303.4 mV, over 300 mV (``make crossings`` on the circuits of
+commit d512526, the crossings record). These are listed as open.
 
 Figures
 -------

@@ -14,8 +14,11 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 1
 cdec vdd 0 100p
 
-* the periphery's rail, awake by the time PGOOD rises
-vvvdd vvdd 0 {vdd}
+* the periphery's rail: collapsed in power-down, as in the macro, so that ISO_FB from
+* the control block starts low and clears the sequencer's in-flight latch, and awake
+* by 2.5 ns, before PGOOD rises. Held at VDD from the start, it left that latch to the
+* operating point, which at fs_cold once set it and kept ISO high
+vvvdd vvdd 0 pwl(0 0 1.5n 0 2.5n {vdd})
 
 vbench vbench 0 {vdd}
 vpd_src pd_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
