@@ -90,7 +90,21 @@ mid        1.74 to 1.86 V   0111       tt
 high       1.86 to 1.98 V   0111       ff_hot
 =========  ===============  =========  ===============================
 
-TRIM_TABLE
+The trim bench's split at SAE in mV at each strength, with the band's code in
+bold and its room in the window (the clean-clone CI run of commit 53c754b):
+
+=========  ======  ======  ======  =========  ======  ========
+Corner     0000    0001    0011    0111       1111    Room, mV
+=========  ======  ======  ======  =========  ======  ========
+tt         452     362     279     **229**    189     9.4
+ss_cold    539     442     350     **290**    241     5.8
+ff_hot     436     353     279     **236**    202     4.3
+sf_hot     492     386     291     **238**    197     8.6
+fs_cold    411     335     262     **214**    174     11.8
+=========  ======  ======  ======  =========  ======  ========
+
+One step of IADJ moves the split by 97.5, 91.5, 60.3 and 49.6 mV at ss_cold
+and by 90.4, 82.5, 50.4 and 39.6 mV at tt.
 
 The codes hold the window with room both ways at the five sign-off corners and
 at ff with 1.62 V and 85 C, but not at ss with 1.98 V and -20 C, ss with 1.74 V
@@ -101,12 +115,9 @@ commit d512526, the crossings record). These are listed as open.
 Figures
 -------
 
-The access, model-access and cycle rows, the CLK pin capacitance and the race
-margin come from ``bash .ci/run`` in a clean clone of commit 7722c47 (the run
-named in the README). Every other
-figure below comes from the clean-clone run of commit 5d42647, before the
-replica tracking and the local clock were rebuilt, and was not refreshed here,
-unless its row names another run.
+The figures below come from ``bash .ci/run`` in a clean clone of commit
+53c754b (the run named in the README), unless a row or paragraph names another
+run; the register rows and the plots are from earlier commits, as named there.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ff_hot (1.98 V,
 85 C), sf_hot (sf, 1.62 V, 85 C) and fs_cold (fs, 1.62 V, -20 C); in this kit
 sf is fast nfet and slow pfet. Macro figures are transistor simulations of the
@@ -125,14 +136,14 @@ state what the benches ran and the register characterisation measured.
 ====================================  ======  =======  ======  ======  =======  ================================
 Figure                                tt      ss_cold  ff_hot  sf_hot  fs_cold  Source and run
 ====================================  ======  =======  ======  ======  =======  ================================
-Read access, ns (limit 5)             1.78    2.58     1.36    2.20    2.11     extracted core, read bench
-Model access, ns                      1.73    2.56     1.34    2.17    2.10     model, model bench
+Read access, ns (limit 5)             1.56    2.26     1.20    1.93    1.87     extracted core, read bench
+Model access, ns                      1.54    2.27     1.20    1.94    1.87     model, model bench
 Cycle run at every corner, ns         7       7        7       7       7        read bench, 64 of 64 bits
 Cycle run at tt, ns                   4                                         checker, 512 of 512 bits
 Register setup, ps                    147     261      93      204     155      dff alone, ``dff_char``
 Register hold, ps                     -43     -61      -33     -43     -59      dff alone, ``dff_char``
 Register CLK to Q, ps                 232     360      173     273     285      dff alone, ``dff_char``
-RDY to first CLK in the bench, ns     0.40    0.62     0.29    0.50    0.46     read bench
+RDY to first CLK in the bench, ns     0.25    0.39     0.16    0.31    0.32     read bench
 ====================================  ======  =======  ======  ======  =======  ================================
 
 The register rows come from ``signoff sim benches/dff_char.toml dff_char
@@ -150,14 +161,15 @@ flips every cell of its word, ends 2.901 ns after CLK at ss_cold (BUSY falling,
 after WE, in the write-busy bench at the five corners; ``make crossings`` on
 the circuits of commit d512526, the crossings record), so the PD setup after
 CLK of a write is 3.5 ns. PD at that setup, after such a write, was run at
-ss_cold and fs_cold, and the word read back after the wake. A read needs less. After RDY rises, the first CLK
-may come 1 ns later. The read bench launches its first read after a wake-up
-from RDY through a kit delay cell, 0.29 to 0.62 ns after RDY, and reads the
-word correctly at every corner.
+ss_cold and fs_cold, and the word read back after the wake. A read ends sooner,
+on SAE without the write's extension.
+After RDY rises, the first CLK may come 1 ns later. The read bench launches
+its first read after a wake-up from RDY through a kit delay cell, 0.16 to
+0.39 ns after RDY, and reads the word correctly at every corner.
 
 The CLK pin drives only the input stage of the local clock buffer. The read
-bench measures the charge into the pin over a rising edge and prints 4.1, 4.6,
-4.6, 4.7 and 4.2 fF at tt, ss_cold, ff_hot, sf_hot and fs_cold, with 2 fF of
+bench measures the charge into the pin over a rising edge and prints 4.1, 4.7,
+5.1, 4.8 and 4.2 fF at tt, ss_cold, ff_hot, sf_hot and fs_cold, with 2 fF of
 pin wire in the schematic.
 
 Power, retention and wake-up
@@ -166,16 +178,16 @@ Power, retention and wake-up
 ==========================================  ======  =======  ======  ======  =======
 Figure                                      tt      ss_cold  ff_hot  sf_hot  fs_cold
 ==========================================  ======  =======  ======  ======  =======
-Power at 50 MHz, writes and reads, uW       365
+Power at 50 MHz, writes and reads, uW       372.9
 Retention current, VDD and every pin, uA                     0.210
 Array read back after power-down, bits                       256
-Wake-up, PD falling to RDY, ns (limit 20)   4.06    5.78     3.12    4.56    4.63
-Gated rail at RDY, % of VDD                 99.97   99.98    99.94   99.96   99.97
+Wake-up, PD falling to RDY, ns (limit 20)   4.06    5.78     3.08    4.56    4.63
+Gated rail at RDY, % of VDD                 99.97   99.99    99.94   99.97   99.98
 First read after wake-up, bits              16      16       16      16      16
-Gated rail as PD falls, mV                  1.8     1.7      1.3     2.6     1.8
-Peak VDD current in wake-up, mA             8.8     5.1      13.2    6.0     6.5
-Gated-rail drop during reads, % of VDD      1.8     1.6      2.0     1.9     1.6
-Model wake-up from power-up, ns             3.96    5.72     3.07    4.55    4.56
+Gated rail as PD falls, mV                  1.9     1.9      1.4     2.8     1.9
+Peak VDD current in wake-up, mA             8.8     5.1      13.2    6.0     6.6
+Gated-rail drop during reads, % of VDD      1.8     1.7      2.1     1.9     1.6
+Model wake-up from power-up, ns             3.96    5.72     3.07    4.54    4.56
 ==========================================  ======  =======  ======  ======  =======
 
 Power is measured at the macro's VDD pin over four cycles of the power bench
@@ -194,9 +206,9 @@ Figure                                          tt      ss_cold  ff_hot  sf_hot 
 ==============================================  ======  =======  ======  ======  =======  =========
 Read noise margin, mV (limit 130)               344     366      279     240     397      schematic
 Sense-amplifier offset sigma, 50 samples, mV    6.30                                      schematic
-Wordline 10% to precharge, ps (own row)         94      155      53      117     107      extracted
-SAE_RAW to wordline at 10%, ps                  270     375      215     332     325      extracted
-Band code's room in the split window, mV        9.3     16.1     6.3     18.8     3.8     extracted
+Wordline 10% to precharge, ps (own row)         85      161      56      117     114      extracted
+SAE_RAW to wordline at 10%, ps                  251     355      201     306     308      extracted
+Band code's room in the split window, mV        9.4     5.8      4.3     8.6      11.8     extracted
 ==============================================  ======  =======  ======  ======  =======  =========
 
 The sequencer's Icarus bench and reset test made 5620 checks with no failure,
@@ -213,40 +225,40 @@ the split netlist (CLK through the registers, the control block, a
 predecoder, the replica row and a fully loaded real row, the extracted core,
 one column and the SAE stage with 15 more sense-amplifier loads) with the
 kit's mismatch models and signoff's seeds. Path A is CLK to a 10% VDD split
-on the selected column and path B is CLK to SAE. The margin bench runs the
-same 50 samples and gives the other figures below, which follow A Novel Dummy
-Bitline Driver for Read Margin Improvement in an eSRAM, Section 2, Section 4
-and Appendix A (the bench on the tree of commit 7722c47, whose samples equal
-the CI run's).
+on the selected column and path B is CLK to SAE. The other figures below
+follow A Novel Dummy Bitline Driver for Read Margin Improvement in an eSRAM,
+Section 2, Section 4 and Appendix A, from ``python3 -m vicrep.margin`` on a
+table of the same samples' path A and path B, written from the CI run's logs.
 
-==================================================  ===========
-Figure at ss_cold, 50 samples                       Value
-==================================================  ===========
-Path A mean and sigma, ps                           2024.4, 15.1
-Path B mean and sigma, ps                           2062.0, 13.2
-Correlation of A and B                              0.55
-Mean margin mu_D, ps                                37.6
-Sigma of the difference sigma_D, ps                 13.5
-Margin for 3-sigma yield, 3 sigma_D, ps             40.6
-Mean margin less 3 sigma_D, ps (own row, min 0)     -2.9 (missed)
-Required mean margin by equation 3, ps              40.6
-Probability of meeting the race (equation 2)        0.99819
-Criterion mu_A mu_B / (mu_B - mu_A)^2               2949
-Split at SAE, mean and sigma, mV                    291.9, 48.0
-Split at SAE, mean minus 3 sigma, mV (limit 100)    148.1
-==================================================  ===========
+==================================================  =============  =============
+Figure, 50 samples                                  ss_cold        fs, 1.98 V,
+                                                                   85 C
+==================================================  =============  =============
+Path A mean and sigma, ps                           1704.1, 11.5   1027.9, 5.3
+Path B mean and sigma, ps                           1740.2, 7.8    1028.2, 3.0
+Correlation of A and B                              0.46           0.35
+Mean margin mu_D, ps                                36.1           0.3
+Sigma of the difference sigma_D, ps                 10.5           5.1
+Margin for 3-sigma yield, 3 sigma_D, ps             31.4           15.3
+Mean margin less 3 sigma_D, ps (own row, min 0)     4.8 (met)      -15.0
+Probability of meeting the race (equation 2)        0.999874       0.526
+Criterion mu_A mu_B / (mu_B - mu_A)^2               2270           9175171
+Split at SAE, mean and sigma, mV                    288.6, 41.7    200.5, 23.5
+Split at SAE, mean minus 3 sigma, mV (limit 100)    163.5 (met)    130.1 (met)
+==================================================  =============  =============
 
-The local clock took most of the common sigma out of both paths (CLK to BUSY
-4.6 ps against 40.4 ps before), so the correlation fell from 0.94 to 0.55 and
-the margin row misses by 2.9 ps, while the split row holds (the failure note
-on the race margin). The same statistic, which no row judges, is -9.5 ps at
-ff with 1.62 V and 85 C and -5.2 ps at sf_hot, from the samples of their split
-rows. The criterion over supply and temperature at every process corner
-(``make critical-point`` on commit 0680760, the crossings record) is largest
-at ff with 1.74 V and -20 C, not at ss_cold, and the race is lost in the mean
-at ff with 1.86 and 1.98 V and -20 C. Split rows of the project's own stand at
-ff with 1.62 V and 85 C (mean minus 3 sigma 120.4 mV) and at sf_hot
-(137.0 mV).
+The criterion over supply and temperature at every process corner, from the
+split deck without mismatch at 60 points (``make critical-point`` on the
+circuits of commit d512526, the crossings record), is largest at fs with
+1.98 V and 85 C (2426420, B - A 0.7 ps), and ss_cold's is the smallest of the
+60 (2135). The race is won in the mean at all 60 points. The sign-off
+configuration's own split row at that point, ``split_critical``, is met
+(second column), but no row judges the race's own margin there: its mean
+margin is 0.3 ps, and the margin module gives a probability of 0.526 that the
+race is met. The same statistic is -8.5 ps at ff with 1.62 V and 85 C
+(split 119.2 mV, own row met) and -4.1 ps at sf_hot (134.7 mV, own row met).
+The lead's copies of path B's gates scale with process unlike their originals
+(the pending list), which is what leaves the critical point at fs.
 
 Real-number model
 ~~~~~~~~~~~~~~~~~
@@ -272,22 +284,23 @@ t_wake       t_sleep + t_rail + t_filter + t_detect + t_ISO-RDY
 ==================================  ======  =======  ======  ======  =======
 Figure                              tt      ss_cold  ff_hot  sf_hot  fs_cold
 ==================================  ======  =======  ======  ======  =======
-Model access, ns                    1.452   2.258    1.086   1.761   1.836
-Macro access in the model bench     1.520   2.345    1.155   1.852   1.884
-Access error, % (limit 10)          4.49    3.71     6.01    4.95    2.52
-Model split at SAE, mV              249     336      220     185     256
+Model access, ns                    1.541   2.268    1.199   1.941   1.867
+Macro access in the model bench     1.540   2.256    1.206   1.921   1.866
+Access error, % (limit 10)          0.07    0.56     0.63    1.01    0.04
+Model split at SAE, mV              282     370      298     339     266
 Cell read current I_cell, uA        118.0   76.2     163.2   101.8   78.7
 Bitline capacitance C_BL, fF        24.6    25.0     24.4    24.3    25.1
-Driver strength m, cell currents    5.47    5.58     5.03    5.16    5.60
-Dummy bitline C_DBL, fF             43.6    40.3     45.0    42.3    43.7
-Trip threshold V_trip, mV           1035    788      1356    921     892
+Driver strength m, cell currents    18.78   18.54    18.83   18.68   18.79
+Dummy bitline C_DBL, fF             50.9    48.0     52.6    48.8    51.6
+Trip threshold V_trip, mV           885     755      1032    780     828
 Schmitt rising threshold, mV        1360    1258     1432    1186    1282
 ==================================  ======  =======  ======  ======  =======
 
-The model reads low at every corner. About 2.7 points of the error at tt come
-from the block decks' 20 ps step cap against the macro deck's 100 ps, and
-most of the rest from the control path, whose clock net and gated rail carry
-more load in the macro than in the split netlist. The planted fault with the
+The model is within 1.01% of the macro at every corner, high at tt, ss_cold,
+sf_hot and fs_cold and low at ff_hot. The model bench takes each segment from
+transistor decks of the same read path that the macro runs, so the row shows
+that the model's equations add the segments up as the macro does, not that the
+segments were predicted. The planted fault with the
 bitcell pass gates at 0.25 um moves the model's split at tt from 249 to 179 mV
 (I_cell 118 to 107 uA, one ``signoff sim`` run of the model bench on a patched
 copy of commit e8c9745), and its access by 0.5%.
@@ -295,34 +308,42 @@ copy of commit e8c9745), and its access by 0.5%.
 Area
 ~~~~
 
-The drawn replica core is 44.8 by 44.1 um, 1976.8 um2 (``rcore.area_um2``).
+The drawn replica core is 56.0 by 44.1 um, 2471 um2 (``rcore.area_um2``).
 The rest of the macro is not drawn. ``make area`` estimates it from the
 netlists: every bitcell at the drawn cell's 5.6 by 1.21 um, every other
-transistor at the drawn core's periphery density (28.7 um2 a transistor,
+transistor at the drawn core's periphery density (22.5 um2 a transistor,
 the core's area outside its column over its devices outside its cells), and
-the sequencer's kit cells at their Liberty area (on commit 8f256da).
+the sequencer's kit cells at their Liberty area (on the tree of commit
+53c754b).
 
 ===========  ===========  ========  =========  ======
 Block        Transistors  Bitcells  Kit cells  um2
 ===========  ===========  ========  =========  ======
-registers    630                               18109
-ctrl         132                               3794
-decoder      296                               8508
-array        1968         256                  14152
-replica      161          16                   1977
-dout         256                               7359
-header       24                                690
-detector     11                                316
+clock        4                                 90
+registers    630                               14176
+ctrl         147                               3308
+decoder      276                               6210
+array        1968         256                  11455
+replica      201          16                   2471
+dout         256                               5760
+header       24                                540
+detector     11                                248
 sequencer                           13         96
-macro        3478         272       13         55002
+macro        3517         272       13         44353
 ===========  ===========  ========  =========  ======
 
 The periphery density is that of a core laid out with a routing channel
-between each device row, so the estimate of about 0.055 mm2 is an upper bound
+between each device row, so the estimate of about 0.044 mm2 is an upper bound
 for a macro drawn the same way rather than a floorplan.
 
 Plots
 -----
+
+The waveform plots and the histogram were written on earlier trees and not
+again for this landing: the two waveforms on commit 5d42647, before the replica
+tracking was rebuilt, so they show the old driver and lead, and the histogram
+on commit 6e783e9, from the margin bench's samples at ss_cold there. The
+layout plot is of the core named in the README's run.
 
 The read below is the last read of ``benches/waves.sp`` at tt, word 1 after
 a wake-up, whose cell on column 0 holds 1, so BLB falls and Q0 rises. The
@@ -344,7 +365,7 @@ the margin bench's 50 samples at ss_cold:
 .. image:: path_histogram.png
    :width: 600
 
-The drawn replica core, 44.8 by 44.1 um:
+The drawn replica core, 56.0 by 44.1 um:
 
 .. image:: rcore_layout.png
    :width: 500

@@ -395,7 +395,7 @@ with segment measures was run with 50 samples, and a reviewer with no part in
 the design ran single nominal split and path-B decks at ss_cold, at ff with
 1.62 V and 85 C, and at tt. A row marked *waits* has no fix in the circuits
 yet and stands in the pending list. The runs named below are the clean-clone
-CI run of commit 7722c47 unless a row names another.
+CI run of commit 53c754b (the README's) unless a row names another.
 
 .. list-table::
    :header-rows: 1
@@ -417,11 +417,14 @@ CI run of commit 7722c47 unless a row names another.
        driver that reaches the trip in about the cell's 10%-split time, and
        a lead built of copies of the fixed gates of path B.
      - split at ss_cold (spec row) and the own rows ``split_fast_low`` (ff,
-       1.62 V, 85 C) and ``split_sf_hot``, 50 samples each, with code 0111:
-       148.1, 120.4 and 137.0 mV against 100 (split sigma 48.0, 35.2 and 40.6 mV; CI run of commit 7722c47). Trim at the five corners (own row ``trim_room``), 26.6 to 39.0 mV of room.
-       The trim bench at the four crossings (crossings record) holds two of
-       them (again on commit 7722c47's tree), so ``crossing_codes`` stays pending. The trip row of the core
-       alone is over its limit at ss_cold and pending. Failure note
+       1.62 V, 85 C), ``split_sf_hot`` and ``split_critical`` (fs, 1.98 V,
+       85 C), 50 samples each, with code 0111: 163.5, 119.2, 134.7 and
+       130.1 mV against 100 (split sigma 41.7, 29.8, 33.7 and 23.5 mV). Trim
+       at the five corners (own row ``trim_room``), 4.3 to 11.8 mV of room.
+       The trim bench at the four crossings (``make crossings`` on the
+       circuits of commit d512526, the crossings record) holds one of them,
+       so ``crossing_codes`` stays pending. The core's trip row is met at
+       its three corners (319.1, 517.5 and 229.9 ps). Failure note
        replica-launch-on-run-latch.
    * - C2
      - By the reference paper's criterion (Section 4, equation 4) the race
@@ -433,13 +436,13 @@ CI run of commit 7722c47 unless a row names another.
        ss_cold the critical point, with split rows of the project's own at
        the points of largest criterion.
      - the own row ``race_margin`` reads B - A from the split row's 50
-       samples at ss_cold (-2.9 ps, pending; failure note on the race
-       margin), and the margin bench on the same seeds prints the
-       criterion (2949, commit 7722c47's tree); ``make critical-point`` on commit 0680760 (the
-       crossings record) names ff at 1.74 V and -20 C, not ss_cold, and
-       the race is lost in the mean at ff with 1.86 and 1.98 V and -20 C.
-       The own split rows stand at ff with 1.62 V and 85 C and at sf_hot.
-       The cold fast points have no row: ``critical_point`` stays pending.
+       samples at ss_cold: 4.8 ps, met (criterion 2270 from ``python3 -m
+       vicrep.margin`` on the same samples). ``make critical-point`` on the
+       circuits of commit d512526 (the crossings record) wins the race in
+       the mean at all 60 points and names fs at 1.98 V and 85 C, not
+       ss_cold, where the own row ``split_critical`` is met (T3). The own
+       split rows at ff with 1.62 V and 85 C and at sf_hot stay.
+       ``lead_tracking`` is pending for the critical point's place.
    * - C3
      - The path-B comparison cannot show the driver: the two cores lack the
        drawn wire, run at the same code with unequal current, draw their own
@@ -452,7 +455,10 @@ CI run of commit 7722c47 unless a row names another.
      - pathb at ss_cold, 50 samples, one front, two replica rows and two
        cores on the drawn core's wire, the stacked reference at 1.6 cell
        widths matching the mean path B within 1 ps and the split within
-       2 mV (one nominal run on commit d4001aa). Path B sigma over mean 0.00602 (proposed) against 0.00659 (stacked), 8.7% below, short of 10%; WLSUM to SAE_RAW sigma 7.5 against 9.8 ps, with the common front at 7.0 ps (README, CI run of commit 7722c47).
+       2 mV (one nominal run on commit d4001aa). Path B sigma over mean
+       0.00412 (proposed) against 0.00451 (stacked), 8.5% below, short of
+       10%; WLSUM to SAE_RAW sigma 4.7 against 4.9 ps, with the common front
+       at 5.3 ps (README).
    * - C4
      - Power is 331 uW at tt, spread over the sense-amplifier nodes, the
        dummy bitline, the write bitlines, the flop clocks, the wordlines and
@@ -489,11 +495,10 @@ CI run of commit 7722c47 unless a row names another.
        signoff/vicrep.toml checker --corner tt`` on commit f2cca84). The
        cycle is now 4 ns; alone on commit 5c1301b's tree it took 18.3
        CPU-minutes, and with the KLU solver 11.3 CPU-minutes on commit
-       d68cc96's tree (bench notes, solver), within the 12 aimed at; 10.9
-       minutes in the clean-clone CI run of commit 7722c47. That run took
-       41.0 minutes and 156 CPU-minutes, over 30 and 120, with the race
-       margin row on the split row's samples; each bench's time is in the
-       README (``ci_budget`` pending).
+       d68cc96's tree (bench notes, solver), within the 12 aimed at; 9.0
+       minutes in the README's CI run, which took 20.9 minutes and 102.2
+       CPU-minutes, within 30 and 120 (T5); each bench's time is in the
+       README.
    * - C7
      - CLK reaches the 22 flops' clock inverters at the pin, so a buf_2
        source gives a 0.7 ns edge at ss_cold, and the macro's timing and the
@@ -501,9 +506,9 @@ CI run of commit 7722c47 unless a row names another.
      - moderate
      - A local clock buffer in the macro, and the pin capacitance in the
        datasheet.
-     - split at ss_cold, 50 samples: CLK to BUSY sigma 4.6 ps
+     - split at ss_cold, 50 samples: CLK to BUSY sigma 4.1 ps
        (40.4 ps before). The read bench prints the CLK pin's capacitance
-       (4.1 to 4.7 fF over the five corners, CI run of commit 7722c47).
+       (4.1 to 5.1 fF over the five corners).
 
 Further cases on the plan
 -------------------------
@@ -571,14 +576,15 @@ power work and to the benches and model, and *wait* for them.
        the SAE stage) on its original's load, and the tripb copy is fed from
        the g2 copy. The tap to SAE is 935 ps at ss_cold, over the 600 ps
        planned.
-     - ``make critical-point`` on commit 163ff2a: the race is won in the
-       mean at all 60 points. From ss to ff at 1.98 V and -20 C the pairs
-       scale alike within 2% only for the trip buffer (0.808 and 0.804);
-       g1 and its copy scale by 0.708 and 0.782, the SAE stage's inverter by
-       0.722 and 0.779, the row and the replica row by 0.718 and 0.748, and
-       B - A at 1.98 V and -20 C runs from 2.9 ps (fs) to 12.7 ps (sf), more
-       than the 5 ps asked. *waits* (``lead_tracking`` pending). Trim at the
-       four crossings: one of four holds its window (the crossings record).
+     - ``make critical-point`` on the circuits of commit d512526 (the
+       crossings record): the race is won in the mean at all 60 points. From
+       ss to ff at 1.98 V and -20 C the pairs scale alike within 2% only for
+       the trip buffer (0.809 and 0.804); g1 and its copy scale by 0.708 and
+       0.781, the SAE stage's inverter by 0.722 and 0.779, the row and the
+       replica row by 0.718 and 0.749, and B - A at 1.98 V and -20 C runs
+       from 2.9 ps (fs) to 12.7 ps (sf), more than the 5 ps asked. *open*
+       (``lead_tracking`` pending). Trim at the four crossings (``make
+       crossings``, same circuits): one of four holds its window.
    * - T2
      - The driver carried 3.0 and 2.8 cell currents on a shared pull-down of
        two 1.35 um devices in series, so codes above 0111 did nothing and
@@ -588,12 +594,13 @@ power work and to the benches and model, and *wait* for them.
        pull-downs in parallel from it, gated by a cut-off inverter on
        SAE_RAW; the base branch twelve units, the IADJ branches one, two, two
        and three.
-     - model bench at ss_cold on the tree of commit 5106a92: the driver carries 18.5
-       cell currents on 48.0 fF against the bitline's 25.0 fF. Trim bench on
-       commit 5106a92: the steps at ss_cold are 97, 92, 60 and 50 mV (within
-       a factor of two), at tt 91, 83, 51 and 39 mV and at ff_hot 84, 73, 44
-       and 33 mV (2.3 and 2.5 times). ``signoff run signoff/rcore.toml``
-       passes on the redrawn core (the sign-off run named in the README).
+     - The clean-clone CI run of commit 53c754b (the README's run): the
+       model bench at ss_cold gives the driver 18.5 cell currents on 48.0 fF
+       against the bitline's 25.0 fF; the trim bench's steps at ss_cold are
+       97.5, 91.5, 60.3 and 49.6 mV (within a factor of two), at tt 90.4,
+       82.5, 50.4 and 39.6 mV and at ff_hot 82.6, 74.6, 43.1 and 33.4 mV
+       (2.3 and 2.5 times); ``signoff run signoff/rcore.toml`` ends in
+       SIGNOFF PASS on the redrawn core.
    * - T3
      - With path A at 10% of VDD the criterion peaked at high supply, and 52
        of 58 points lay above ss_cold's, which would have meant 52 rows.
@@ -602,13 +609,12 @@ power work and to the benches and model, and *wait* for them.
        of the sweep, and one own split row, split_critical, at the point of
        largest criterion, with the margin module's report from its samples.
        The own rows at ff with 1.62 V and 85 C and at sf_hot stay.
-     - ``make critical-point`` on commit 163ff2a names fs, 1.98 V, 85 C
-       (criterion 2921763, B - A 0.6 ps, split 200.8 mV). split_critical
-       there: 139.5 mV, 50 samples (``signoff sim signoff/vicrep.toml split
-       --corner fs_cold --at vdd=1.98 --at temp=85`` on the tree of commit
-       5106a92); ``python3 -m vicrep.margin`` on its samples gives a
-       probability of 0.617 and a 3-sigma margin of 14.3 ps against a mean
-       of 1.4 ps. The row runs in CI.
+     - ``make critical-point`` on the circuits of commit d512526 names fs,
+       1.98 V, 85 C (criterion 2426420, B - A 0.7 ps, split 200.9 mV).
+       split_critical there in the README's CI run: 130.1 mV, 50 samples,
+       met; ``python3 -m vicrep.margin`` on its samples gives a probability
+       of 0.526 and a 3-sigma margin of 15.3 ps against a mean of 0.3 ps,
+       which no row judges (``lead_tracking`` pending).
    * - T4
      - The race margin row fell to -2.9 ps once the local clock removed the
        common sigma: sigma of B - A 13.5 ps, from the tap to WL (8.2), the
@@ -616,10 +622,10 @@ power work and to the benches and model, and *wait* for them.
      - serious
      - T2's driver and T1's lead, with the trip inverter at 4.0/1.3 um and
        the SAE_RAW driver at 6/3 um.
-     - split, 50 samples at ss_cold on commit 163ff2a: race margin 8.4 ps
-       (mean 38.4, sigma 10.0); segment sigmas CLK to BUSY 4.6, BUSY to the
-       tap 3.3, the tap to WL 4.0, WL to the 10% split 8.3, the tap to WLSUM
-       3.2, WLSUM to SAE_RAW 4.6 and SAE_RAW to SAE 0.9 ps. In CI.
+     - The README's CI run, split row's 50 samples at ss_cold: race margin
+       4.8 ps, met (mean 36.1, sigma 10.5); segment sigmas CLK to BUSY 4.1,
+       BUSY to the tap 3.4, the tap to WL 4.8, WL to the 10% split 8.7, the
+       tap to WLSUM 3.0, WLSUM to SAE_RAW 5.1 and SAE_RAW to SAE 0.9 ps.
    * - T5
      - CI took 40.4 minutes and 160 CPU-minutes; the 200 split and path-B
        samples were most of it.
@@ -629,8 +635,11 @@ power work and to the benches and model, and *wait* for them.
        its clock at 0.3 ns, retention in 5 ns cycles, and signoff's ``-j``
        from a macro run's measured peak of 3.07 GB, with the run's peak
        memory logged by ``.ci/run``.
-     - the clean-clone CI run named in the README, with each bench's CPU
-       time and the peak memory there.
+     - The clean-clone CI run of commit 53c754b (the README's, with each
+       bench's time): 20.9 minutes of wall time and 102.2 CPU-minutes of
+       user time on 8 cores, within 30 and 120; the checkerboard run 9.0
+       minutes, within 12; peak used memory 19.2 GB of 24.7 GB with six
+       ngspice runs at once.
    * - T6
      - Power rose from 331 to 365 uW with the tracking repairs.
      - serious

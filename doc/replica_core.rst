@@ -95,8 +95,10 @@ net, 13.1 fF on ``g2_0``, 8.3 to 10.0 fF on ``g2_1`` to ``g2_4``, 5.9 fF on
 ``z``, 5.5 fF on ``cut``, 2.3 fF on ``trip`` and 3.6 fF on ``tripb``
 (``spice/dbd_wire.spice``, summed from the extraction of commit e8b0dfe's layout, before the trip inverter and the unit order were last changed), and the dummy bitline
 20.8 fF and WLSUM 13.0 fF, which the path-B cores carry as wire. The figures
-are from ``signoff run signoff/rcore.toml`` on commit 352c9c6's tree, where
-DRC had no marker, LVS matched and the planted layout fault was caught.
+are from ``signoff run signoff/rcore.toml`` in the clean-clone CI run of
+commit 53c754b, the same as on commit 352c9c6's tree: DRC had no marker, LVS
+matched 201 devices and 10 ports, the planted layout fault was caught, and the
+configuration ended in SIGNOFF PASS.
 Antenna and density rules were not run.
 
 A planted fault (``tests/faults/rcore_bitline_via.patch``) leaves out the via

@@ -94,3 +94,8 @@ wire of the schematic estimate and is discharged by a stronger driver, the
 replica lead's four stages are three times wider to cut their mismatch, and
 every real bitline carries the wire taken from the drawn column. No further
 attempt on power was made in that landing.
+
+After the replica tracking repairs (the local clock buffer, the lead of copies
+of path B's fixed gates, the twenty-unit driver) power stood at 372.9 uW at tt
+in the clean-clone CI run of commit 53c754b. No attempt on power was made in
+that landing; the structural cuts of design review row C4 come next.

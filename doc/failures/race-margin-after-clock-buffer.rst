@@ -82,3 +82,7 @@ deck at ss_cold (``signoff sim -j 5 signoff/vicrep.toml split`` on commit
 163ff2a) give a race margin of 8.4 ps: mean B - A 38.4 ps, sigma 10.0 ps. The
 driver and trip's share fell from 8.2 to 4.6 ps (WLSUM to SAE_RAW) and the lead
 tap to WL from 8.2 to 4.0 ps, and the cell's 8.3 ps is now the largest part.
+In the clean-clone CI run of commit 53c754b, after the cycle flop gained its
+reset pull-up, the same row gave 4.8 ps (mean B - A 36.1 ps, sigma 10.5 ps),
+met; there the cell's 10% split takes 8.7 ps of sigma, WLSUM to SAE_RAW 5.1 ps
+and the lead tap to WL 4.8 ps.
