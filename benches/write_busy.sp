@@ -16,8 +16,7 @@ vicrep write cycle length, CLK rising to BUSY falling and to WE falling
 .meas tran we_3 trig v(clk) val='vdd/2' rise=1 td={t_cycle3 - 1n} targ v(xdut.we) val='vdd/2' fall=1 td={t_cycle3 - 1n}
 .meas tran we_4 trig v(clk) val='vdd/2' rise=1 td={t_cycle4 - 1n} targ v(xdut.we) val='vdd/2' fall=1 td={t_cycle4 - 1n}
 .meas tran write_busy_ns param='1e9*max(max(busy_1, busy_2), max(busy_3, busy_4))'
-
-.meas tran write_end_ns param='1e9*max(max(max(busy_1, we_1), max(busy_2, we_2)), max(max(busy_3, we_3), max(busy_4, we_4)))'
+.meas tran write_end_ns param='max(write_busy_ns, 1e9*max(max(we_1, we_2), max(we_3, we_4)))'
 
 .tran 100p {tstop}
 .end
