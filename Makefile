@@ -18,7 +18,7 @@ MODEL := build/model/vicrep_model.vvp
 # macro runs
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { jobs = int(($$2 / 1e6 - 2) / 3.3); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all build layout plots area netlists stimuli sequencer sequencer-bench sequencer-flow model read check test signoff power-blocks retention-low dbd-sizing crossings critical-point clean
+.PHONY: all build layout plots area netlists stimuli sequencer sequencer-bench sequencer-flow model read check test signoff power-blocks retention-low dbd-sizing crossings critical-point powerup-holds clean
 all: read
 
 build: netlists stimuli sequencer layout model
@@ -170,6 +170,20 @@ critical-point: build
 	$(PYTHON) -m vicrep.critical_point corners build/critical_point/corners.toml
 	$(PYTHON) -m vicrep.critical_point names | xargs -P $(SWEEP_JOBS) -I RUN benches/critical_point.sh RUN
 	$(PYTHON) -m vicrep.critical_point table
+
+# record of the power-up with PD high: the power-up bench's rows with 24 samples
+# after a supply step, with PD falling 1 ns after VDD is up, and after a 10 ns
+# ramp, POWERUP_JOBS ngspice runs at a time. The 1 ns sweep finds the in-flight
+# latch still set as PD falls, so its latch row misses and the target ends with
+# status 1
+POWERUP_JOBS ?= 2
+powerup-holds: build
+	rm -rf build/powerup
+	@mkdir -p build/powerup
+	@status=0; for run in step:: hold1:--at:hold_ns=1 ramp:--at:ramp_ns=10; do \
+	  name=$${run%%:*}; extra=$$(echo $${run#*:} | tr ':' ' '); \
+	  signoff sim $(CONFIG) powerup --samples 24 -j $(POWERUP_JOBS) $$extra --out build/powerup/$$name > build/powerup/$$name.txt 2>&1 || status=1; \
+	  cat build/powerup/$$name.txt; done; exit $$status
 
 clean:
 	rm -rf build

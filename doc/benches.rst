@@ -46,6 +46,10 @@ pathb      proposed_ps and stacked_ps, CLK to SAE with each replica driver,
            both cores in schematic with the drawn core's dummy-bitline wire
 pd_short   correct_bits of a word and its inverse, the inverse written just
            before a 1 ns PD pulse and read as RDY returns
+powerup    wake_ns, rail_pct, correct_bits and in_flight_pct after a power-up
+           with PD high, PD falling hold_ns after VDD is up, with ISO_FB and
+           the in-flight latch as PD falls and the time the latch last
+           cleared (in_flight_clear_ns)
 trim       the split at each IADJ strength through the split netlist, the
            best code, and band_room_mv of the band's code (a command bench,
            ``python3 -m vicrep.trim``)
@@ -70,6 +74,19 @@ The drawn replica core has a bench of its own in ``signoff/rcore.toml``:
 ``benches/rcore_trip.sp`` precharges the core, raises WLSUM through a kit
 buffer and prints ``trip_ps``, WLSUM rising to SAE_RAW rising with the band's
 IADJ code.
+
+The power-up deck (``benches/powerup.sp``) starts from an operating point
+with VDD, the bench supply and every node at 0 V. The supply source ramps to
+``{vdd}`` in ``ramp_ns`` behind the usual 1 ohm and 100 pF with PD high, and
+PD falls ``hold_ns`` after the source has reached ``{vdd}``. Each row sets
+both, and PD falls at 16.1 ns, which leaves room for a 10 ns ramp. RDY
+launches a write inside a 12 ns window, the word is read back at the next
+edge, and the run ends 23 ns after PD falls. Where RDY never rises,
+``wake_ns`` is the run's length after PD falls, so a lock-up fails the wake
+row instead of voiding the run. ``in_flight_clear_ns`` is the time after the
+source reached ``{vdd}`` at which the sequencer's in-flight latch last fell
+through 10% of VDD while PD was high, or the hold itself where the latch was
+still set as PD fell.
 
 The path-B deck runs one front with two replica rows and two cores in
 schematic, each core on the drawn core's extracted wire (``spice/pathb.spice``),
@@ -112,8 +129,10 @@ Sequencer
 gated rail collapses it 3 ns after PD rises and brings it back 2.5 ns after PD
 falls. The detector model pulls PGOOD low 0.2 ns after PD rises and raises it
 3 ns after both PD has fallen and the rail is back. ISO_FB is ISO delayed by a
-transport delay that the bench sets (0.05 to 40 ns), and it is low while the
-rail is down, because ctrl sits on the gated rail. The directed cases are the
+transport delay that the bench sets (0.05 to 40 ns), and the bench holds it
+low while the rail is down. In the macro ctrl does not drive ISO_FB then: it
+floats, at about 0.6 V after a fast power-up, and leaks low slowly, which the
+power-up bench covers. The directed cases are the
 power-up, PD pulses of 0.01 to 20 ns through the detector model, pulses of
 0.01 to 1.5 ns with PGOOD held high (design review row S5), PGOOD falling and
 pulsing while PD is low, ISO_FB 5 and 40 ns late (row M2), ISO_FB held low, and
@@ -263,6 +282,9 @@ Step                   Meaning
                        2 ns after PD rises until PD falls (``low`` likewise),
                        T longer than 4 ns
 ``wake T``             wait T ns before the next cycle
+``powerup T``          first step only: the deck brings VDD up on its source
+                       ``vsup`` with PD high, the bench supply follows
+                       ``vsup``, and PD falls at T ns instead of 2 ns
 ``ready T``            right after PD falls: the next cycle's CLK edge is
                        launched by RDY, and T ns is the latest it may come
 ``probe wordlines``    print the peak of every unselected wordline in each
@@ -272,8 +294,9 @@ Step                   Meaning
                        wordline turn-off
 =====================  =========================================================
 
-The macro starts with PD high, and PD falls at 2 ns, so a schedule starts with
-a ``wake`` or ``ready`` step before its first cycle.
+The macro starts with PD high, and PD falls at 2 ns (or at T ns after
+``powerup T``), so a schedule starts with a ``wake`` or ``ready`` step before
+its first cycle. The time PD falls is written as ``t_release``.
 
 A cycle after ``ready`` is launched by the macro itself. CLK comes from a
 ``sky130_fd_sc_hd__a21o_2`` on the bench supply, which passes the schedule's

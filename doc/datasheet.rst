@@ -30,7 +30,8 @@ A[3:0]          in     Word address, registered on CLK
 D[15:0]         in     Write data, registered on CLK
 Q[15:0]         out    Read data, held until the next read and through power-down
 PD              in     Power-down request, active high. It is also the sequencer's
-                       reset and must be high while VDD ramps
+                       reset and must be high while VDD ramps and for at least
+                       5 ns after VDD has reached 1.62 V
 RDY             out    High when the periphery is powered and accesses are accepted
 IADJ[4:1]       in     Static replica-branch enables, tied for the supply band
                        (table below)
@@ -68,8 +69,18 @@ gated rail charges through the precharge devices to the bitlines. A linear RC
 filter on the rail feeds a Schmitt trigger whose rising threshold is at least
 0.6 VDD, so that PGOOD rises after the rail has passed 95% of VDD. The
 sequencer then drops ISO, and RDY rises once ISO has come back low from the
-control block (ISO_FB). A PD pulse of any width returns RDY within the wake
+control block (ISO_FB). Once PD has been high for 5 ns after VDD reached
+1.62 V (power-up, below), a PD pulse of any width returns RDY within the wake
 time once PD falls.
+
+Power-up. While the gated rail is down the control block does not drive
+ISO_FB, which floats. After a fast power-up it sits at about 0.6 V and leaks
+low slowly, and the sequencer's in-flight latch, which can power up set, is
+cleared only once the sequencer reads ISO_FB low. PD must therefore stay high
+for at least 5 ns after VDD has reached 1.62 V. In the power-up bench the
+latch cleared within 1.92 ns at ss_cold and 0.58 ns at fs_cold in every one
+of 24 samples (``make powerup-holds`` on the circuits of commit d512526, the
+failure note on the power-up PD hold).
 
 IADJ code per supply band
 -------------------------

@@ -544,6 +544,12 @@ Two more cases were found by reading the plan and the specification.
        different word to every address before reading any back.
      - read bench at every corner, and retention at ff_hot (its words differ
        at every address).
+   * - P3
+     - ISO_FB floats near 0.6 V after a fast power-up, and PD falling 3 ns
+       later was reported to lock the sequencer at ss_cold.
+     - serious
+     - PD high 5 ns after VDD is up (datasheet).
+     - powerup rows at ss_cold and fs_cold.
 
 Review of the tracking landings
 -------------------------------

@@ -13,17 +13,20 @@ module sequencer (
 
     // ISO low sent to ctrl and not yet returned on ISO_FB
     // A PD pulse in that window finds ISO_FB still high from before the pulse,
-    // and that stale high must not release the macro. ISO_FB low clears the
-    // latch; ctrl returns low whenever the gated rail is down, as it is after
-    // power-up with PD high.
+    // and that stale high must not release the macro. Only ISO_FB low clears
+    // the latch. ctrl's output floats while the gated rail is down, and after
+    // a fast power-up it sits near 0.6 V and leaks low slowly, so a latch that
+    // powers up set clears only once these gates read ISO_FB low. PD must stay
+    // high for a while after VDD is up for that.
     always_latch begin
         if (~ISO | ~ISO_FB)
             in_flight = ISO_FB & (~ISO | in_flight);
     end
 
     // ISO stays high until ctrl has returned it, so RDY never rises on a
-    // stale ISO_FB low: ctrl reads low while the gated rail is down, and a PD
-    // pulse shorter than the ISO round trip has not reached ctrl when PD falls.
+    // stale ISO_FB low: ctrl does not drive it while the gated rail is down,
+    // and a PD pulse shorter than the ISO round trip has not reached ctrl when
+    // PD falls.
     assign release_level = PGOOD & ISO_FB & ~in_flight;
 
     // release latch, cleared by PD and set by the release level

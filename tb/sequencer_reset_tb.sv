@@ -47,7 +47,8 @@ module sequencer_reset_tb;
         PGOOD = 1'b0;
         expect_outputs(1, 1, 0, "PGOOD low");
 
-        // ctrl's rail is down under PD, so ISO_FB reads low
+        // ISO_FB low before PD falls, as the sequencer reads it once PD has
+        // been high for the minimum time after power-up
         ISO_FB = 1'b0;
         expect_outputs(1, 1, 0, "ISO_FB low");
 

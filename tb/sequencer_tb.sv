@@ -70,7 +70,8 @@ module sequencer_tb;
         end
     end
 
-    // ISO returned by ctrl, which sits on the gated rail and reads low while it is down
+    // ISO returned by ctrl, modelled low while the gated rail is down; in the
+    // macro ctrl's output floats then and leaks low
     realtime feedback_delay = 0.3;
     logic iso_at_ctrl = 1'b0;
 

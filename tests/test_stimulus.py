@@ -216,3 +216,30 @@ def test_a_plain_sleep_can_be_a_short_pd_pulse():
     assert source_line(text, "pd").endswith("22n {vdd*0} 22.1n {vdd*1} 22.2n {vdd*1} 22.3n {vdd*0})")
     assert ".param t_sleep0=22n t_quiet0=22.15n t_wake0=22.2n" in text
     assert "22.7n {vdd*0} 22.8n {vdd*1}" in text.split("vready_src")[1].splitlines()[0]
+
+
+def test_powerup_holds_pd_high_from_the_start_and_ramps_the_bench_supply():
+    text = stimulus.render(stimulus.parse("powerup 6.1\nperiod 5\nready 12\nwrite 5 a5a5\nread 5 a5a5\n"), "case")
+    assert source_line(text, "pd") == "vpd_src pd_src 0 pwl(0n {vdd*1} 6.1n {vdd*1} 6.2n {vdd*0})"
+    assert ".param tstop=29.1n t_release=6.1n" in text
+    assert "\nvbench vbench vsup 0\n" in text and "vbench vbench 0 {vdd}" not in text
+    assert "vready_src ready_src 0 pwl(0n {vdd*0} 6.6n {vdd*0} 6.7n {vdd*1} 20.6n {vdd*1} 20.7n {vdd*0})" in text
+    assert ".meas tran q_0_0 find v(q0) at=27.6n" in text
+
+
+def test_without_powerup_pd_falls_at_2_ns_on_a_steady_bench_supply():
+    text = stimulus.render(schedule(), "case")
+    assert ".param tstop=58n t_release=2n" in text
+    assert "\nvbench vbench 0 {vdd}\n" in text and "vbench vsup" not in text
+
+
+@pytest.mark.parametrize("text", [
+    "period 5\npowerup 6\nready 12\nread 5 a5a5\n",
+    "powerup 0.1\nperiod 5\nready 12\nread 5 a5a5\n",
+    "powerup\nperiod 5\nready 12\nread 5 a5a5\n",
+    "powerup soon\nperiod 5\nready 12\nread 5 a5a5\n",
+    "powerup 6\nperiod 5\nread 5 a5a5\n",
+])
+def test_garbled_powerup_steps_are_refused(text):
+    with pytest.raises(stimulus.ScheduleError):
+        stimulus.parse(text)

@@ -11,7 +11,8 @@ with ISO_FB 5 and 40 ns late, and in the bench's random walk at each feedback
 delay.
 
 Cause. RDY was the release latch AND NOT ISO_FB. ctrl sits on the gated rail
-and returns ISO_FB low while the rail is down, and after a PD pulse shorter
+and stops driving ISO_FB high while the rail is down (the bench holds it low
+then), and after a PD pulse shorter
 than the round trip ISO_FB is still low from before the pulse. In both cases
 the low ISO_FB did not yet show the ISO high that PD had raised, so a CLK edge
 in the runt could start an access that the late ISO then clamped, the failing

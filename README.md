@@ -192,7 +192,7 @@ of the cores and one bench per 3.3 GB of available memory after 2 GB held back, 
 peaks at 3.07 GB resident and signoff may start the macro runs together (6 on a 24 GB machine);
 `.ci/run` prints the run's peak used memory at the end of its log. One bench at one corner runs
 with `signoff sim signoff/vicrep.toml BENCH --corner tt`. The records outside CI run with `make crossings`, `make critical-point`, `make power-blocks`,
-`make retention-low` and `make dbd-sizing`. `make sequencer-bench` and `make sequencer-flow` run
+`make retention-low`, `make dbd-sizing` and `make powerup-holds`. `make sequencer-bench` and `make sequencer-flow` run
 the sequencer's Icarus bench and its OpenROAD flow outside signoff, `make area` prints the area
 estimate by block, and `make plots` writes the datasheet's four plots (the waveform run at tt and
 the margin bench at ss_cold, about 14 CPU-minutes, and the layout).
