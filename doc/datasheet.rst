@@ -127,8 +127,10 @@ Figures
 -------
 
 The figures below come from ``bash .ci/run`` in a clean clone of commit
-53c754b (the run named in the README), unless a row or paragraph names another
-run; the register rows and the plots are from earlier commits, as named there.
+725aa0b (the run named in the README), whose figures are those of the run of
+commit 53c754b on the same circuits wherever both were compared, unless a row
+or paragraph names another run; the register rows and the plots are from
+earlier commits, as named there.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ff_hot (1.98 V,
 85 C), sf_hot (sf, 1.62 V, 85 C) and fs_cold (fs, 1.62 V, -20 C); in this kit
 sf is fast nfet and slow pfet. Macro figures are transistor simulations of the
@@ -199,7 +201,15 @@ Gated rail as PD falls, mV                  1.9     1.9      1.4     2.8     1.9
 Peak VDD current in wake-up, mA             8.8     5.1      13.2    6.0     6.6
 Gated-rail drop during reads, % of VDD      1.8     1.7      2.1     1.9     1.6
 Model wake-up from power-up, ns             3.96    5.72     3.07    4.54    4.56
+Power-up wake, PD 5 ns after VDD, ns                5.96                     4.71
+Power-up first read, bits                           16                       16
+Power-up in-flight latch at PD fall, %              0.046                    0.022
+Power-up wake, PD 3 ns after VDD, ns                5.87
 ==========================================  ======  =======  ======  ======  =======
+
+The power-up rows take the slowest wake-up, and the highest in-flight latch
+level as a share of VDD, of 8 samples at each corner after a supply step with
+PD high. The 3 ns row lies below the minimum PD time and is printed only.
 
 Power is measured at the macro's VDD pin over four cycles of the power bench
 (``benches/power.seq``). It misses the specification's 200 uW, and the

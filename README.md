@@ -53,9 +53,13 @@ margin and area are in the datasheet (`doc/datasheet.rst`).
 
 ## Results
 
-The figures are from `bash .ci/run` in a clean clone of commit 53c754b on 2026-12-24 (HOME empty,
+The figures are from `bash .ci/run` in a clean clone of commit 725aa0b on 2026-12-24 (HOME empty,
 CI=true, 8 cores, `signoff run -j 6`, nothing else running on the machine). The run exited 0
-after 20.9 minutes of wall time. `signoff run signoff/rcore.toml` ended in SIGNOFF PASS, so the
+after 48.2 minutes of wall time. The circuits are those of the run of commit 53c754b, and every
+row's figure that both runs judged, the CLK pin capacitance, RDY to the first CLK, the SAE_RAW
+to wordline turn-off and the trim bench's split at ss_cold were compared and are the same; the
+other figures below that no row judges (segment and margin statistics, the path-B segments, the
+trim table at the other corners) are quoted from that run and were not compared. `signoff run signoff/rcore.toml` ended in SIGNOFF PASS, so the
 replica core's configuration is signed off; `signoff run signoff/vicrep.toml` ended in SIGNOFF
 OPEN, with power its one failed row, which is on the pending list, so the macro is not signed
 off. Only SIGNOFF PASS is signed off. Every macro and split-netlist run simulated the extracted
@@ -94,6 +98,11 @@ figures below were read from the run's logs under `build/signoff/`.
 | Split at SAE at sf_hot, mean minus 3 sigma, 50 samples (own row) | at least 100 mV | | | | 134.7 | | met |
 | Split at SAE at fs, 1.98 V, 85 C, the race's critical point, mean minus 3 sigma, 50 samples (own row) | at least 100 mV | | | | | 130.1 | met |
 | Read after a 1 ns PD pulse (own row) | at least 32 bits | | 32 | | | | met |
+| Power-up, PD 5 ns after VDD, PD falling to RDY, 8 samples (own row) | at most 20 ns | | 5.96 | | | 4.71 | met |
+| Power-up, gated rail at RDY, 8 samples (own row) | at least 95 % | | 99.98 | | | 99.97 | met |
+| Power-up, first read, 8 samples (own row) | at least 16 bits | | 16 | | | 16 | met |
+| Power-up, in-flight latch as PD falls, 8 samples (own row) | at most 10 % of VDD | | 0.046 | | | 0.022 | met |
+| Power-up, PD 3 ns after VDD, PD falling to RDY, 8 samples (printed) | | | 5.87 | | | | printed |
 | Path B sigma over mean, proposed driver (stretch) | 10% below stacked | | 0.00412 | | | | 8.5% below |
 | Path B sigma over mean, stacked driver (stretch) | | | 0.00451 | | | | printed |
 | Replica core bounding box (stretch) | | | 2471 um2 | | | | printed |
@@ -155,7 +164,11 @@ Records outside CI: the crossings of the supply, temperature and filter ranges, 
 0000, the write's end at the five corners and PD at its setup after a write (`make crossings`
 and single runs on the circuits of commit d512526), and the critical-point sweep (`make
 critical-point` on the same circuits), both in the crossings record; the replica drivers' sizing
-runs (`make dbd-sizing` on commit f52008c, in the driver sizing notes). Retention with every pin
+runs (`make dbd-sizing` on commit f52008c, in the driver sizing notes); and the power-up bench's
+rows with 24 samples after a supply step, with PD 1 ns after VDD and after a 10 ns ramp (`make
+powerup-holds` on the circuits of commit d512526, in the failure note on the power-up PD hold),
+which found the in-flight latch clear within 1.92 ns of VDD at ss_cold and 0.58 ns at fs_cold,
+and still set as PD fell 1 ns after VDD in 12 of 24 samples at ss_cold. Retention with every pin
 low (`make retention-low`) and the power split by block (`make power-blocks`) were last run
 before the core was drawn (0.201 uA on commit c8474b0, and the table below on commit f615ebc) and
 not repeated.
@@ -229,37 +242,37 @@ Wall time of each run in the run named above (the time its folder was last writt
 its deck was written), summed by bench. Each ngspice run is one thread, but six ran at once, so
 the wall time of a run is more than its own CPU time.
 
-| Bench | Runs | Minutes | Longest run, minutes |
-|---|---|---|---|
-| split | 200 | 40.3 | 0.3 |
-| pathb | 50 | 12.7 | 0.4 |
-| read | 5 | 11.6 | 2.5 |
-| checker | 1 | 9.0 | 9.0 |
-| model | 5 | 8.4 | 1.8 |
-| retention | 1 | 5.9 | 5.9 |
-| offset | 50 | 5.8 | 0.1 |
-| trim | 5 | 4.4 | 0.9 |
-| power | 1 | 2.0 | 2.0 |
-| pd_short | 1 | 1.3 | 1.3 |
-| flow | 1 | 0.7 | 0.7 |
-| rnm | 5 | 0.0 | 0.0 |
-| sequencer | 1 | 0.0 | 0.0 |
-| trip (rcore) | 3 | 0.0 | 0.0 |
-| all | 329 | 102.2 | |
+| Bench | Runs | Minutes | Minutes in the run of 53c754b | Longest run, minutes |
+|---|---|---|---|---|
+| split | 200 | 82.1 | 40.3 | 0.6 |
+| powerup | 24 | 37.5 | | 1.9 |
+| pathb | 50 | 27.3 | 12.7 | 0.7 |
+| read | 5 | 20.4 | 11.6 | 4.4 |
+| checker | 1 | 16.8 | 9.0 | 16.8 |
+| model | 5 | 16.7 | 8.4 | 3.4 |
+| offset | 50 | 16.5 | 5.8 | 0.4 |
+| retention | 1 | 11.1 | 5.9 | 11.1 |
+| trim | 5 | 10.8 | 4.4 | 2.4 |
+| power | 1 | 3.7 | 2.0 | 3.7 |
+| pd_short | 1 | 2.3 | 1.3 | 2.3 |
+| flow | 1 | 1.9 | 0.7 | 1.9 |
+| rnm | 5 | 0.1 | 0.0 | 0.0 |
+| sequencer | 1 | 0.0 | 0.0 | 0.0 |
+| trip (rcore) | 3 | 0.1 | 0.0 | 0.0 |
+| all | 353 | 247.3 | 102.2 | |
 
-The whole of `.ci/run` took 20.9 minutes of wall time and 102.2 CPU-minutes of user time (and
-5.2 of system time; the shell's `time`), within the plan's 120 CPU-minutes and 30 minutes on
-8 cores, and the planted faults 2.5 minutes of it. The checkerboard run took 9.0 minutes, within
-the 12 aimed at. The run's peak used memory was 19.2 GB of 24.7 GB, with six ngspice runs at
-once. The first clean-clone run of this landing, of commit a4f79fa, took 20.3 minutes and 100.4
-CPU-minutes and exited 2 on the model bench at fs_cold (the failure note on the model bench's
-wake deck). The run of commit 7722c47 before it took 41.0 minutes and 156 CPU-minutes; the
-decks' shorter ends and the start states set on one node of each cell (design review row T5)
-came between the two, and no run isolated how much each saved.
+The whole of `.ci/run` took 48.2 minutes of wall time and 247.4 CPU-minutes of user time (and
+10.2 of system time; `/usr/bin/time -v`), over the plan's 120 CPU-minutes and 30 minutes on 8
+cores, and the planted faults 5.3 minutes of it. The checkerboard run took 16.8 minutes, over the
+12 aimed at. Every bench that both runs had took 1.7 to 2.8 times as long as in the run of
+commit 53c754b on the same circuits and decks (the run of 53c754b took 20.9 minutes and 102.2
+CPU-minutes), so the machine ran this session's simulations about twice as slowly; the power-up
+bench's 24 runs added 37.5 minutes of the 247. The CI time is on the pending list. The run's
+peak used memory was 19.0 GB of 24.7 GB, with six ngspice runs at once.
 
 ## Pending
 
 Everything in `signoff/pending` is open: power, which misses; and the project's own open items
 (the wordline turn-off, the power budget from switched capacitance, the band codes at three
-crossings, and the lead's tracking across process, which leaves the race's critical point at fs
-with 1.98 V and 85 C instead of ss_cold).
+crossings, the lead's tracking across process, which leaves the race's critical point at fs
+with 1.98 V and 85 C instead of ss_cold, and the CI time).
