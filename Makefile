@@ -180,9 +180,9 @@ POWERUP_JOBS ?= 2
 powerup-holds: build
 	rm -rf build/powerup
 	@mkdir -p build/powerup
-	@status=0; for run in step:: hold1:--at:hold_ns=1 ramp:--at:ramp_ns=10; do \
-	  name=$${run%%:*}; extra=$$(echo $${run#*:} | tr ':' ' '); \
-	  signoff sim $(CONFIG) powerup --samples 24 -j $(POWERUP_JOBS) $$extra --out build/powerup/$$name > build/powerup/$$name.txt 2>&1 || status=1; \
+	@status=0; for run in "step" "hold1 --at hold_ns=1" "ramp --at ramp_ns=10"; do \
+	  set -- $$run; name=$$1; shift; \
+	  signoff sim $(CONFIG) powerup --samples 24 -j $(POWERUP_JOBS) "$$@" --out build/powerup/$$name > build/powerup/$$name.txt 2>&1 || status=1; \
 	  cat build/powerup/$$name.txt; done; exit $$status
 
 clean:

@@ -40,8 +40,8 @@ The reported lock-up did not recur in the bench, which runs in ngspice's hsa
 compatibility mode as the kit's own ngspice setup does. Plain ngspice runs of
 copies of the deck without that mode (not kept) gave other outcomes for the
 latch at the same ISO_FB level, a lock-up among them with the pin stepped
-without its decoupling, which shows how little
-margin a floating ISO_FB leaves.
+without its decoupling, which shows how little margin a floating ISO_FB
+leaves.
 
 Fix. No circuit was changed. The datasheet asks for PD high for at least 5 ns
 after VDD has reached 1.62 V, more than twice the slowest clear seen, and the
